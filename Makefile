@@ -1,0 +1,38 @@
+# ========================================================================
+# Makefile  builds netlists and layouts, and runs tests and sign-off
+# ========================================================================
+
+KIT     ?= sky130
+PYTHON  ?= python3
+BUILD   := build/$(KIT)
+XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile circuits/$(KIT)/xschemrc
+PACKAGE := PYTHONPATH=src $(PYTHON) -m cesta_noise.cli
+
+.PHONY: all netlist layout test signoff clean
+
+all: netlist layout
+
+# ------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------
+
+netlist: $(BUILD)/bioamp_ota.spice
+
+$(BUILD)/bioamp_ota.spice: circuits/$(KIT)/bioamp_ota.sch design/$(KIT)/sizes.toml \
+                           $(wildcard circuits/common/*.sym) $(wildcard src/cesta_noise/*.py)
+	mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	$(XSCHEM) -o $(BUILD)/xschem -N bioamp_ota.spice circuits/$(KIT)/bioamp_ota.sch
+	$(PACKAGE) netlist --kit $(KIT) $(BUILD)/xschem/bioamp_ota.spice $@
+
+# ------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: netlist layout
+	signoff run signoff/bioamp_$(KIT).toml
+
+clean:
+	rm -rf build

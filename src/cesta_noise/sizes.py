@@ -1,0 +1,87 @@
+# ========================================================================
+# sizes.py  reads and checks a kit's sizes file
+# ========================================================================
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .kits import kit
+
+ROLES = ("pair", "nmirror", "pmirror", "tail", "bias")
+
+
+class SizesError(ValueError):
+    """A sizes file that is missing, garbled or incomplete."""
+
+
+@dataclass(frozen=True)
+class Device:
+    role:     str
+    model:    str
+    w_um:     float
+    l_um:     float
+    parallel: int
+    series:   int
+
+    @property
+    def area_um2(self):
+        return self.w_um * self.l_um * self.parallel * self.series
+
+
+@dataclass(frozen=True)
+class Sizes:
+    kit:       str
+    origin:    str
+    i_bias_a:  float
+    devices:   dict
+    path:      Path
+
+
+def _number(table, key, where, integer=False):
+    value = table.get(key)
+    kind = int if integer else (int, float)
+    if isinstance(value, bool) or not isinstance(value, kind):
+        raise SizesError(f"{where}: '{key}' must be a {'whole ' if integer else ''}number, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise SizesError(f"{where}: '{key}' must be positive and finite, not {value!r}")
+    return value
+
+
+def load(path):
+    """The sizes of a file, or a SizesError that says what is wrong with it."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SizesError(f"{path}: no sizes file (run the sizer or write the first sizes)") from None
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{path}: not valid TOML: {error}") from None
+
+    kit_name = table.get("kit")
+    if not isinstance(kit_name, str):
+        raise SizesError(f"{path}: 'kit' must name the kit")
+    kit(kit_name)
+    origin = table.get("origin")
+    if origin not in ("hand-picked", "sizer"):
+        raise SizesError(f"{path}: 'origin' must be 'hand-picked' or 'sizer', not {origin!r}")
+    i_bias = _number(table.get("bias", {}), "i_ref_a", f"{path} [bias]")
+
+    devices = {}
+    tables = table.get("device", {})
+    for role in ROLES:
+        where = f"{path} [device.{role}]"
+        entry = tables.get(role)
+        if not isinstance(entry, dict):
+            raise SizesError(f"{where}: missing")
+        model = entry.get("model")
+        if not isinstance(model, str) or not model:
+            raise SizesError(f"{where}: 'model' must name a device of the kit")
+        devices[role] = Device(role, model, _number(entry, "w_um", where), _number(entry, "l_um", where),
+                               _number(entry, "parallel", where, True), _number(entry, "series", where, True))
+    unknown = sorted(set(tables) - set(ROLES))
+    if unknown:
+        raise SizesError(f"{path}: unknown device roles {', '.join(unknown)}")
+    return Sizes(kit_name, origin, i_bias, devices, path)
