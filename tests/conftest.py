@@ -1,0 +1,8 @@
+# ========================================================================
+# conftest.py  test set-up shared by every test
+# ========================================================================
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
