@@ -36,3 +36,16 @@ signoff: netlist layout
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------
+# OTA open-loop bench
+# ------------------------------------------------------------------------
+
+OTABENCH := PYTHONPATH=src $(PYTHON) -m cesta_noise.otabench
+
+.PHONY: ota-bench
+
+ota-bench: $(BUILD)/bioamp_ota.spice
+	@test "$(KIT)" = sky130 || { echo "ota-bench: the bench is drawn for sky130 only" >&2; exit 1; }
+	mkdir -p $(HOME)/.xschem
+	$(OTABENCH) --out $(BUILD)/ota_bench
