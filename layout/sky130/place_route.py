@@ -1,0 +1,689 @@
+#!/usr/bin/env python3
+# ========================================================================
+# place_route.py  places and wires the OTA core's unit transistors
+# ========================================================================
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(HERE))
+
+from cesta_noise.sizes import SizesError, load  # noqa: E402
+from placement import DUMMY, PlacementError, common_centroid, interleave, off_centre, row_units, with_dummies  # noqa: E402
+from units import unit_cells  # noqa: E402
+
+# klayout.db is bound in main(), after the sizes are read, so that a bad sizes
+# file is reported even where the klayout module is missing.
+db = None
+
+
+class LayoutError(RuntimeError):
+    """A unit cell or a placement that the router cannot use."""
+
+
+# ------------------------------------------------------------------------
+# Circuit
+# ------------------------------------------------------------------------
+
+TOP = "bioamp_ota"
+PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "VBP")
+
+#            role       drain   gate   source
+DEVICES = {
+    "M1":  ("pair",    "X1",   "INN", "TAIL"),
+    "M2":  ("pair",    "X2",   "INP", "TAIL"),
+    "M3":  ("nmirror", "X1",   "X1",  "VSS"),
+    "M4":  ("nmirror", "X2",   "X2",  "VSS"),
+    "M5":  ("nmirror", "Y",    "X1",  "VSS"),
+    "M6":  ("nmirror", "OUT",  "X2",  "VSS"),
+    "M7":  ("pmirror", "Y",    "Y",   "VDD"),
+    "M8":  ("pmirror", "OUT",  "Y",   "VDD"),
+    "M9":  ("tail",    "TAIL", "VBP", "VDD"),
+    "M10": ("bias",    "VBP",  "VBP", "VDD"),
+}
+
+# Vertical met4 trunks (x in um) that join each net's tracks across blocks.
+# The pair's nets sit in mirror pairs about x = 0, and TAIL trunks flank INN
+# and INP so that both inputs have the same neighbours.
+TRUNKS = {
+    "TAIL": (-6.0, -2.0, 2.0, 6.0),
+    "INN":  (-4.0,),
+    "INP":  (4.0,),
+    "X1":   (-8.0,),
+    "X2":   (8.0,),
+    "VSS":  (-10.0, 10.0),
+    "Y":    (-12.0,),
+    "OUT":  (12.0,),
+    "VDD":  (-14.0, 14.0),
+}
+
+# ------------------------------------------------------------------------
+# Layers and dimensions
+# ------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+}
+LABEL_PURPOSE, PIN_PURPOSE = 5, 16
+
+GRID = 5  # nm
+
+
+def nm(um):
+    """A length in um as whole nm on the 5 nm grid."""
+    return int(round(um * 1000 / GRID)) * GRID
+
+
+UNIT_GAP      = nm(1.2)    # between unit outlines in a row
+ROW_GAP       = nm(1.2)    # between rows that share no channel
+TRACK_MARGIN  = nm(1.0)    # row outline to the nearest track centre
+TRACK_PITCH   = nm(0.8)
+TRACK_WIDTH   = nm(0.4)
+TRACK_SPACE   = nm(0.6)    # end to end on one track
+TRACK_END     = nm(0.3)    # beyond the outermost via
+STUB_WIDTH    = nm(0.3)
+TRUNK_WIDTH   = nm(0.6)
+PAD_ALONG     = nm(0.32)   # met1 under a via1, along its strip
+PAD_ACROSS    = nm(0.26)
+PAD_INSET     = nm(0.25)   # from a strip's end
+GATE_INSET    = nm(0.4)
+VIA1, VIA2, VIA3 = nm(0.15), nm(0.2), nm(0.2)
+STACK_PAD     = nm(0.4)    # met2 around a via2, met1 around a via1
+MET3_PAD      = nm(0.6)
+
+RING_MARGIN   = nm(1.5)    # content to the innermost ring
+RING_TAP      = nm(0.6)
+RING_LI       = nm(0.4)
+RING_MET1     = nm(0.5)
+IMPLANT_OVER  = nm(0.13)
+CONTACT       = nm(0.17)
+CONTACT_PITCH = nm(0.51)
+WELL_OVER_TAP = nm(0.5)
+WELL_TO_RING  = nm(1.0)    # n-well edge to a p+ ring
+RING_TO_RING  = nm(1.0)
+BLOCK_GAP     = nm(3.0)
+
+SPACING = {"met1": nm(0.14), "met2": nm(0.14), "met3": nm(0.3), "met4": nm(0.3)}
+
+
+# ------------------------------------------------------------------------
+# Unit cells
+# ------------------------------------------------------------------------
+
+@dataclass
+class UnitCell:
+    name:   str
+    index:  int
+    box:    object
+    a:      object   # left source/drain strip (met1)
+    b:      object   # right source/drain strip
+    top:    object   # gate contact strips
+    bottom: object
+
+
+def read_unit(layout, folder, name):
+    """A unit cell read from its GDS, with its met1 terminal strips found."""
+    path = Path(folder) / f"{name}.gds"
+    if not path.exists():
+        raise LayoutError(f"{path}: no unit cell; run devices.tcl first")
+    layout.read(str(path))
+    if not layout.has_cell(name):
+        raise LayoutError(f"{path}: holds no cell {name}")
+    cell = layout.cell(name)
+    strips = [polygon.bbox() for polygon in db.Region(cell.shapes(layout.layer(*LAYERS["met1"]))).merged().each()]
+    sides = sorted((box for box in strips if box.height() > box.width()), key=lambda box: box.center().x)
+    gates = sorted((box for box in strips if box.height() <= box.width()), key=lambda box: box.center().y)
+    if len(sides) != 2 or len(gates) != 2:
+        raise LayoutError(f"{path}: expected two source/drain and two gate strips on met1, found {len(strips)} shapes")
+    return UnitCell(name, cell.cell_index(), cell.bbox(), sides[0], sides[1], gates[1], gates[0])
+
+
+def pad_centres(unit, direction):
+    """{terminal: (point, along-x)} of the via1 on each terminal, in the unit's own frame.
+
+    direction is the local axis along which the terminal stubs leave the unit.
+    """
+    a, b = unit.a, unit.b
+    if direction.y:
+        end = (lambda box: box.top - PAD_INSET) if direction.y > 0 else (lambda box: box.bottom + PAD_INSET)
+        gate = unit.top if direction.y > 0 else unit.bottom
+        return {"d": (db.Point(a.center().x, end(a)), False),
+                "s": (db.Point(b.center().x, end(b)), False),
+                "g": (db.Point(gate.center().x, gate.center().y), True)}
+    quarter = a.height() // 4 // GRID * GRID
+    gate = unit.top
+    x = gate.right - GATE_INSET if direction.x > 0 else gate.left + GATE_INSET
+    return {"d": (db.Point(a.center().x, quarter), False),
+            "s": (db.Point(b.center().x, -quarter), False),
+            "g": (db.Point(x, gate.center().y), True)}
+
+
+# ------------------------------------------------------------------------
+# Rows, channels and blocks
+# ------------------------------------------------------------------------
+
+@dataclass
+class Slot:
+    unit:   UnitCell
+    device: str
+    nets:   dict
+    trans:  object = None
+
+
+@dataclass
+class Row:
+    slots:    list
+    rotation: int
+    pins_up:  bool
+    y:        int = 0
+    height:   int = 0
+
+
+@dataclass
+class Pin:
+    net:     str
+    x:       int
+    y:       int
+    from_up: bool
+
+
+@dataclass
+class Track:
+    net:   str
+    level: int
+    x0:    int
+    x1:    int
+    y:     int = 0
+
+
+@dataclass
+class Channel:
+    order:  list = None
+    tracks: list = field(default_factory=list)
+    y:      int = 0
+    height: int = 0
+
+
+@dataclass
+class Ring:
+    kind: str
+    net:  str
+    box:  object = None
+
+
+@dataclass
+class Block:
+    name:   str
+    items:  list
+    rings:  list
+    shapes: list = field(default_factory=list)
+    box:    object = None
+
+
+def square(centre, size):
+    return db.Box(centre.x - size // 2, centre.y - size // 2, centre.x + size // 2, centre.y + size // 2)
+
+
+def place_row(row, y_bottom):
+    """Unit transforms of a row, centred on x = 0, outlines resting on y_bottom."""
+    turn = db.Trans(row.rotation, False, 0, 0)
+    boxes = [slot.unit.box.transformed(turn) for slot in row.slots]
+    width = sum(box.width() for box in boxes) + UNIT_GAP * (len(boxes) - 1)
+    row.height = max(box.height() for box in boxes)
+    x = -(width // 2 // GRID * GRID)
+    for slot, box in zip(row.slots, boxes):
+        lift = (row.height - box.height()) // 2 // GRID * GRID
+        slot.trans = db.Trans(row.rotation, False, x - box.left, y_bottom + lift - box.bottom)
+        x += box.width() + UNIT_GAP
+    row.y = y_bottom
+
+
+def row_pins(row):
+    """Pins of a row, and the met1 pads and via1s that lead them onto met2."""
+    sign = 1 if row.pins_up else -1
+    pins, shapes = [], []
+    for slot in row.slots:
+        turn = db.Trans(slot.trans.rot, False, 0, 0)
+        local = turn.inverted() * db.Vector(0, sign)
+        for terminal, (point, along_x) in pad_centres(slot.unit, local).items():
+            centre = slot.trans * point
+            width, height = (PAD_ALONG, PAD_ACROSS) if along_x else (PAD_ACROSS, PAD_ALONG)
+            pad = db.Box(-width // 2, -height // 2, width // 2, height // 2).transformed(turn)
+            net = slot.nets[terminal]
+            shapes += [("met1", pad.moved(centre.x, centre.y), net), ("via1", square(centre, VIA1), net)]
+            pins.append(Pin(net, centre.x, centre.y, not row.pins_up))
+    return pins, shapes
+
+
+def unit_strips(slot):
+    """The unit's own met1 strips with their nets, for the spacing check."""
+    unit, trans = slot.unit, slot.trans
+    return [("met1", unit.a.transformed(trans), slot.nets["d"]), ("met1", unit.b.transformed(trans), slot.nets["s"]),
+            ("met1", unit.top.transformed(trans), slot.nets["g"]), ("met1", unit.bottom.transformed(trans), slot.nets["g"])]
+
+
+def neighbour_pins(block, index):
+    """Pins that the rows beside a channel lead into it."""
+    pins = []
+    below = block.items[index - 1] if index > 0 else None
+    above = block.items[index + 1] if index + 1 < len(block.items) else None
+    if isinstance(below, Row) and below.pins_up:
+        pins += row_pins(below)[0]
+    if isinstance(above, Row) and not above.pins_up:
+        pins += row_pins(above)[0]
+    return pins
+
+
+# ------------------------------------------------------------------------
+# Channel routing
+# ------------------------------------------------------------------------
+
+def drawn_extent(low, high):
+    """A track's met3 from its outermost points, at least 1.2 um long."""
+    left, right = low - TRACK_END, high + TRACK_END
+    if right - left < nm(1.2):
+        middle = (left + right) // 2 // GRID * GRID
+        left, right = middle - nm(0.6), middle + nm(0.6)
+    return left, right
+
+
+def net_span(net, pins, ring_sides):
+    xs = [pin.x for pin in pins if pin.net == net] + [nm(x) for x in TRUNKS.get(net, ())] + ring_sides.get(net, [])
+    return min(xs), max(xs)
+
+
+def assign_tracks(channel, pins, ring_sides, full_span=None):
+    """Tracks of a channel, level 0 at the bottom: the fixed order if given, else left-edge packing."""
+    nets = list(dict.fromkeys(pin.net for pin in pins))
+    if channel.order:
+        missing = set(nets) - set(channel.order)
+        if missing:
+            raise LayoutError(f"the channel order lacks the nets {sorted(missing)}")
+        tracks = []
+        for level, net in enumerate(channel.order):
+            low, high = net_span(net, pins, ring_sides) if net in nets or net in ring_sides or net in TRUNKS else full_span
+            low, high = min(low, full_span[0]), max(high, full_span[1])
+            tracks.append(Track(net, level, *drawn_extent(low, high)))
+        channel.tracks = tracks
+        return
+
+    ends, tracks = [], []
+    for low, high, net in sorted(net_span(net, pins, ring_sides) + (net,) for net in nets):
+        left, right = drawn_extent(low, high)
+        level = next((level for level, end in enumerate(ends) if end + TRACK_SPACE <= left), len(ends))
+        if level == len(ends):
+            ends.append(right)
+        ends[level] = right
+        tracks.append(Track(net, level, left, right))
+    channel.tracks = tracks
+
+
+def channel_height(channel):
+    levels = 1 + max(track.level for track in channel.tracks)
+    return 2 * TRACK_MARGIN + (levels - 1) * TRACK_PITCH
+
+
+def route_channel(channel, pins):
+    """Met3 tracks, met2 stubs and via2s of one channel at its final height."""
+    shapes = []
+    for track in channel.tracks:
+        track.y = channel.y + TRACK_MARGIN + track.level * TRACK_PITCH
+        shapes.append(("met3", db.Box(track.x0, track.y - TRACK_WIDTH // 2, track.x1, track.y + TRACK_WIDTH // 2), track.net))
+    for pin in pins:
+        choices = [track for track in channel.tracks if track.net == pin.net and track.x0 + TRACK_END <= pin.x <= track.x1 - TRACK_END]
+        if not choices:
+            raise LayoutError(f"no track for {pin.net} at x = {pin.x / 1000:g} um")
+        track = max(choices, key=lambda one: one.y) if pin.from_up else min(choices, key=lambda one: one.y)
+        reach = VIA2 // 2 + nm(0.1)
+        low, high = (track.y - reach, pin.y + nm(0.2)) if pin.from_up else (pin.y - nm(0.2), track.y + reach)
+        shapes.append(("met2", db.Box(pin.x - STUB_WIDTH // 2, low, pin.x + STUB_WIDTH // 2, high), pin.net))
+        shapes.append(("via2", square(db.Point(pin.x, track.y), VIA2), pin.net))
+    return shapes
+
+
+# ------------------------------------------------------------------------
+# Rings and wells
+# ------------------------------------------------------------------------
+
+def annulus(centre_box, width):
+    outer = centre_box.enlarged(width // 2, width // 2)
+    inner = centre_box.enlarged(-(width // 2), -(width // 2))
+    return db.Region(outer) - db.Region(inner)
+
+
+def ring_contacts(centre_box):
+    """Contact squares along a ring's centre line, clear of its corners."""
+    boxes = []
+    sides = ((centre_box.left, centre_box.right, centre_box.bottom, True), (centre_box.left, centre_box.right, centre_box.top, True),
+             (centre_box.bottom, centre_box.top, centre_box.left, False), (centre_box.bottom, centre_box.top, centre_box.right, False))
+    for start, stop, fixed, horizontal in sides:
+        clear = nm(0.5) if horizontal else nm(1.0)
+        position = start + clear
+        while position <= stop - clear:
+            boxes.append(square(db.Point(position, fixed) if horizontal else db.Point(fixed, position), CONTACT))
+            position += CONTACT_PITCH
+    return boxes
+
+
+def draw_ring(ring):
+    """Tap, implant, licon, li1, mcon and met1 of one tap ring."""
+    implant = "nsdm" if ring.kind == "n" else "psdm"
+    contacts = ring_contacts(ring.box)
+    return ([("tap", annulus(ring.box, RING_TAP), None),
+             (implant, annulus(ring.box, RING_TAP + 2 * IMPLANT_OVER), None),
+             ("li", annulus(ring.box, RING_LI), None),
+             ("met1", annulus(ring.box, RING_MET1), ring.net)]
+            + [("licon", box, None) for box in contacts] + [("mcon", box, None) for box in contacts])
+
+
+def ring_stack(point, net, to_met4=False):
+    """Vias from a ring's met1 to met3, or on to met4, at one point."""
+    shapes = [("via1", square(point, VIA1), net), ("met2", square(point, STACK_PAD), net), ("via2", square(point, VIA2), net)]
+    if to_met4:
+        shapes += [("met3", square(point, MET3_PAD), net), ("via3", square(point, VIA3), net)]
+    return shapes
+
+
+# ------------------------------------------------------------------------
+# Block assembly
+# ------------------------------------------------------------------------
+
+def ring_offsets(rings, half):
+    """Distance from x = 0 to each ring's centre line, innermost first."""
+    offsets, offset = [], half + RING_MARGIN + RING_TAP // 2
+    for ring in rings:
+        offsets.append(offset)
+        outside = WELL_OVER_TAP + WELL_TO_RING if ring.kind == "n" else RING_TO_RING
+        offset += RING_TAP + outside
+    return offsets
+
+
+def build_block(block):
+    """Place, route and ring one block in its own frame, content centred on x = 0 and resting on y = 0."""
+    rows = [item for item in block.items if isinstance(item, Row)]
+    for row in rows:
+        place_row(row, 0)
+    half = max(max(-slot.unit.box.transformed(slot.trans).left, slot.unit.box.transformed(slot.trans).right)
+               for row in rows for slot in row.slots)
+    offsets = ring_offsets(block.rings, half)
+    first = block.rings[0]
+    ring_sides = {first.net: [-offsets[0], offsets[0]]}
+
+    # tracks from x alone
+    for index, item in enumerate(block.items):
+        if isinstance(item, Channel):
+            assign_tracks(item, neighbour_pins(block, index), ring_sides, (-half, half))
+            item.height = channel_height(item)
+
+    # rows and channels stacked from the bottom
+    y, previous = 0, None
+    for item in block.items:
+        if isinstance(item, Row):
+            y += ROW_GAP if isinstance(previous, Row) else 0
+            place_row(item, y)
+            y += item.height
+        else:
+            item.y = y
+            y += item.height
+        previous = item
+    top = y
+
+    # wiring
+    shapes = []
+    for row in rows:
+        shapes += row_pins(row)[1]
+        for slot in row.slots:
+            shapes += unit_strips(slot)
+    for index, item in enumerate(block.items):
+        if isinstance(item, Channel):
+            shapes += route_channel(item, neighbour_pins(block, index))
+            for track in item.tracks:
+                if track.net == first.net:
+                    shapes += [shape for x in ring_sides[first.net] for shape in ring_stack(db.Point(x, track.y), track.net)]
+
+    # rings and wells
+    outline = db.Box()
+    for ring, offset in zip(block.rings, offsets):
+        rise = offset - half
+        ring.box = db.Box(-offset, -rise, offset, top + rise)
+        shapes += draw_ring(ring)
+        outline += ring.box.enlarged(RING_TAP // 2 + IMPLANT_OVER, RING_TAP // 2 + IMPLANT_OVER)
+        if ring.kind == "n":
+            well = ring.box.enlarged(RING_TAP // 2 + WELL_OVER_TAP, RING_TAP // 2 + WELL_OVER_TAP)
+            shapes.append(("nwell", db.Region(well), None))
+            outline += well
+    block.shapes, block.box = shapes, outline
+    return block
+
+
+# ------------------------------------------------------------------------
+# The OTA's blocks
+# ------------------------------------------------------------------------
+
+def units_of(sizes, device):
+    role = sizes.devices[DEVICES[device][0]]
+    return role.parallel * role.series
+
+
+def chain_nets(device, count, series):
+    """(drain, source) of a device's units in row order: parallel strings of series units."""
+    _role, drain, _gate, source = DEVICES[device]
+    nets = []
+    for index in range(count):
+        string, step = divmod(index, series)
+        upper = drain if step == 0 else f"{device}.{string}.{step}"
+        lower = source if step == series - 1 else f"{device}.{string}.{step + 1}"
+        nets.append((upper, lower))
+    return nets
+
+
+def single_row_block(name, devices, sizes, cells, supply, rings):
+    """Devices interleaved unit by unit in one row with a dummy at each end, pins up into one channel."""
+    counts = {device: units_of(sizes, device) for device in devices}
+    order = interleave(counts)
+    chains = {device: chain_nets(device, counts[device], sizes.devices[DEVICES[device][0]].series) for device in devices}
+    used = {device: 0 for device in devices}
+    slots = []
+    for unit in row_units(order):
+        if unit.device == DUMMY:
+            neighbour = order[0] if unit.column == 0 else order[-1]
+            slots.append(Slot(cells[DEVICES[neighbour][0]], DUMMY, {"d": supply, "g": supply, "s": supply}))
+            continue
+        drain, source = chains[unit.device][used[unit.device]]
+        used[unit.device] += 1
+        slots.append(Slot(cells[DEVICES[unit.device][0]], unit.device, {"d": drain, "g": DEVICES[unit.device][2], "s": source}))
+    # Long-gate units lie on their side, so the row stays short.
+    rotation = 1 if max(slot.unit.box.width() - slot.unit.box.height() for slot in slots) > 0 else 0
+    return Block(name, [Row(slots, rotation, True), Channel()], rings)
+
+
+def pair_block(sizes, cells):
+    """The input pair as a two-row common-centroid array framed by dummies."""
+    device = sizes.devices["pair"]
+    if device.series != 1:
+        raise LayoutError("the pair is laid out as parallel units only, not series strings")
+    units = common_centroid(device.parallel, device.parallel, rows=2, names=("M1", "M2"))
+    if off_centre(units, "M1", "M2"):
+        raise LayoutError("the pair's centroids do not coincide")
+    framed = with_dummies(units)
+    cell = cells["pair"]
+    _, drain_a, gate_a, tail = DEVICES["M1"]
+    _, drain_b, gate_b, _ = DEVICES["M2"]
+    base = 1 if cell.box.width() > cell.box.height() else 0
+
+    # Rows 0 and 2 lead their pins up and are turned by 180 degrees; rows 1
+    # and 3 lead them down. The array is then its own image turned about its
+    # centre with M1 and M2 exchanged, and so is the routing of INN and INP.
+    rows = []
+    for row in range(4):
+        slots = []
+        for unit in sorted((unit for unit in framed if unit.row == row), key=lambda unit: unit.column):
+            if unit.device == DUMMY:
+                nets = {"d": tail, "g": tail, "s": tail}
+            else:
+                _, drain, gate, source = DEVICES[unit.device]
+                nets = {"d": drain, "g": gate, "s": source}
+            slots.append(Slot(cell, unit.device, nets))
+        up = row % 2 == 0
+        rows.append(Row(slots, (base + 2) % 4 if up else base, up))
+
+    # tracks counted outwards from the active row beside each channel
+    outward_a = [drain_a, drain_b, tail, gate_a, tail, gate_b, tail]
+    outward_b = [drain_b, drain_a, tail, gate_b, tail, gate_a, tail]
+    items = [rows[0], Channel(order=outward_a[::-1]), rows[1], rows[2], Channel(order=outward_b), rows[3]]
+    return Block("pair", items, [Ring("n", tail), Ring("p", "VSS")])
+
+
+def blocks_of(sizes, cells):
+    """The OTA's blocks, bottom to top."""
+    return [single_row_block("nmirror", ["M3", "M4", "M5", "M6"], sizes, cells, "VSS", [Ring("p", "VSS")]),
+            single_row_block("pmirror", ["M7", "M8"], sizes, cells, "VDD", [Ring("n", "VDD")]),
+            single_row_block("tail", ["M9", "M10"], sizes, cells, "VDD", [Ring("n", "VDD")]),
+            pair_block(sizes, cells)]
+
+
+# ------------------------------------------------------------------------
+# Top level
+# ------------------------------------------------------------------------
+
+def stack_blocks(blocks):
+    """Blocks one above the other; returns the shapes in top-level coordinates and the slots placed."""
+    shapes, slots, points = [], [], {}
+    cursor = 0
+    for block in blocks:
+        build_block(block)
+        shift = db.Trans(0, cursor - block.box.bottom)
+        cursor += block.box.height() + BLOCK_GAP
+        for kind, shape, net in block.shapes:
+            shapes.append((kind, shape.transformed(shift), net))
+        for item in block.items:
+            if isinstance(item, Row):
+                for slot in item.slots:
+                    slot.trans = shift * slot.trans
+                    slots.append(slot)
+            else:
+                for track in item.tracks:
+                    track.y += shift.disp.y
+                    for x in TRUNKS.get(track.net, ()):
+                        points.setdefault((track.net, nm(x)), []).append(track.y)
+                        shapes.append(("via3", square(db.Point(nm(x), track.y), VIA3), track.net))
+
+        # outer rings join their net's trunks where these cross the ring's lower side
+        for ring in block.rings[1:]:
+            ring.box = ring.box.transformed(shift)
+            for x in TRUNKS.get(ring.net, ()):
+                point = db.Point(nm(x), ring.box.bottom)
+                shapes += ring_stack(point, ring.net, to_met4=True)
+                points.setdefault((ring.net, nm(x)), []).append(point.y)
+    return shapes, slots, points
+
+
+def trunks(points):
+    shapes = []
+    for (net, x), ys in sorted(points.items()):
+        shapes.append(("met4", db.Box(x - TRUNK_WIDTH // 2, min(ys) - TRACK_END, x + TRUNK_WIDTH // 2, max(ys) + TRACK_END), net))
+    return shapes
+
+
+def port_labels(shapes):
+    """One label and pin shape for each port: on a met4 trunk, else on the longest met3 track."""
+    labels = []
+    for port in PORTS:
+        trunk = [shape for kind, shape, net in shapes if kind == "met4" and net == port]
+        tracks = [shape for kind, shape, net in shapes if kind == "met3" and net == port]
+        if trunk:
+            box, layer = max(trunk, key=lambda box: box.height()), "met4"
+        elif tracks:
+            box, layer = max(tracks, key=lambda box: box.width()), "met3"
+        else:
+            raise LayoutError(f"the port {port} has no metal to label")
+        centre = box.center()
+        pin = db.Box(centre.x - nm(0.2), centre.y - nm(0.15), centre.x + nm(0.2), centre.y + nm(0.15))
+        labels.append((layer, port, centre, pin))
+    return labels
+
+
+def spacing_faults(shapes):
+    """Places where metal of two different nets comes closer than its minimum spacing."""
+    faults = []
+    for layer, spacing in SPACING.items():
+        regions = {}
+        for kind, shape, net in shapes:
+            if kind == layer and net is not None:
+                regions.setdefault(net, db.Region()).insert(shape)
+        nets = sorted(regions)
+        for index, net in enumerate(nets):
+            grown = regions[net].merged().sized(spacing - 1)
+            for other in nets[index + 1:]:
+                touch = grown & regions[other]
+                if not touch.is_empty():
+                    faults.append(f"{layer}: {net} and {other} at {touch.bbox().center().to_dtype(0.001)} um")
+    return faults
+
+
+def draw(sizes, devices_dir, out):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cells = {}
+    for role, name in unit_cells(sizes).items():
+        cells[role] = read_unit(layout, devices_dir, name) if name not in [cell.name for cell in cells.values()] else \
+            next(cell for cell in cells.values() if cell.name == name)
+
+    blocks = blocks_of(sizes, cells)
+    shapes, slots, points = stack_blocks(blocks)
+    shapes += trunks(points)
+    faults = spacing_faults(shapes)
+    if faults:
+        raise LayoutError("metal of different nets too close:\n  " + "\n  ".join(faults[:20]))
+
+    top = layout.create_cell(TOP)
+    for slot in slots:
+        top.insert(db.CellInstArray(slot.unit.index, slot.trans))
+    for kind, shape, _net in shapes:
+        top.shapes(layout.layer(*LAYERS[kind])).insert(shape)
+    for layer, port, centre, pin in port_labels(shapes):
+        number = LAYERS[layer][0]
+        top.shapes(layout.layer(number, LABEL_PURPOSE)).insert(db.Text(port, db.Trans(centre.x, centre.y)))
+        top.shapes(layout.layer(number, PIN_PURPOSE)).insert(pin)
+
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    box = top.dbbox()
+    return box
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Place and route the bioamp OTA core from its sizes.")
+    parser.add_argument("--sizes", default="design/sky130/sizes.toml")
+    parser.add_argument("--devices", default="build/sky130/devices")
+    parser.add_argument("--out", default="build/sky130/bioamp_ota.gds")
+    args = parser.parse_args(argv)
+
+    try:
+        sizes = load(args.sizes)
+    except SizesError as error:
+        print(f"place_route: {error}", file=sys.stderr)
+        return 2
+
+    global db
+    import klayout.db as db
+
+    try:
+        box = draw(sizes, args.devices, args.out)
+    except (LayoutError, PlacementError) as error:
+        print(f"place_route: {error}", file=sys.stderr)
+        return 1
+    print(f"place_route: wrote {args.out}, {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
