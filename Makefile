@@ -25,6 +25,29 @@ $(BUILD)/bioamp_ota.spice: circuits/$(KIT)/bioamp_ota.sch design/$(KIT)/sizes.to
 	$(PACKAGE) netlist --kit $(KIT) $(BUILD)/xschem/bioamp_ota.spice $@
 
 # ------------------------------------------------------------------------
+# Layouts
+# ------------------------------------------------------------------------
+
+LAYOUT  := layout/$(KIT)
+DEVICES := $(BUILD)/devices
+SIZES   := design/$(KIT)/sizes.toml
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(KIT)A/libs.tech/magic/$(KIT)A.magicrc
+
+layout: $(BUILD)/bioamp_ota.gds
+
+$(DEVICES)/units.txt: $(SIZES) $(LAYOUT)/units.py src/cesta_noise/sizes.py
+	PYTHONPATH=src $(PYTHON) $(LAYOUT)/units.py --sizes $(SIZES) --out $@
+
+$(DEVICES)/devices.log: $(DEVICES)/units.txt $(LAYOUT)/devices.tcl
+	test -n "$(PDK_ROOT)" || { echo "set PDK_ROOT to the folder that holds $(KIT)A"; exit 1; }
+	rm -f $(DEVICES)/*.gds
+	UNITS=$< DEVICES=$(DEVICES) $(MAGIC) $(LAYOUT)/devices.tcl > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+$(BUILD)/bioamp_ota.gds: $(DEVICES)/devices.log $(SIZES) $(wildcard $(LAYOUT)/*.py)
+	PYTHONPATH=src $(PYTHON) $(LAYOUT)/place_route.py --sizes $(SIZES) --devices $(DEVICES) --out $@
+
+# ------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------
 

@@ -108,6 +108,8 @@ CONTACT_PITCH = nm(0.51)
 WELL_OVER_TAP = nm(0.5)
 WELL_TO_RING  = nm(1.0)    # n-well edge to a p+ ring
 RING_TO_RING  = nm(1.0)
+STRIP_TAP     = nm(0.45)   # tap strip between unit columns
+STRIP_LI      = nm(0.33)
 BLOCK_GAP     = nm(3.0)
 
 SPACING = {"met1": nm(0.14), "met2": nm(0.14), "met3": nm(0.3), "met4": nm(0.3)}
@@ -383,6 +385,37 @@ def draw_ring(ring):
             + [("licon", box, None) for box in contacts] + [("mcon", box, None) for box in contacts])
 
 
+def column_gaps(rows):
+    """Mid-points of the gaps between unit columns, the same in every row."""
+    gaps = None
+    for row in rows:
+        boxes = sorted((slot.unit.box.transformed(slot.trans) for slot in row.slots), key=lambda box: box.left)
+        found = [(left.right + right.left) // 2 // GRID * GRID for left, right in zip(boxes, boxes[1:])]
+        if gaps is not None and found != gaps:
+            raise LayoutError("rows of one block must share their column gaps")
+        gaps = found
+    return gaps
+
+
+def tap_strips(ring, gaps):
+    """Contacted tap strips from the ring's lower side to its upper side, one in each column gap.
+
+    Tall units would otherwise hold diffusion more than 15 um from a tap (LU.2, LU.3).
+    """
+    implant = "nsdm" if ring.kind == "n" else "psdm"
+    bottom, top = ring.box.bottom, ring.box.top
+    shapes = []
+    for x in gaps:
+        strip = db.Box(x - STRIP_TAP // 2, bottom, x + STRIP_TAP // 2, top)
+        shapes += [("tap", strip, None), (implant, strip.enlarged(IMPLANT_OVER, 0), None),
+                   ("li", db.Box(x - STRIP_LI // 2, bottom, x + STRIP_LI // 2, top), None)]
+        y = bottom + RING_TAP // 2 + nm(0.5)
+        while y <= top - RING_TAP // 2 - nm(0.5):
+            shapes.append(("licon", square(db.Point(x, y), CONTACT), None))
+            y += CONTACT_PITCH
+    return shapes
+
+
 def ring_stack(point, net, to_met4=False):
     """Vias from a ring's met1 to met3, or on to met4, at one point."""
     shapes = [("via1", square(point, VIA1), net), ("met2", square(point, STACK_PAD), net), ("via2", square(point, VIA2), net)]
@@ -454,6 +487,8 @@ def build_block(block):
         rise = offset - half
         ring.box = db.Box(-offset, -rise, offset, top + rise)
         shapes += draw_ring(ring)
+        if ring is first:
+            shapes += tap_strips(ring, column_gaps(rows))
         outline += ring.box.enlarged(RING_TAP // 2 + IMPLANT_OVER, RING_TAP // 2 + IMPLANT_OVER)
         if ring.kind == "n":
             well = ring.box.enlarged(RING_TAP // 2 + WELL_OVER_TAP, RING_TAP // 2 + WELL_OVER_TAP)
