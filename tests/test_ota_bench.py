@@ -27,7 +27,7 @@ def bench_log(skip=None, garble=None, sweep=LEVELS):
     lines = [f"{name} = {garble[1] if garble and garble[0] == name else value}"
              for name, value in SCALARS.items() if name != skip]
     for path in UNITS:
-        for quantity in ("gm", "gmbs", "gds"):
+        for quantity in otabench.UNIT_QUANTITIES:
             lines.append(f"@{path}[{quantity}] = 1e-06")
     lines += [f"sweep_point = {level} 67.0 0.85" for level in sweep]
     return "\n".join(lines) + "\n"
@@ -129,8 +129,267 @@ def test_broken_series_string_fails():
         otabench.read_roles(netlist)
 
 
-def test_tt_bench_agrees_with_hand_check(tmp_path):
+# ------------------------------------------------------------------------
+# Noise groups
+# ------------------------------------------------------------------------
+
+PFET = "msky130_fd_pr__pfet_01v8"
+
+
+def contribution(total, flicker, thermal):
+    return {"total": total, "1overf": flicker, "id": thermal}
+
+
+def made_up_devices():
+    return {
+        f"m.xota.xm1.xu0.{PFET}":   contribution(5.0, 4.0, 3.0),
+        f"m.xota.xm2.xu0.{PFET}":   contribution(5.0, 4.0, 3.0),
+        f"m.xota.xm3.xu0_0.{NMOS}": contribution(3.0, 2.0, 1.0),
+        f"m.xota.xm8.xu0_0.{PFET}": contribution(2.0, 1.0, 1.0),
+        f"m.xota.xm10.xu0.{PFET}":  contribution(1.0, 0.0, 1.0),
+    }
+
+
+def test_group_shares_of_made_up_devices():
+    devices = made_up_devices()
+    total = math.sqrt(25 + 25 + 9 + 4 + 1)
+    figures = otabench.group_noise(devices, total, expected=list(devices))
+    assert figures["share_pair_flicker"] == pytest.approx(32 / 64)
+    assert figures["share_pair_thermal"] == pytest.approx(18 / 64)
+    assert figures["share_nmirror_flicker"] == pytest.approx(4 / 64)
+    assert figures["share_pmirror_thermal"] == pytest.approx(1 / 64)
+    assert figures["share_tail_bias_flicker"] == 0.0
+    assert figures["pair_flicker_fraction"] == pytest.approx(32 / 37)
+    assert figures["group_power_error"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["largest_noise_group"] == "pair"
+
+
+@pytest.mark.parametrize("path", [f"m.xota.xm11.xu0.{PFET}", "r.xbias.r1", f"m.xdut.xm1.xu0.{PFET}"])
+def test_device_outside_every_group_fails(path):
+    devices = made_up_devices()
+    devices[path] = contribution(1.0, 0.5, 0.5)
+    with pytest.raises(BenchError, match="fits no device group"):
+        otabench.group_noise(devices, 10.0)
+
+
+@pytest.mark.parametrize("part", ["total", "1overf", "id"])
+def test_missing_contribution_vector_fails(part):
+    devices = made_up_devices()
+    del devices[f"m.xota.xm3.xu0_0.{NMOS}"][part]
+    with pytest.raises(BenchError, match="missing"):
+        otabench.group_noise(devices, 10.0)
+
+
+def test_missing_expected_device_fails():
+    devices = made_up_devices()
+    expected = [*devices, f"m.xota.xm9.xu1.{PFET}"]
+    with pytest.raises(BenchError, match="xm9"):
+        otabench.group_noise(devices, 10.0, expected=expected)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_group_in_both_orders(order):
+    devices = {f"m.xota.xm5.xu0_0.{NMOS}": contribution(3.0, 2.0, 2.0),
+               f"m.xota.xm7.xu0_0.{PFET}": contribution(2.9, 2.0, 2.0)}
+    devices = dict(list(devices.items())[::order])
+    assert otabench.group_noise(devices, 5.0)["largest_noise_group"] == "nmirror"
+
+
+NOISE_LOG = f"""inoise_total = 4.3e-06
+onoise_total = 5.0e-03
+onoise_total.m.xota.xm1.xu0.{PFET} = 3.0e-03
+onoise_total.m.xota.xm1.xu0.{PFET}.1overf = 2.8e-03
+onoise_total.m.xota.xm1.xu0.{PFET}.id = 1.0e-03
+onoise_total.m.xota.xm1.xu0.{PFET}.rbpb = 1.0e-07
+"""
+
+
+def test_contributions_are_read():
+    total, devices = otabench.parse_contributions(NOISE_LOG)
+    assert total == 5e-3
+    assert devices[f"m.xota.xm1.xu0.{PFET}"] == {"total": 3e-3, "1overf": 2.8e-3, "id": 1e-3,
+                                                  "rbpb": 1e-7}
+
+
+def test_missing_total_output_noise_fails():
+    with pytest.raises(BenchError, match="onoise_total"):
+        otabench.parse_contributions(NOISE_LOG.replace("onoise_total = 5.0e-03\n", ""))
+
+
+def test_garbled_contribution_fails():
+    with pytest.raises(BenchError, match="1overf"):
+        otabench.parse_contributions(NOISE_LOG.replace("2.8e-03", "2.8e-0x"))
+
+
+# ------------------------------------------------------------------------
+# Input-referred noise
+# ------------------------------------------------------------------------
+
+def decade_grid(per_decade=20, low=1.0, decades=3):
+    return [low * 10 ** (k / per_decade) for k in range(per_decade * decades + 1)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flat_and_flicker_densities_integrate_to_closed_form(order):
+    grid = decade_grid()[::order]
+    flat = otabench.integrate_density([(f, 4e-16) for f in grid])
+    flicker = otabench.integrate_density([(f, 1e-12 / f) for f in grid])
+    assert flat == pytest.approx(4e-16 * 999.0, rel=1e-3)
+    assert flicker == pytest.approx(1e-12 * math.log(1000.0), rel=1e-3)
+
+
+def test_zero_density_fails():
+    with pytest.raises(BenchError, match="cannot be integrated"):
+        otabench.integrate_density([(1.0, 1e-16), (2.0, 0.0)])
+
+
+def test_input_noise_divides_by_the_gain_at_each_frequency():
+    grid = decade_grid()
+    ac_points = [(f, 20 * math.log10(1000.0 / f), -90.0) for f in decade_grid(10, 0.1, 5)]
+    noise_points = [(f, 1e-6 * 1000.0 / f, 0.0) for f in grid]
+    figures = otabench.input_noise(noise_points, ac_points)
+    assert figures["noise_in_uvrms"] == pytest.approx(1e-6 * math.sqrt(999.0) * 1e6, rel=1e-3)
+    assert figures["noise_in_1hz_nv"] == pytest.approx(1000.0, rel=1e-6)
+    assert figures["noise_in_1000hz_nv"] == pytest.approx(1000.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("grid", [decade_grid(20)[:-1], decade_grid(20, 1.01),
+                                  [10 ** (3 * k / 59) for k in range(60)]])
+def test_noise_run_outside_the_band_or_too_coarse_fails(grid):
+    with pytest.raises(BenchError, match="noise run"):
+        otabench.check_band(grid)
+
+
+def test_noise_run_at_the_point_limit_passes():
+    otabench.check_band(decade_grid(20))
+
+
+@pytest.mark.parametrize("value, passes", [(1.019, True), (1.021, False), (0.981, True), (0.979, False)])
+def test_agreement_just_inside_and_past_the_limit(value, passes):
+    if passes:
+        otabench.check_agreement(value, 1.0, 0.02, "made-up")
+    else:
+        with pytest.raises(BenchError, match="made-up"):
+            otabench.check_agreement(value, 1.0, 0.02, "made-up")
+
+
+def test_garbled_noise_point_fails():
+    with pytest.raises(BenchError, match="noise_point"):
+        otabench.parse_points("noise_point = 1 2e-6\n", "noise_point", 3)
+
+
+def test_missing_noise_points_fail():
+    with pytest.raises(BenchError, match="no noise_point"):
+        otabench.parse_points("ac_point = 1 60 0\n", "noise_point", 3)
+
+
+# ------------------------------------------------------------------------
+# Loop figures
+# ------------------------------------------------------------------------
+
+def two_pole_points(sign=0.0, gain=2000.0, dominant=150.0, second=20e3):
+    points = []
+    for f in decade_grid(50, 0.1, 8):
+        response = gain / ((1 + 1j * f / dominant) * (1 + 1j * f / second))
+        phase = math.degrees(math.atan(f / dominant) + math.atan(f / second))
+        points.append((f, 20 * math.log10(abs(response)), sign - phase))
+    return points
+
+
+def exact_crossing(level_db, gain=2000.0, dominant=150.0, second=20e3):
+    low, high = 1.0, 1e7
+    for _ in range(200):
+        f = math.sqrt(low * high)
+        magnitude = gain / math.hypot(1, f / dominant) / math.hypot(1, f / second)
+        low, high = (f, high) if 20 * math.log10(magnitude) > level_db else (low, f)
+    return f, 180.0 - math.degrees(math.atan(f / dominant) + math.atan(f / second))
+
+
+@pytest.mark.parametrize("sign", [0.0, 180.0, -180.0])
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_figures_of_a_two_pole_response(sign, order):
+    figures = otabench.loop_figures(two_pole_points(sign)[::order])
+    for level, f_key, pm_key in ((40.0, "f_40db_hz", "pm_40db_deg"), (0.0, "f_unity_hz", "pm_unity_deg")):
+        frequency, margin = exact_crossing(level)
+        assert figures[f_key] == pytest.approx(frequency, rel=2e-3)
+        assert figures[pm_key] == pytest.approx(margin, abs=0.2)
+    assert figures["f_phase_135_hz"] == pytest.approx(20e3, rel=0.02)
+
+
+def test_low_frequency_phase_far_from_either_sign_fails():
+    with pytest.raises(BenchError, match="low-frequency phase"):
+        otabench.loop_figures(two_pole_points(sign=90.0))
+
+
+def test_gain_below_the_loop_gain_fails():
+    with pytest.raises(BenchError, match="below 40 dB"):
+        otabench.loop_figures(two_pole_points(gain=99.0))
+
+
+# ------------------------------------------------------------------------
+# Mirror poles by hand
+# ------------------------------------------------------------------------
+
+def test_diode_conductance_of_one_unit():
+    unit = {"gm": 2e-6, "gmbs": 5e-7, "gds": 1e-8}
+    assert otabench.diode_conductance([unit]) == pytest.approx(2.01e-6)
+
+
+def test_diode_conductance_of_two_units():
+    bottom = {"gm": 1e-6, "gmbs": 2e-7, "gds": 3e-6}
+    top = {"gm": 2e-6, "gmbs": 4e-7, "gds": 1e-8}
+    # i = gm1 + gds1 n = gm2 (1 - n) - gmbs2 n + gds2 (1 - n), with n the middle node
+    middle = (top["gm"] + top["gds"] - bottom["gm"]) / (bottom["gds"] + top["gm"] + top["gmbs"] + top["gds"])
+    expected = bottom["gm"] + bottom["gds"] * middle
+    assert otabench.diode_conductance([bottom, top]) == pytest.approx(expected)
+
+
+def test_single_mirror_pole_gives_its_own_phase_point():
+    assert otabench.mirror_phase_point(1e4, 1e4, 1e12) == pytest.approx(1e4, rel=1e-3)
+
+
+# ------------------------------------------------------------------------
+# Notes on the corners
+# ------------------------------------------------------------------------
+
+def noisy(rms, fraction=0.7):
+    return {"noise_in_uvrms": rms, "pair_flicker_fraction": fraction}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noisiest_corner_is_named_in_both_orders(order):
+    budget = otabench.OTA_NOISE_UVRMS
+    results = dict(list({"tt": noisy(budget - 0.01), "ff_hot": noisy(budget + 0.01)}.items())[::order])
+    notes = otabench.noise_notes(results)
+    assert len(notes) == 1 and "ff_hot" in notes[0]
+
+
+def test_corners_inside_every_limit_give_no_note():
+    assert otabench.noise_notes({"tt": noisy(otabench.OTA_NOISE_UVRMS - 0.01, 0.60)}) == []
+
+
+def test_pair_flicker_share_just_below_the_limit_is_named():
+    notes = otabench.noise_notes({"tt": noisy(4.0), "ss_cold": noisy(4.0, 0.599)})
+    assert len(notes) == 1 and "ss_cold" in notes[0]
+
+
+# ------------------------------------------------------------------------
+# Bench at tt
+# ------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def tt_result(tmp_path_factory):
     subprocess.run(["make", "netlist", "KIT=sky130"], cwd=ROOT, check=True, capture_output=True)
-    result = otabench.run(ROOT, tmp_path, ["tt"])["tt"]
-    assert math.isfinite(result["a_ol_db"])
-    assert abs(result["a_ol_db"] - result["hand_a_ol_db"]) <= 1.5
+    return otabench.run(ROOT, tmp_path_factory.mktemp("ota_bench"), ["tt"])["tt"]
+
+
+def test_tt_bench_agrees_with_hand_check(tt_result):
+    assert math.isfinite(tt_result["a_ol_db"])
+    assert abs(tt_result["a_ol_db"] - tt_result["hand_a_ol_db"]) <= 1.5
+
+
+def test_tt_noise_is_held_by_the_pair_and_by_ngspice(tt_result):
+    assert tt_result["pair_flicker_fraction"] >= 0.60
+    assert abs(tt_result["noise_in_uvrms"] / tt_result["noise_in_ngspice_uvrms"] - 1) <= 0.02
+    assert abs(tt_result["group_power_error"]) <= 0.01
+    assert 60.0 <= tt_result["pm_40db_deg"] <= 90.0

@@ -88,9 +88,9 @@ foreach dev $bias_strings
 end
 print i_tail i_branch_y i_branch_out i_bias
 
-* output stack units
-foreach dev $stack_units
-  print @\{$dev\}[gm] @\{$dev\}[gmbs] @\{$dev\}[gds]
+* mirror units
+foreach dev $mirror_units
+  print @\{$dev\}[gm] @\{$dev\}[gmbs] @\{$dev\}[gds] @\{$dev\}[cgg]
 end
 
 * open-loop response
@@ -98,6 +98,30 @@ ac dec 20 0.1 1g
 let a_ol_mag_db = db(v(out) / (v(inp) - v(inn)))
 meas ac a_ol_db find a_ol_mag_db at=1
 meas ac ugf_hz when a_ol_mag_db=0
+let a_ol_phase = 180 / pi * cph(v(out) / (v(inp) - v(inn)))
+let point = 0
+while point < length(frequency)
+  let f_point = real(frequency[point])
+  let m_point = a_ol_mag_db[point]
+  let p_point = a_ol_phase[point]
+  echo ac_point = $&f_point $&m_point $&p_point
+  let point = point + 1
+end
+
+* noise from the differential source
+* inoise_total takes the gain of each segment at its upper end, so the
+* grid is fine enough to keep that error below 1 percent here
+noise v(out) vid dec 100 1 1000 1
+print all
+setplot noise1
+let point = 0
+while point < length(frequency)
+  let f_point = real(frequency[point])
+  let out_point = onoise_spectrum[point]
+  let in_point = inoise_spectrum[point]
+  echo noise_point = $&f_point $&out_point $&in_point
+  let point = point + 1
+end
 
 * common-mode window
 foreach level $window_vcm
