@@ -112,6 +112,8 @@ STRIP_TAP     = nm(0.45)   # tap strip between unit columns
 STRIP_LI      = nm(0.33)
 BLOCK_GAP     = nm(3.0)
 
+BESIDE        = nm(1.0)    # metal this close to an input counts as its neighbour
+
 SPACING = {"met1": nm(0.14), "met2": nm(0.14), "met3": nm(0.3), "met4": nm(0.3)}
 
 
@@ -611,8 +613,10 @@ def stack_blocks(blocks):
                         shapes.append(("via3", square(db.Point(nm(x), track.y), VIA3), track.net))
 
         # outer rings join their net's trunks where these cross the ring's lower side
-        for ring in block.rings[1:]:
+        block.box = block.box.transformed(shift)
+        for ring in block.rings:
             ring.box = ring.box.transformed(shift)
+        for ring in block.rings[1:]:
             for x in TRUNKS.get(ring.net, ()):
                 point = db.Point(nm(x), ring.box.bottom)
                 shapes += ring_stack(point, ring.net, to_met4=True)
@@ -649,13 +653,10 @@ def spacing_faults(shapes):
     """Places where metal of two different nets comes closer than its minimum spacing."""
     faults = []
     for layer, spacing in SPACING.items():
-        regions = {}
-        for kind, shape, net in shapes:
-            if kind == layer and net is not None:
-                regions.setdefault(net, db.Region()).insert(shape)
+        regions = net_regions(shapes, layer)
         nets = sorted(regions)
         for index, net in enumerate(nets):
-            grown = regions[net].merged().sized(spacing - 1)
+            grown = regions[net].sized(spacing - 1)
             for other in nets[index + 1:]:
                 touch = grown & regions[other]
                 if not touch.is_empty():
@@ -663,20 +664,55 @@ def spacing_faults(shapes):
     return faults
 
 
+def net_regions(shapes, layer):
+    regions = {}
+    for kind, shape, net in shapes:
+        if kind == layer and net is not None:
+            regions.setdefault(net, db.Region()).insert(shape)
+    return {net: region.merged() for net, region in regions.items()}
+
+
+def input_faults(shapes, centre):
+    """INN and INP must be images of each other turned about the pair's centre, with like neighbours and none of OUT or VDD."""
+    turn = db.Trans(2, False, 2 * centre.x, 2 * centre.y)
+    swap = {"INN": "INP", "INP": "INN", "X1": "X2", "X2": "X1"}
+    faults = []
+    for layer in ("met1", "via1", "met2", "via2", "met3", "via3", "met4"):
+        regions = net_regions(shapes, layer)
+        inn, inp = regions.get("INN", db.Region()), regions.get("INP", db.Region())
+        if not (inn.transformed(turn) ^ inp).is_empty():
+            faults.append(f"{layer}: INP is not INN turned about the pair's centre")
+        if layer.startswith("via"):
+            continue
+        beside = {}
+        for name, region in (("INN", inn), ("INP", inp)):
+            grown = region.sized(BESIDE)
+            beside[name] = {net for net, other in regions.items() if net != name and not (grown & other).is_empty()}
+        for name in ("OUT", "VDD"):
+            if name in beside["INN"] | beside["INP"]:
+                faults.append(f"{layer}: {name} runs beside an input")
+        if {swap.get(net, net) for net in beside["INN"]} != beside["INP"]:
+            faults.append(f"{layer}: INN runs beside {sorted(beside['INN'])} but INP beside {sorted(beside['INP'])}")
+    return faults
+
+
 def draw(sizes, devices_dir, out):
     layout = db.Layout()
     layout.dbu = 0.001
-    cells = {}
+    cells, read = {}, {}
     for role, name in unit_cells(sizes).items():
-        cells[role] = read_unit(layout, devices_dir, name) if name not in [cell.name for cell in cells.values()] else \
-            next(cell for cell in cells.values() if cell.name == name)
+        if name not in read:
+            read[name] = read_unit(layout, devices_dir, name)
+        cells[role] = read[name]
 
     blocks = blocks_of(sizes, cells)
     shapes, slots, points = stack_blocks(blocks)
     shapes += trunks(points)
     faults = spacing_faults(shapes)
+    pair = next(block for block in blocks if block.name == "pair")
+    faults += input_faults(shapes, pair.box.center())
     if faults:
-        raise LayoutError("metal of different nets too close:\n  " + "\n  ".join(faults[:20]))
+        raise LayoutError("routing faults:\n  " + "\n  ".join(faults[:20]))
 
     top = layout.create_cell(TOP)
     for slot in slots:
