@@ -77,6 +77,31 @@ held by the servo. A step passes when the gain is at least 62 dB (the open-loop 
 budget of the design) and OUT is within 10 mV of 0.85 V. The window is the run of
 passing steps that holds the nominal VCM of 0.4 V.
 
+The noise analysis runs at the nominal operating point, from the differential source
+VID to OUT, from 1 Hz to 1 kHz at 100 points a decade, and gives the integrated noise of
+every device. The input-referred density is the output density divided by the magnitude
+of A_OL at each frequency, where A_OL comes from the AC analysis of the same run. The
+runner integrates the square of this density over the band, with a power law between
+adjacent points, to give the input-referred rms. The integrated input noise of ngspice
+(``inoise_total``) takes the gain of each segment at its upper frequency, so it reads high
+where the gain falls within the band. The open-loop gain of the core falls by 17 dB
+between 1 Hz and 1 kHz, and at 20 points a decade ``inoise_total`` came out 3% above the
+per-frequency figure at tt. At 100 points a decade the two agree within 0.7% at every
+corner, and the runner stops with an error when they differ by more than 2%.
+
+Each device is assigned to a noise group by its instance in the OTA. M1 and M2 form the
+input pair, M3 to M6 the NMOS mirror, M7 and M8 the PMOS mirror, and M9 and M10 the tail
+and bias. A contributor outside these instances stops the runner, and so does a unit of
+the OTA netlist without its total, flicker (``1overf``) and thermal (``id``) contributions.
+The power of a group is the sum of the squared totals of its units, and the group
+powers must add up to the square of ``onoise_total`` within 1%.
+
+The loop figures come from the AC analysis, which runs from 0.1 Hz to 1 GHz at 20 points
+a decade. The phase is taken relative to the phase at 0.1 Hz rounded to 0 or 180 degrees,
+so the phase margin is 180 degrees plus this relative phase at the crossover, for either
+sign of the gain. The block closes its loop around the core with a feedback factor of
+about 1/100, so its loop crossover is where the magnitude of A_OL falls to 40 dB.
+
 The figures below were made by ``make ota-bench KIT=sky130``, which writes
 ``build/sky130/ota_bench/results.toml`` and keeps the ngspice log of each corner.
 
@@ -240,8 +265,7 @@ The node voltages of the same operating point are listed in volts.
 The tail has the least headroom at the cold corners, where its source-drain voltage is
 0.195 V (ss_cold) and 0.168 V (sf_cold). Its current there is 6 to 7% below twice the
 reference, against 3% at tt. The unity-gain frequency is well below gm/(2 pi C_L) =
-349 kHz at tt, so a pole inside the OTA core lies below it. The phase margin was not
-measured.
+349 kHz at tt, so a pole inside the OTA core lies below it (see section 6).
 
 4. Hand check at tt
 -------------------
@@ -277,3 +301,235 @@ degenerate the top unit's source.
 
 The hand check and the simulation agree within 0.04 dB. The tt test of the bench
 runner requires agreement within 1.5 dB, which catches an error of a factor of 2.
+
+5. Noise
+--------
+
+The noise row of the specification allows 6 uVrms at the input of the block from 1 Hz to
+1 kHz. With up to 2.5 uVrms for the pseudo-resistors and up to 1 uVrms for the bias and
+VCM, added in power, 5.36 uVrms remain for the OTA core.
+
+The input-referred noise of the core is listed for the five corners. The rms is the
+runner's per-frequency integral, and the ngspice column is ``inoise_total`` over the same
+band. The densities are in nV/sqrt(Hz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 10 10 10 10
+
+   * - Corner
+     - Input rms (uVrms)
+     - ngspice inoise_total (uVrms)
+     - Density at 1 Hz
+     - Density at 10 Hz
+     - Density at 100 Hz
+     - Density at 1 kHz
+   * - tt
+     - 4.26
+     - 4.28
+     - 1083
+     - 366
+     - 151
+     - 103
+   * - ss_cold
+     - 3.85
+     - 3.87
+     - 1052
+     - 353
+     - 139
+     - 88
+   * - sf_cold
+     - 3.87
+     - 3.89
+     - 1054
+     - 354
+     - 139
+     - 88
+   * - ff_hot
+     - 4.32
+     - 4.35
+     - 1017
+     - 347
+     - 151
+     - 110
+   * - fs_hot
+     - 4.30
+     - 4.33
+     - 1014
+     - 346
+     - 150
+     - 109
+
+The highest figure is 4.32 uVrms at ff_hot, against the core's 5.36 uVrms, so no corner
+comes near the budget. The density at 1 Hz is ten to twelve times the density at 1 kHz,
+and flicker noise dominates the band.
+
+The share of the output noise power from 1 Hz to 1 kHz is listed in percent for each
+group, split into its flicker (F) and thermal (T) parts. The last column is the input
+pair's share of the flicker power of all devices, which the design requires to be at
+least 60%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 9 9 9 9 9 9 9 9 11
+
+   * - Corner
+     - Pair F
+     - Pair T
+     - NMOS mirror F
+     - NMOS mirror T
+     - PMOS mirror F
+     - PMOS mirror T
+     - Tail and bias F
+     - Tail and bias T
+     - Pair share of flicker
+   * - tt
+     - 58.4
+     - 8.5
+     - 17.9
+     - 10.6
+     - 0.6
+     - 3.9
+     - < 0.1
+     - < 0.1
+     - 75.9
+   * - ss_cold
+     - 59.8
+     - 6.8
+     - 19.5
+     - 9.6
+     - 0.7
+     - 3.6
+     - < 0.1
+     - < 0.1
+     - 74.8
+   * - sf_cold
+     - 59.4
+     - 6.9
+     - 19.5
+     - 9.7
+     - 0.7
+     - 3.7
+     - < 0.1
+     - < 0.1
+     - 74.6
+   * - ff_hot
+     - 56.1
+     - 11.4
+     - 16.6
+     - 11.3
+     - 0.6
+     - 4.1
+     - < 0.1
+     - < 0.1
+     - 76.6
+   * - fs_hot
+     - 56.2
+     - 11.2
+     - 16.9
+     - 11.2
+     - 0.5
+     - 4.0
+     - < 0.1
+     - < 0.1
+     - 76.4
+
+The pair holds 75 to 77% of the flicker power at every corner. The NMOS mirror is the
+second contributor, with 28 to 29% of the output power. The tail and bias carry less
+than 0.01%, because their noise reaches both halves of the pair alike. The other noise
+sources of the device model (gate current and parasitic resistances) also carry less
+than 0.01% of the power.
+
+6. Loop response
+----------------
+
+The crossover and phase-margin figures are listed for the five corners. The 40 dB
+columns describe the block's loop, and the phase margin at unity gain describes the core
+as a unity-gain follower, at the unity-gain frequency of section 3. The last two columns give the frequency where the phase has fallen
+45 degrees beyond the 90 degrees of the dominant pole, from the simulation and from the
+hand estimate below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14 14
+
+   * - Corner
+     - 40 dB crossover (kHz)
+     - Phase margin at 40 dB (deg)
+     - Phase margin at unity gain (deg)
+     - 45 degrees excess, simulated (kHz)
+     - 45 degrees excess, hand (kHz)
+   * - tt
+     - 3.39
+     - 80.8
+     - -15.8
+     - 14.4
+     - 11.9
+   * - ss_cold
+     - 3.82
+     - 81.7
+     - -17.6
+     - 17.2
+     - 14.3
+   * - sf_cold
+     - 3.80
+     - 82.0
+     - -17.8
+     - 17.5
+     - 14.6
+   * - ff_hot
+     - 3.35
+     - 79.1
+     - -15.6
+     - 12.8
+     - 10.5
+   * - fs_hot
+     - 3.33
+     - 78.9
+     - -15.1
+     - 12.6
+     - 10.2
+
+At the block's loop gain the phase margin is 79 to 82 degrees. The core is not stable as
+a unity-gain follower, where its phase margin is negative at every corner, so it must
+only be used at a closed-loop gain well above 1.
+
+The unity-gain frequency is far below gm1/(2 pi C_L) because of the poles of the mirror
+nodes X1, X2 and Y. Each node is loaded by the gates of two long series stacks (20 units
+of 4/20 um on X1 and X2, 12 units of 8/20 um on Y), about 11 pF, and is driven only by
+the small-signal conductance of its diode stack. The conductance is solved from the unit
+gm, gmbs and gds printed by the bench, with every gate of the stack on its top drain.
+The capacitance is the sum of ``cgg`` over the units whose gates sit on the node. The
+signal reaches OUT on two paths, directly through X2 and M6, and through X1, M5, Y and
+M8. The hand estimate at tt is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25
+
+   * - Quantity
+     - Value at tt
+   * - Conductance of the M3 diode stack
+     - 1.442 uS
+   * - Gate capacitance on X1 (M3 and M5)
+     - 11.14 pF
+   * - Pole of X1 (and of X2)
+     - 20.6 kHz
+   * - Conductance of the M7 diode stack
+     - 1.299 uS
+   * - Gate capacitance on Y (M7 and M8)
+     - 11.25 pF
+   * - Pole of Y
+     - 18.4 kHz
+   * - 45 degrees of excess phase, hand model of both paths
+     - 11.9 kHz
+   * - 45 degrees of excess phase, simulated
+     - 14.4 kHz
+
+The non-dominant pole is therefore the pole of the NMOS mirror nodes near 20 kHz, and
+the pole of Y on the second path pulls the 45-degree point further down. The hand
+estimate lies 16 to 19% below the simulation at every corner. The sum of ``cgg`` counts
+the whole gate capacitance of each unit, although the inner nodes of the diode stacks
+follow the gate in part, so it probably overstates the load. Above the mirror poles the
+gain falls at 40 dB a decade, and the unity-gain frequency lands near the geometric mean
+of 349 kHz and the simulated 14.4 kHz, which is 71 kHz against the simulated 70.6 kHz.
