@@ -49,13 +49,15 @@ The first table holds DR1 to DR9 with their severity as the review gave it.
      - high
      - Small NMOS mirrors gave 18.8 uVrms, plain L = 20 um mirrors 6.8 uVrms, and a
        quarter-area pair was not caught.
-     - The mirrors are series stacks whose flicker current falls as 1/L^2. In an ngspice
-       exploration of the OTA core, run outside the repository (OUT held at 0.85 V, VCM 0.4 V) the OTA
-       alone gave 3.96 to 4.48 uVrms from 1 Hz to 1 kHz over the five corners, with 75
-       to 77% of the flicker power in the input pair.
-     - Partly. The per-group share is recorded in the OTA report. The noise bench, the
-       agreement groups and the pair_area_quarter fault wait for the whole block
-       (``bioamp_sky130:spec:noise``, ``cesta:fault:pair_area_quarter``).
+     - The mirrors are series stacks whose flicker current falls as 1/L^2. The OTA
+       open-loop bench (``make ota-bench KIT=sky130``, OUT held at 0.85 V, VCM 0.4 V)
+       gives 3.85 to 4.32 uVrms from 1 Hz to 1 kHz for the OTA core over the five
+       corners, referred to the input by the gain at each frequency, with 74.6 to 76.6%
+       of the flicker power in the input pair.
+     - Partly. The per-group shares are in ``doc/bioamp_ota_sky130.rst`` and the 60%
+       share is asserted at tt by ``tests/test_ota_bench.py``. The noise bench of the
+       whole block, the agreement groups and the pair_area_quarter fault wait for the
+       whole block (``bioamp_sky130:spec:noise``, ``cesta:fault:pair_area_quarter``).
    * - DR4
      - high
      - One K and gamma per device kind cannot fit the kit (sky130 nfet alpha = 0.84,
@@ -136,8 +138,9 @@ that was made for it and where it stands.
      - The arithmetic of the case was repeated: the integral of 1.52e-9/(f^2 + 165^2)
        from 1 Hz to 1 kHz is 3.6 uVrms, against 36.8 uVrms for 1.52e-9/f^2 (the case
        quotes 39 uVrms). The case holds.
-     - Not built yet. The noise bench and the sizer must divide by the gain at each
-       frequency (``cesta:case:noise_referral``).
+     - Partly. The OTA core bench already divides the output density by the gain at
+       each frequency before it integrates. The noise bench of the whole block and the
+       sizer are not built yet and must do the same (``cesta:case:noise_referral``).
    * - R2-3
      - A supply drop within the allowed range turns the input pair off for seconds,
        because VCM follows VDD.
