@@ -46,19 +46,14 @@ DEVICES = {
     "M10": ("bias",    "VBP",  "VBP", "VDD"),
 }
 
-# Vertical met4 trunks (x in um) that join each net's tracks across blocks.
-# The pair's nets sit in mirror pairs about x = 0, and TAIL trunks flank INN
-# and INP so that both inputs have the same neighbours.
-TRUNKS = {
-    "TAIL": (-6.0, -2.0, 2.0, 6.0),
-    "INN":  (-4.0,),
-    "INP":  (4.0,),
-    "X1":   (-8.0,),
-    "X2":   (8.0,),
-    "VSS":  (-10.0, 10.0),
-    "Y":    (-12.0,),
-    "OUT":  (12.0,),
-    "VDD":  (-14.0, 14.0),
+# Vertical met4 trunks that join a net's tracks across blocks, as x offsets
+# (um) from the centre of the block they are laid over. The pair's nets sit in
+# mirror pairs about its centre, and TAIL trunks flank INN and INP so that both
+# inputs have the same neighbours.
+TRUNK_OFFSETS = {
+    "pair":    {"TAIL": (-6.0, -2.0, 2.0, 6.0), "INN": (-4.0,), "INP": (4.0,),
+                "X1": (-8.0,), "X2": (8.0,), "VSS": (-10.0, 10.0)},
+    "pmirror": {"Y": (-12.0,), "OUT": (12.0,), "VDD": (-14.0, 14.0)},
 }
 
 # ------------------------------------------------------------------------
@@ -111,6 +106,7 @@ RING_TO_RING  = nm(1.0)
 STRIP_TAP     = nm(0.45)   # tap strip between unit columns
 STRIP_LI      = nm(0.33)
 BLOCK_GAP     = nm(3.0)
+COLUMN_GAP    = nm(12.0)   # room for the TAIL link between the columns
 
 BESIDE        = nm(1.0)    # metal this close to an input counts as its neighbour
 
@@ -224,11 +220,22 @@ class Ring:
 
 @dataclass
 class Block:
-    name:   str
-    items:  list
-    rings:  list
-    shapes: list = field(default_factory=list)
-    box:    object = None
+    name:     str
+    items:    list
+    rings:    list
+    shapes:   list = field(default_factory=list)
+    box:      object = None
+    half:     int = 0      # content half-width
+    outer:    int = 0      # outline half-width
+    centre:   int = 0      # x of the content centre in the top cell
+    trunks:   dict = field(default_factory=dict)   # net: [x in the block's frame]
+
+
+@dataclass
+class Trunk:
+    net:    str
+    x:      int
+    blocks: set = field(default_factory=set)
 
 
 def square(centre, size):
@@ -298,12 +305,12 @@ def drawn_extent(low, high):
     return left, right
 
 
-def net_span(net, pins, ring_sides):
-    xs = [pin.x for pin in pins if pin.net == net] + [nm(x) for x in TRUNKS.get(net, ())] + ring_sides.get(net, [])
+def net_span(net, pins, ring_sides, trunk_x):
+    xs = [pin.x for pin in pins if pin.net == net] + trunk_x.get(net, []) + ring_sides.get(net, [])
     return min(xs), max(xs)
 
 
-def assign_tracks(channel, pins, ring_sides, full_span=None):
+def assign_tracks(channel, pins, ring_sides, trunk_x, full_span=None):
     """Tracks of a channel, level 0 at the bottom: the fixed order if given, else left-edge packing."""
     nets = list(dict.fromkeys(pin.net for pin in pins))
     if channel.order:
@@ -312,14 +319,15 @@ def assign_tracks(channel, pins, ring_sides, full_span=None):
             raise LayoutError(f"the channel order lacks the nets {sorted(missing)}")
         tracks = []
         for level, net in enumerate(channel.order):
-            low, high = net_span(net, pins, ring_sides) if net in nets or net in ring_sides or net in TRUNKS else full_span
+            known = net in nets or net in ring_sides or net in trunk_x
+            low, high = net_span(net, pins, ring_sides, trunk_x) if known else full_span
             low, high = min(low, full_span[0]), max(high, full_span[1])
             tracks.append(Track(net, level, *drawn_extent(low, high)))
         channel.tracks = tracks
         return
 
     ends, tracks = [], []
-    for low, high, net in sorted(net_span(net, pins, ring_sides) + (net,) for net in nets):
+    for low, high, net in sorted(net_span(net, pins, ring_sides, trunk_x) + (net,) for net in nets):
         left, right = drawn_extent(low, high)
         level = next((level for level, end in enumerate(ends) if end + TRACK_SPACE <= left), len(ends))
         if level == len(ends):
@@ -440,13 +448,26 @@ def ring_offsets(rings, half):
     return offsets
 
 
-def build_block(block):
-    """Place, route and ring one block in its own frame, content centred on x = 0 and resting on y = 0."""
+def outline_half(block):
+    """Half-width of the block's outline: its outer ring's implant or n-well."""
+    offset = ring_offsets(block.rings, block.half)[-1]
+    return offset + RING_TAP // 2 + (WELL_OVER_TAP if block.rings[-1].kind == "n" else IMPLANT_OVER)
+
+
+def measure(block):
+    """Rows placed in x, and the block's content and outline half-widths."""
     rows = [item for item in block.items if isinstance(item, Row)]
     for row in rows:
         place_row(row, 0)
-    half = max(max(-slot.unit.box.transformed(slot.trans).left, slot.unit.box.transformed(slot.trans).right)
-               for row in rows for slot in row.slots)
+    block.half = max(max(-slot.unit.box.transformed(slot.trans).left, slot.unit.box.transformed(slot.trans).right)
+                     for row in rows for slot in row.slots)
+    block.outer = outline_half(block)
+
+
+def build_block(block):
+    """Place, route and ring one block in its own frame, content centred on x = 0 and resting on y = 0."""
+    rows = [item for item in block.items if isinstance(item, Row)]
+    half = block.half
     offsets = ring_offsets(block.rings, half)
     first = block.rings[0]
     ring_sides = {first.net: [-offsets[0], offsets[0]]}
@@ -454,7 +475,7 @@ def build_block(block):
     # tracks from x alone
     for index, item in enumerate(block.items):
         if isinstance(item, Channel):
-            assign_tracks(item, neighbour_pins(block, index), ring_sides, (-half, half))
+            assign_tracks(item, neighbour_pins(block, index), ring_sides, block.trunks, (-half, half))
             item.height = channel_height(item)
 
     # rows and channels stacked from the bottom
@@ -470,7 +491,7 @@ def build_block(block):
         previous = item
     top = y
 
-    # wiring
+    # wiring, with the innermost ring joined where its net's tracks cross it
     shapes = []
     for row in rows:
         shapes += row_pins(row)[1]
@@ -483,7 +504,7 @@ def build_block(block):
                 if track.net == first.net:
                     shapes += [shape for x in ring_sides[first.net] for shape in ring_stack(db.Point(x, track.y), track.net)]
 
-    # rings and wells
+    # rings and wells; outer rings join their net's trunks on their lower side
     outline = db.Box()
     for ring, offset in zip(block.rings, offsets):
         rise = offset - half
@@ -491,6 +512,8 @@ def build_block(block):
         shapes += draw_ring(ring)
         if ring is first:
             shapes += tap_strips(ring, column_gaps(rows))
+        else:
+            shapes += [shape for x in block.trunks.get(ring.net, []) for shape in ring_stack(db.Point(x, ring.box.bottom), ring.net, True)]
         outline += ring.box.enlarged(RING_TAP // 2 + IMPLANT_OVER, RING_TAP // 2 + IMPLANT_OVER)
         if ring.kind == "n":
             well = ring.box.enlarged(RING_TAP // 2 + WELL_OVER_TAP, RING_TAP // 2 + WELL_OVER_TAP)
@@ -579,48 +602,87 @@ def pair_block(sizes, cells):
 
 
 def blocks_of(sizes, cells):
-    """The OTA's blocks, bottom to top."""
-    return [single_row_block("nmirror", ["M3", "M4", "M5", "M6"], sizes, cells, "VSS", [Ring("p", "VSS")]),
-            single_row_block("pmirror", ["M7", "M8"], sizes, cells, "VDD", [Ring("n", "VDD")]),
-            single_row_block("tail", ["M9", "M10"], sizes, cells, "VDD", [Ring("n", "VDD")]),
-            pair_block(sizes, cells)]
+    """The OTA's blocks by name."""
+    blocks = [single_row_block("nmirror", ["M3", "M4", "M5", "M6"], sizes, cells, "VSS", [Ring("p", "VSS")]),
+              single_row_block("pmirror", ["M7", "M8"], sizes, cells, "VDD", [Ring("n", "VDD")]),
+              single_row_block("tail", ["M9", "M10"], sizes, cells, "VDD", [Ring("n", "VDD")]),
+              pair_block(sizes, cells)]
+    return {block.name: block for block in blocks}
 
 
 # ------------------------------------------------------------------------
-# Top level
+# Floor plan and trunks
 # ------------------------------------------------------------------------
 
-def stack_blocks(blocks):
-    """Blocks one above the other; returns the shapes in top-level coordinates and the slots placed."""
-    shapes, slots, points = [], [], {}
-    cursor = 0
-    for block in blocks:
+def floorplan_x(blocks):
+    """Block centres in x: the n-mirror across the bottom, the p-mirror and tail in a left
+    column above it, the pair on the right. Returns the x of the TAIL link between the columns."""
+    left = max(blocks["pmirror"].outer, blocks["tail"].outer)
+    pair = blocks["pair"].outer
+    width = max(2 * blocks["nmirror"].outer, 2 * left + COLUMN_GAP + 2 * pair)
+    width = -(-width // (2 * GRID)) * 2 * GRID
+    blocks["nmirror"].centre = 0
+    blocks["pmirror"].centre = blocks["tail"].centre = -(width // 2) + left
+    blocks["pair"].centre = width // 2 - pair
+    return (blocks["pmirror"].centre + left + blocks["pair"].centre - pair) // 2 // GRID * GRID
+
+
+def nets_of(block):
+    nets = {ring.net for ring in block.rings}
+    for index, item in enumerate(block.items):
+        if isinstance(item, Channel):
+            nets |= {pin.net for pin in neighbour_pins(block, index)} | set(item.order or [])
+    return nets
+
+
+def plan_trunks(blocks, link):
+    """Trunks in top-cell x. Each serves every block that holds its net and spans its x; the
+    TAIL link serves the tail block and the pair, which lie in different columns."""
+    plan = [Trunk(net, blocks[name].centre + nm(offset)) for name, table in TRUNK_OFFSETS.items()
+            for net, offsets in table.items() for offset in offsets]
+    for trunk in plan:
+        trunk.blocks = {name for name, block in blocks.items()
+                        if trunk.net in nets_of(block) and abs(trunk.x - block.centre) < block.outer}
+    plan.append(Trunk("TAIL", link, {"tail", "pair"}))
+    for block in blocks.values():
+        block.trunks = {}
+        for trunk in plan:
+            if block.name in trunk.blocks:
+                block.trunks.setdefault(trunk.net, []).append(trunk.x - block.centre)
+    return plan
+
+
+def assemble(blocks):
+    """Blocks built and moved to their places; returns the shapes, the placed slots and the trunks' via points."""
+    link = floorplan_x(blocks)
+    plan_trunks(blocks, link)
+    for block in blocks.values():
         build_block(block)
-        shift = db.Trans(0, cursor - block.box.bottom)
-        cursor += block.box.height() + BLOCK_GAP
-        for kind, shape, net in block.shapes:
-            shapes.append((kind, shape.transformed(shift), net))
+    bottom = blocks["nmirror"].box.height() + BLOCK_GAP
+    places = {"nmirror": 0, "pmirror": bottom, "tail": bottom + blocks["pmirror"].box.height() + BLOCK_GAP, "pair": bottom}
+
+    shapes, slots, points = [], [], {}
+    for name, block in blocks.items():
+        shift = db.Trans(block.centre, places[name] - block.box.bottom)
+        shapes += [(kind, shape.transformed(shift), net) for kind, shape, net in block.shapes]
+        block.box = block.box.transformed(shift)
+        for ring in block.rings:
+            ring.box = ring.box.transformed(shift)
+        for ring in block.rings[1:]:
+            for x in block.trunks.get(ring.net, []):
+                points.setdefault((ring.net, block.centre + x), []).append(ring.box.bottom)
         for item in block.items:
             if isinstance(item, Row):
                 for slot in item.slots:
                     slot.trans = shift * slot.trans
                     slots.append(slot)
-            else:
-                for track in item.tracks:
-                    track.y += shift.disp.y
-                    for x in TRUNKS.get(track.net, ()):
-                        points.setdefault((track.net, nm(x)), []).append(track.y)
-                        shapes.append(("via3", square(db.Point(nm(x), track.y), VIA3), track.net))
-
-        # outer rings join their net's trunks where these cross the ring's lower side
-        block.box = block.box.transformed(shift)
-        for ring in block.rings:
-            ring.box = ring.box.transformed(shift)
-        for ring in block.rings[1:]:
-            for x in TRUNKS.get(ring.net, ()):
-                point = db.Point(nm(x), ring.box.bottom)
-                shapes += ring_stack(point, ring.net, to_met4=True)
-                points.setdefault((ring.net, nm(x)), []).append(point.y)
+                continue
+            for track in item.tracks:
+                track.y += shift.disp.y
+                for x in block.trunks.get(track.net, []):
+                    point = db.Point(block.centre + x, track.y)
+                    points.setdefault((track.net, point.x), []).append(point.y)
+                    shapes.append(("via3", square(point, VIA3), track.net))
     return shapes, slots, points
 
 
@@ -706,11 +768,12 @@ def draw(sizes, devices_dir, out):
         cells[role] = read[name]
 
     blocks = blocks_of(sizes, cells)
-    shapes, slots, points = stack_blocks(blocks)
+    for block in blocks.values():
+        measure(block)
+    shapes, slots, points = assemble(blocks)
     shapes += trunks(points)
     faults = spacing_faults(shapes)
-    pair = next(block for block in blocks if block.name == "pair")
-    faults += input_faults(shapes, pair.box.center())
+    faults += input_faults(shapes, blocks["pair"].box.center())
     if faults:
         raise LayoutError("routing faults:\n  " + "\n  ".join(faults[:20]))
 
