@@ -52,7 +52,7 @@ DEVICES = {
 # inputs have the same neighbours.
 TRUNK_OFFSETS = {
     "pair":    {"TAIL": (-6.0, -2.0, 2.0, 6.0), "INN": (-4.0,), "INP": (4.0,),
-                "X1": (-8.0,), "X2": (8.0,), "VSS": (-10.0, 10.0)},
+                "X1": (-8.0,), "X2": (8.0,)},
     "pmirror": {"Y": (-12.0,), "OUT": (12.0,), "VDD": (-14.0, 14.0)},
 }
 
@@ -106,7 +106,11 @@ RING_TO_RING  = nm(1.0)
 STRIP_TAP     = nm(0.45)   # tap strip between unit columns
 STRIP_LI      = nm(0.33)
 BLOCK_GAP     = nm(3.0)
-COLUMN_GAP    = nm(12.0)   # room for the TAIL link between the columns
+COLUMN_GAP    = nm(12.0)   # room for link trunks between the columns
+TRUNK_PITCH   = nm(2.0)
+JOIN_RISE     = nm(1.0)    # strap above an outer ring's lower corner
+FOLD_RATIO    = 1.25
+LEFT_COLUMN   = ("nmirror", "pmirror", "tail")   # bottom to top
 
 BESIDE        = nm(1.0)    # metal this close to an input counts as its neighbour
 
@@ -229,6 +233,7 @@ class Block:
     outer:    int = 0      # outline half-width
     centre:   int = 0      # x of the content centre in the top cell
     trunks:   dict = field(default_factory=dict)   # net: [x in the block's frame]
+    joins:    list = field(default_factory=list)   # (net, point) where an outer ring meets a trunk
 
 
 @dataclass
@@ -448,6 +453,19 @@ def ring_offsets(rings, half):
     return offsets
 
 
+def outer_ring_join(ring, x):
+    """An outer ring joined to its net's trunk at x: straight up from its lower side where
+    the trunk crosses that side, else by a met3 strap from its nearer vertical side."""
+    if ring.box.left < x < ring.box.right:
+        point = db.Point(x, ring.box.bottom)
+        return point, ring_stack(point, ring.net, True)
+    side = ring.box.left if x < ring.box.left else ring.box.right
+    y = ring.box.bottom + JOIN_RISE
+    strap = db.Box(min(side, x) - TRACK_END, y - TRACK_WIDTH // 2, max(side, x) + TRACK_END, y + TRACK_WIDTH // 2)
+    point = db.Point(x, y)
+    return point, ring_stack(db.Point(side, y), ring.net) + [("met3", strap, ring.net), ("via3", square(point, VIA3), ring.net)]
+
+
 def outline_half(block):
     """Half-width of the block's outline: its outer ring's implant or n-well."""
     offset = ring_offsets(block.rings, block.half)[-1]
@@ -513,7 +531,10 @@ def build_block(block):
         if ring is first:
             shapes += tap_strips(ring, column_gaps(rows))
         else:
-            shapes += [shape for x in block.trunks.get(ring.net, []) for shape in ring_stack(db.Point(x, ring.box.bottom), ring.net, True)]
+            for x in block.trunks.get(ring.net, []):
+                join, more = outer_ring_join(ring, x)
+                shapes += more
+                block.joins.append((ring.net, join))
         outline += ring.box.enlarged(RING_TAP // 2 + IMPLANT_OVER, RING_TAP // 2 + IMPLANT_OVER)
         if ring.kind == "n":
             well = ring.box.enlarged(RING_TAP // 2 + WELL_OVER_TAP, RING_TAP // 2 + WELL_OVER_TAP)
@@ -544,24 +565,48 @@ def chain_nets(device, count, series):
     return nets
 
 
-def single_row_block(name, devices, sizes, cells, supply, rings):
-    """Devices interleaved unit by unit in one row with a dummy at each end, pins up into one channel."""
+def interleaved_block(name, devices, sizes, cells, supply, rings, rows=1):
+    """Devices interleaved unit by unit, a dummy at each row end, pins led up into a channel above each row.
+
+    A second row holds the first row's mirror image, so every device keeps its centroid at
+    the array centre, and each series string runs out along the first row and back along
+    the second.
+    """
     counts = {device: units_of(sizes, device) for device in devices}
     order = interleave(counts)
+    if rows == 2:
+        if any(count % 2 for count in counts.values()):
+            raise LayoutError(f"{name}: two rows need an even unit count for every device, not {counts}")
+        lines = [order[:len(order) // 2], order[len(order) // 2:]]
+    else:
+        lines = [order]
+
+    # string nets in walking order: out along the first row, back along the second
     chains = {device: chain_nets(device, counts[device], sizes.devices[DEVICES[device][0]].series) for device in devices}
-    used = {device: 0 for device in devices}
-    slots = []
-    for unit in row_units(order):
-        if unit.device == DUMMY:
-            neighbour = order[0] if unit.column == 0 else order[-1]
-            slots.append(Slot(cells[DEVICES[neighbour][0]], DUMMY, {"d": supply, "g": supply, "s": supply}))
-            continue
-        drain, source = chains[unit.device][used[unit.device]]
-        used[unit.device] += 1
-        slots.append(Slot(cells[DEVICES[unit.device][0]], unit.device, {"d": drain, "g": DEVICES[unit.device][2], "s": source}))
-    # Long-gate units lie on their side, so the row stays short.
-    rotation = 1 if max(slot.unit.box.width() - slot.unit.box.height() for slot in slots) > 0 else 0
-    return Block(name, [Row(slots, rotation, True), Channel()], rings)
+    walk = [(0, column) for column in range(len(lines[0]))]
+    if rows == 2:
+        walk += [(1, column) for column in reversed(range(len(lines[1])))]
+    used, nets_at = {device: 0 for device in devices}, {}
+    for place in walk:
+        device = lines[place[0]][place[1]]
+        nets_at[place] = chains[device][used[device]]
+        used[device] += 1
+
+    items = []
+    for row, line in enumerate(lines):
+        slots = []
+        for unit in row_units(line):
+            if unit.device == DUMMY:
+                neighbour = line[0] if unit.column == 0 else line[-1]
+                slots.append(Slot(cells[DEVICES[neighbour][0]], DUMMY, {"d": supply, "g": supply, "s": supply}))
+                continue
+            drain, source = nets_at[(row, unit.column - 1)]
+            slots.append(Slot(cells[DEVICES[unit.device][0]], unit.device, {"d": drain, "g": DEVICES[unit.device][2], "s": source}))
+        # Long-gate units lie on their side, so the row stays short. The
+        # second row is turned by 180 degrees, so its strings run leftwards.
+        turn = 1 if max(slot.unit.box.width() - slot.unit.box.height() for slot in slots) > 0 else 0
+        items += [Row(slots, (turn + 2 * row) % 4, True), Channel()]
+    return Block(name, items, rings)
 
 
 def pair_block(sizes, cells):
@@ -602,11 +647,18 @@ def pair_block(sizes, cells):
 
 
 def blocks_of(sizes, cells):
-    """The OTA's blocks by name."""
-    blocks = [single_row_block("nmirror", ["M3", "M4", "M5", "M6"], sizes, cells, "VSS", [Ring("p", "VSS")]),
-              single_row_block("pmirror", ["M7", "M8"], sizes, cells, "VDD", [Ring("n", "VDD")]),
-              single_row_block("tail", ["M9", "M10"], sizes, cells, "VDD", [Ring("n", "VDD")]),
+    """The OTA's blocks by name. The n-mirror folds into two rows where one row would be far wider than the p-mirror."""
+    pmirror = interleaved_block("pmirror", ["M7", "M8"], sizes, cells, "VDD", [Ring("n", "VDD")])
+    nmirror = interleaved_block("nmirror", ["M3", "M4", "M5", "M6"], sizes, cells, "VSS", [Ring("p", "VSS")])
+    for block in (pmirror, nmirror):
+        measure(block)
+    even = all(units_of(sizes, device) % 2 == 0 for device in ("M3", "M4", "M5", "M6"))
+    if even and nmirror.outer > FOLD_RATIO * pmirror.outer:
+        nmirror = interleaved_block("nmirror", ["M3", "M4", "M5", "M6"], sizes, cells, "VSS", [Ring("p", "VSS")], rows=2)
+    blocks = [nmirror, pmirror, interleaved_block("tail", ["M9", "M10"], sizes, cells, "VDD", [Ring("n", "VDD")]),
               pair_block(sizes, cells)]
+    for block in blocks:
+        measure(block)
     return {block.name: block for block in blocks}
 
 
@@ -614,17 +666,14 @@ def blocks_of(sizes, cells):
 # Floor plan and trunks
 # ------------------------------------------------------------------------
 
-def floorplan_x(blocks):
-    """Block centres in x: the n-mirror across the bottom, the p-mirror and tail in a left
-    column above it, the pair on the right. Returns the x of the TAIL link between the columns."""
-    left = max(blocks["pmirror"].outer, blocks["tail"].outer)
+def floorplan_x(blocks, gap):
+    """Block centres in x: the mirrors and the tail in a left column, the pair on the right."""
+    left = max(blocks[name].outer for name in LEFT_COLUMN)
     pair = blocks["pair"].outer
-    width = max(2 * blocks["nmirror"].outer, 2 * left + COLUMN_GAP + 2 * pair)
-    width = -(-width // (2 * GRID)) * 2 * GRID
-    blocks["nmirror"].centre = 0
-    blocks["pmirror"].centre = blocks["tail"].centre = -(width // 2) + left
+    width = -(-(2 * left + gap + 2 * pair) // (2 * GRID)) * 2 * GRID
+    for name in LEFT_COLUMN:
+        blocks[name].centre = -(width // 2) + left
     blocks["pair"].centre = width // 2 - pair
-    return (blocks["pmirror"].centre + left + blocks["pair"].centre - pair) // 2 // GRID * GRID
 
 
 def nets_of(block):
@@ -635,31 +684,68 @@ def nets_of(block):
     return nets
 
 
-def plan_trunks(blocks, link):
-    """Trunks in top-cell x. Each serves every block that holds its net and spans its x; the
-    TAIL link serves the tail block and the pair, which lie in different columns."""
+def shared_nets(blocks):
+    """Nets that the pair shares with the left column; each gets a link trunk between the columns."""
+    left = set().union(*(nets_of(blocks[name]) for name in LEFT_COLUMN))
+    return sorted(left & nets_of(blocks["pair"]))
+
+
+def plan_trunks(blocks, links):
+    """Trunks in top-cell x. Each serves every block that holds its net and spans its x;
+    a link trunk between the columns serves every block that holds its net."""
     plan = [Trunk(net, blocks[name].centre + nm(offset)) for name, table in TRUNK_OFFSETS.items()
             for net, offsets in table.items() for offset in offsets]
     for trunk in plan:
         trunk.blocks = {name for name, block in blocks.items()
                         if trunk.net in nets_of(block) and abs(trunk.x - block.centre) < block.outer}
-    plan.append(Trunk("TAIL", link, {"tail", "pair"}))
+    gap_left = blocks[LEFT_COLUMN[0]].centre + max(blocks[name].outer for name in LEFT_COLUMN)
+    gap_right = blocks["pair"].centre - blocks["pair"].outer
+    middle = (gap_left + gap_right) // 2
+    for index, net in enumerate(links):
+        x = (middle + (2 * index - len(links) + 1) * TRUNK_PITCH // 2) // GRID * GRID
+        plan.append(Trunk(net, x, {name for name, block in blocks.items() if net in nets_of(block)}))
     for block in blocks.values():
         block.trunks = {}
         for trunk in plan:
             if block.name in trunk.blocks:
                 block.trunks.setdefault(trunk.net, []).append(trunk.x - block.centre)
-    return plan
+        local_trunks(block, [trunk.x - block.centre for trunk in plan])
+
+
+def local_trunks(block, taken):
+    """A trunk over the block for each net that reaches more than one of its channels and has none yet."""
+    seen = {}
+    for index, item in enumerate(block.items):
+        if isinstance(item, Channel):
+            for pin in neighbour_pins(block, index):
+                seen.setdefault(pin.net, {}).setdefault(index, []).append(pin.x)
+    taken = list(taken)
+    for net, channels in sorted(seen.items()):
+        if len(channels) < 2 or net in block.trunks:
+            continue
+        xs = [x for found in channels.values() for x in found]
+        start = sum(xs) // len(xs) // GRID * GRID
+        for step in range(400):
+            x = start + (step + 1) // 2 * nm(0.5) * (1 if step % 2 else -1)
+            if all(abs(x - other) >= TRUNK_PITCH for other in taken):
+                break
+        else:
+            raise LayoutError(f"{block.name}: no room for a trunk of {net}")
+        taken.append(x)
+        block.trunks[net] = [x]
 
 
 def assemble(blocks):
     """Blocks built and moved to their places; returns the shapes, the placed slots and the trunks' via points."""
-    link = floorplan_x(blocks)
-    plan_trunks(blocks, link)
+    links = shared_nets(blocks)
+    floorplan_x(blocks, max(COLUMN_GAP, (len(links) + 3) * TRUNK_PITCH))
+    plan_trunks(blocks, links)
     for block in blocks.values():
         build_block(block)
-    bottom = blocks["nmirror"].box.height() + BLOCK_GAP
-    places = {"nmirror": 0, "pmirror": bottom, "tail": bottom + blocks["pmirror"].box.height() + BLOCK_GAP, "pair": bottom}
+    places, y = {"pair": 0}, 0
+    for name in LEFT_COLUMN:
+        places[name] = y
+        y += blocks[name].box.height() + BLOCK_GAP
 
     shapes, slots, points = [], [], {}
     for name, block in blocks.items():
@@ -668,9 +754,9 @@ def assemble(blocks):
         block.box = block.box.transformed(shift)
         for ring in block.rings:
             ring.box = ring.box.transformed(shift)
-        for ring in block.rings[1:]:
-            for x in block.trunks.get(ring.net, []):
-                points.setdefault((ring.net, block.centre + x), []).append(ring.box.bottom)
+        for net, point in block.joins:
+            point = shift * point
+            points.setdefault((net, point.x), []).append(point.y)
         for item in block.items:
             if isinstance(item, Row):
                 for slot in item.slots:
