@@ -52,7 +52,7 @@ DEVICES = {
 # inputs have the same neighbours.
 TRUNK_OFFSETS = {
     "pair":    {"TAIL": (-6.0, -2.0, 2.0, 6.0), "INN": (-4.0,), "INP": (4.0,),
-                "X1": (-8.0,), "X2": (8.0,)},
+                "X1": (-8.0,), "X2": (8.0,), "VSS": (-10.0,)},
     "pmirror": {"Y": (-12.0,), "OUT": (12.0,), "VDD": (-14.0, 14.0)},
 }
 
@@ -108,7 +108,6 @@ STRIP_LI      = nm(0.33)
 BLOCK_GAP     = nm(3.0)
 COLUMN_GAP    = nm(12.0)   # room for link trunks between the columns
 TRUNK_PITCH   = nm(2.0)
-JOIN_RISE     = nm(1.0)    # strap above an outer ring's lower corner
 FOLD_RATIO    = 1.25
 LEFT_COLUMN   = ("nmirror", "pmirror", "tail")   # bottom to top
 
@@ -454,16 +453,11 @@ def ring_offsets(rings, half):
 
 
 def outer_ring_join(ring, x):
-    """An outer ring joined to its net's trunk at x: straight up from its lower side where
-    the trunk crosses that side, else by a met3 strap from its nearer vertical side."""
-    if ring.box.left < x < ring.box.right:
-        point = db.Point(x, ring.box.bottom)
-        return point, ring_stack(point, ring.net, True)
-    side = ring.box.left if x < ring.box.left else ring.box.right
-    y = ring.box.bottom + JOIN_RISE
-    strap = db.Box(min(side, x) - TRACK_END, y - TRACK_WIDTH // 2, max(side, x) + TRACK_END, y + TRACK_WIDTH // 2)
-    point = db.Point(x, y)
-    return point, ring_stack(db.Point(side, y), ring.net) + [("met3", strap, ring.net), ("via3", square(point, VIA3), ring.net)]
+    """An outer ring joined to its net's trunk where the trunk crosses the ring's lower side."""
+    if not ring.box.left < x < ring.box.right:
+        raise LayoutError(f"the {ring.net} trunk at x = {x / 1000:g} um misses its ring")
+    point = db.Point(x, ring.box.bottom)
+    return point, ring_stack(point, ring.net, True)
 
 
 def outline_half(block):
@@ -691,8 +685,11 @@ def shared_nets(blocks):
 
 
 def plan_trunks(blocks, links):
-    """Trunks in top-cell x. Each serves every block that holds its net and spans its x;
-    a link trunk between the columns serves every block that holds its net."""
+    """Trunks in top-cell x, and the link trunks between the columns by net.
+
+    A trunk serves every block that holds its net and spans its x; a link trunk serves the
+    blocks of the left column, and a jumper under the pair joins it to the pair's own trunk.
+    """
     plan = [Trunk(net, blocks[name].centre + nm(offset)) for name, table in TRUNK_OFFSETS.items()
             for net, offsets in table.items() for offset in offsets]
     for trunk in plan:
@@ -701,15 +698,20 @@ def plan_trunks(blocks, links):
     gap_left = blocks[LEFT_COLUMN[0]].centre + max(blocks[name].outer for name in LEFT_COLUMN)
     gap_right = blocks["pair"].centre - blocks["pair"].outer
     middle = (gap_left + gap_right) // 2
+    link_x = {}
     for index, net in enumerate(links):
-        x = (middle + (2 * index - len(links) + 1) * TRUNK_PITCH // 2) // GRID * GRID
-        plan.append(Trunk(net, x, {name for name, block in blocks.items() if net in nets_of(block)}))
+        link_x[net] = (middle + (2 * index - len(links) + 1) * TRUNK_PITCH // 2) // GRID * GRID
+        plan.append(Trunk(net, link_x[net], {name for name in LEFT_COLUMN if net in nets_of(blocks[name])}))
     for block in blocks.values():
         block.trunks = {}
         for trunk in plan:
             if block.name in trunk.blocks:
                 block.trunks.setdefault(trunk.net, []).append(trunk.x - block.centre)
         local_trunks(block, [trunk.x - block.centre for trunk in plan])
+    missing = [net for net in links if net not in blocks["pair"].trunks]
+    if missing:
+        raise LayoutError(f"the pair has no trunk of {missing} for a link to reach")
+    return link_x
 
 
 def local_trunks(block, taken):
@@ -739,15 +741,27 @@ def assemble(blocks):
     """Blocks built and moved to their places; returns the shapes, the placed slots and the trunks' via points."""
     links = shared_nets(blocks)
     floorplan_x(blocks, max(COLUMN_GAP, (len(links) + 3) * TRUNK_PITCH))
-    plan_trunks(blocks, links)
+    link_x = plan_trunks(blocks, links)
     for block in blocks.values():
         build_block(block)
-    places, y = {"pair": 0}, 0
+
+    # The pair sits on a band of jumpers, one for each link, so that no link
+    # track crosses between the columns beside another.
+    band = 2 * TRACK_MARGIN + (len(links) - 1) * TRACK_PITCH if links else 0
+    places, y = {"pair": band}, 0
     for name in LEFT_COLUMN:
         places[name] = y
         y += blocks[name].box.height() + BLOCK_GAP
 
     shapes, slots, points = [], [], {}
+    for index, net in enumerate(links):
+        y = TRACK_MARGIN + index * TRACK_PITCH
+        target = blocks["pair"].centre + min(blocks["pair"].trunks[net])
+        shapes.append(("met3", db.Box(link_x[net] - TRACK_END, y - TRACK_WIDTH // 2, target + TRACK_END, y + TRACK_WIDTH // 2), net))
+        for x in (link_x[net], target):
+            shapes.append(("via3", square(db.Point(x, y), VIA3), net))
+            points.setdefault((net, x), []).append(y)
+
     for name, block in blocks.items():
         shift = db.Trans(block.centre, places[name] - block.box.bottom)
         shapes += [(kind, shape.transformed(shift), net) for kind, shape, net in block.shapes]
