@@ -13,7 +13,7 @@ LAYOUT = ROOT / "layout" / "sky130"
 sys.path.insert(0, str(LAYOUT))
 
 from placement import (DUMMY, PlacementError, Unit, centroid_offset, centroids,  # noqa: E402
-                       common_centroid, interleave, off_centre, with_dummies)
+                       common_centroid, interleave, off_centre, turned_image, with_dummies)
 
 
 def grid(*rows):
@@ -55,6 +55,12 @@ def test_dummies_frame_the_array():
     assert (rows, columns) == (4, 10)
     assert all(unit.device == DUMMY for unit in edge)
     assert not off_centre(framed, "A", "B")
+
+
+def test_turned_array_exchanges_the_devices():
+    assert turned_image(with_dummies(common_centroid(8, 8)), "A", "B")
+    assert not turned_image(common_centroid(6, 6), "A", "B")
+    assert not off_centre(common_centroid(6, 6), "A", "B")
 
 
 def test_unequal_or_odd_pairs_are_refused():

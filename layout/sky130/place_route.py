@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(HERE))
 
 from cesta_noise.sizes import SizesError, load  # noqa: E402
-from placement import DUMMY, PlacementError, common_centroid, interleave, off_centre, row_units, with_dummies  # noqa: E402
+from placement import (DUMMY, PlacementError, common_centroid, interleave, off_centre, row_units,  # noqa: E402
+                       turned_image, with_dummies)
 from units import unit_cells  # noqa: E402
 
 # klayout.db is bound in main(), after the sizes are read, so that a bad sizes
@@ -233,6 +234,7 @@ class Block:
     centre:   int = 0      # x of the content centre in the top cell
     trunks:   dict = field(default_factory=dict)   # net: [x in the block's frame]
     joins:    list = field(default_factory=list)   # (net, point) where an outer ring meets a trunk
+    turned:   bool = False  # turning the block by 180 degrees exchanges its two devices
 
 
 @dataclass
@@ -618,8 +620,9 @@ def pair_block(sizes, cells):
     base = 1 if cell.box.width() > cell.box.height() else 0
 
     # Rows 0 and 2 lead their pins up and are turned by 180 degrees; rows 1
-    # and 3 lead them down. The array is then its own image turned about its
-    # centre with M1 and M2 exchanged, and so is the routing of INN and INP.
+    # and 3 lead them down. With a multiple of four columns the array is then
+    # its own image turned about its centre with M1 and M2 exchanged, and so
+    # is the routing of INN and INP.
     rows = []
     for row in range(4):
         slots = []
@@ -637,7 +640,7 @@ def pair_block(sizes, cells):
     outward_a = [drain_a, drain_b, tail, gate_a, tail, gate_b, tail]
     outward_b = [drain_b, drain_a, tail, gate_b, tail, gate_a, tail]
     items = [rows[0], Channel(order=outward_a[::-1]), rows[1], rows[2], Channel(order=outward_b), rows[3]]
-    return Block("pair", items, [Ring("n", tail), Ring("p", "VSS")])
+    return Block("pair", items, [Ring("n", tail), Ring("p", "VSS")], turned=turned_image(units, "M1", "M2"))
 
 
 def blocks_of(sizes, cells):
@@ -834,15 +837,21 @@ def net_regions(shapes, layer):
     return {net: region.merged() for net, region in regions.items()}
 
 
-def input_faults(shapes, centre):
-    """INN and INP must be images of each other turned about the pair's centre, with like neighbours and none of OUT or VDD."""
+def input_faults(shapes, centre, turned):
+    """INN and INP must have equal metal on every layer, like neighbours and none of OUT or VDD.
+
+    Where the pair's array is its own image turned about its centre, INP must also be
+    exactly INN turned about that centre.
+    """
     turn = db.Trans(2, False, 2 * centre.x, 2 * centre.y)
     swap = {"INN": "INP", "INP": "INN", "X1": "X2", "X2": "X1"}
     faults = []
     for layer in ("met1", "via1", "met2", "via2", "met3", "via3", "met4"):
         regions = net_regions(shapes, layer)
         inn, inp = regions.get("INN", db.Region()), regions.get("INP", db.Region())
-        if not (inn.transformed(turn) ^ inp).is_empty():
+        if inn.area() != inp.area():
+            faults.append(f"{layer}: INN has {inn.area() / 1e6:g} um2 but INP {inp.area() / 1e6:g} um2")
+        if turned and not (inn.transformed(turn) ^ inp).is_empty():
             faults.append(f"{layer}: INP is not INN turned about the pair's centre")
         if layer.startswith("via"):
             continue
@@ -873,7 +882,7 @@ def draw(sizes, devices_dir, out):
     shapes, slots, points = assemble(blocks)
     shapes += trunks(points)
     faults = spacing_faults(shapes)
-    faults += input_faults(shapes, blocks["pair"].box.center())
+    faults += input_faults(shapes, blocks["pair"].box.center(), blocks["pair"].turned)
     if faults:
         raise LayoutError("routing faults:\n  " + "\n  ".join(faults[:20]))
 

@@ -117,6 +117,16 @@ def centroid_offset(units, a, b):
     return ((xa - xb) ** 2 + (ya - yb) ** 2) ** 0.5
 
 
+def turned_image(units, a, b):
+    """True when turning the array by 180 degrees about its centre exchanges a and b."""
+    rows = 1 + max(unit.row for unit in units)
+    columns = 1 + max(unit.column for unit in units)
+    swap = {a: b, b: a}
+    at = {(unit.row, unit.column): unit.device for unit in units}
+    return all(at.get((rows - 1 - row, columns - 1 - column)) == swap.get(device, device)
+               for (row, column), device in at.items())
+
+
 def off_centre(units, a, b, tolerance=1e-9):
     """True when the centroids of a and b do not coincide."""
     return centroid_offset(units, a, b) > tolerance
