@@ -26,8 +26,8 @@ file mkdir $out_dir
 # ------------------------------------------------------------------------
 # One cell for each unit
 # ------------------------------------------------------------------------
-# Each unit is a single finger with no guard ring: wells, taps and guard
-# rings are drawn around whole arrays by place_route.py.
+# Each unit is a single finger without a guard ring, since place_route.py
+# draws the wells, taps and rings around whole arrays.
 
 set count 0
 foreach line $lines {

@@ -505,7 +505,7 @@ def build_block(block):
         previous = item
     top = y
 
-    # wiring, with the innermost ring joined where its net's tracks cross it
+    # wiring and inner ring joins
     shapes = []
     for row in rows:
         shapes += row_pins(row)[1]
@@ -518,7 +518,7 @@ def build_block(block):
                 if track.net == first.net:
                     shapes += [shape for x in ring_sides[first.net] for shape in ring_stack(db.Point(x, track.y), track.net)]
 
-    # rings and wells; outer rings join their net's trunks on their lower side
+    # rings, wells and outer ring joins
     outline = db.Box()
     for ring, offset in zip(block.rings, offsets):
         rise = offset - half
@@ -577,7 +577,7 @@ def interleaved_block(name, devices, sizes, cells, supply, rings, rows=1):
     else:
         lines = [order]
 
-    # string nets in walking order: out along the first row, back along the second
+    # string nets in walking order
     chains = {device: chain_nets(device, counts[device], sizes.devices[DEVICES[device][0]].series) for device in devices}
     walk = [(0, column) for column in range(len(lines[0]))]
     if rows == 2:
@@ -619,8 +619,8 @@ def pair_block(sizes, cells):
     _, drain_b, gate_b, _ = DEVICES["M2"]
     base = 1 if cell.box.width() > cell.box.height() else 0
 
-    # Rows 0 and 2 lead their pins up and are turned by 180 degrees; rows 1
-    # and 3 lead them down. With a multiple of four columns the array is then
+    # Rows 0 and 2 lead their pins up and are turned by 180 degrees, and rows
+    # 1 and 3 lead them down. With a multiple of four columns the array is then
     # its own image turned about its centre with M1 and M2 exchanged, and so
     # is the routing of INN and INP.
     rows = []
@@ -636,7 +636,7 @@ def pair_block(sizes, cells):
         up = row % 2 == 0
         rows.append(Row(slots, (base + 2) % 4 if up else base, up))
 
-    # tracks counted outwards from the active row beside each channel
+    # track orders, outwards from the active rows
     outward_a = [drain_a, drain_b, tail, gate_a, tail, gate_b, tail]
     outward_b = [drain_b, drain_a, tail, gate_b, tail, gate_a, tail]
     items = [rows[0], Channel(order=outward_a[::-1]), rows[1], rows[2], Channel(order=outward_b), rows[3]]
