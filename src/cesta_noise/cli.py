@@ -4,8 +4,9 @@
 import argparse
 import sys
 
-from . import netlist, sizes
+from . import calculator, netlist, sizes
 from .kits import KitError, kit
+from .sources import NoiseError
 
 
 def _netlist(args):
@@ -14,6 +15,11 @@ def _netlist(args):
     if loaded.kit != args.kit:
         raise sizes.SizesError(f"{loaded.path} is for kit {loaded.kit}, not {args.kit}")
     netlist.write(args.schematic, loaded, args.out)
+
+
+def _noise(args):
+    for line in calculator.report(args.case):
+        print(line)
 
 
 def parser():
@@ -26,6 +32,10 @@ def parser():
     command.add_argument("schematic")
     command.add_argument("out")
     command.set_defaults(run=_netlist)
+
+    command = commands.add_parser("noise", help="densities and band rms of a noise case file")
+    command.add_argument("case")
+    command.set_defaults(run=_noise)
     return top
 
 
@@ -33,7 +43,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (KitError, sizes.SizesError, ValueError, OSError) as error:
+    except (KitError, sizes.SizesError, NoiseError, ValueError, OSError) as error:
         print(f"cesta-noise: {error}", file=sys.stderr)
         return 2
     return 0

@@ -7,9 +7,10 @@ amplifier, bioamp. The same block is carried through schematic, layout and sign-
 SKY130 (sky130A) and IHP SG13G2, so that every prediction of the tool is held against a
 signed-off block.
 
-This release builds the OTA core of bioamp (`bioamp_ota`) on sky130: a drawn xschem
-schematic sized from `design/sky130/sizes.toml`, its open-loop testbench, and a layout
-of devices from Magic's generators placed and wired with klayout.db.
+This release holds the noise models of the reference notes with a noise calculator, and
+the OTA core of bioamp (`bioamp_ota`) on sky130: a drawn xschem schematic sized from
+`design/sky130/sizes.toml`, its open-loop testbench, and a layout of devices from
+Magic's generators placed and wired with klayout.db.
 
 ## Set-up
 
@@ -34,13 +35,66 @@ signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pen
 with its reason, and the block is not signed off. The specification is the locked
 `signoff/bioamp_sky130.limits.toml`, included by `signoff/bioamp_sky130.toml`.
 
+## Noise calculator
+
+`cesta-noise noise CASE.toml` prints the output noise of uncorrelated sources, each shaped
+by its own transfer function, as `name = number` lines: the density of each source and of
+the total at every spot frequency (`density_<source>_f<Hz>`, in the output's unit squared
+per hertz), then the rms over the band (`rms_<source>`, `rms_total`). Run it as
+`PYTHONPATH=src python3 -m cesta_noise.cli noise CASE.toml` from a checkout, or as
+`cesta-noise noise CASE.toml` after `pip install .`. Constants are the exact SI values.
+
+A case file is TOML with these keys.
+
+| Key | Meaning |
+| --- | --- |
+| `temperature_k` | temperature in kelvin |
+| `band_hz` | `[f1, f2]`, the band of the rms; `f2` may be `inf`, and `f1` may be 0 when no source is flicker noise |
+| `spot_hz` | frequencies at which densities are printed |
+| `[[source]]` | one table a source, with `name`, `kind`, its parameters and an optional `transfer` |
+
+The kinds and their parameters are the following.
+
+| Kind | Density | Parameters |
+| --- | --- | --- |
+| `resistor` | 4kTR (V²/Hz) | `resistance_ohm` |
+| `resistor_current` | 4kT/R (A²/Hz) | `resistance_ohm` |
+| `channel` | 4kT·γ·gm (A²/Hz) | `gm_s`, `gamma` |
+| `flicker` | K/(Cox·W·L·f^α) (V²/Hz) | `k_v2f`, `cox_f_m2`, `w_m`, `l_m`, optional `alpha` (1) |
+| `shot` | 2qI (A²/Hz) | `current_a` |
+
+`transfer = {gain = G, poles_hz = [...], zeros_hz = [...]}` gives
+H(f) = G·Π(1 + jf/fz)/Π(1 + jf/fp), where a zero at 0 Hz stands for a factor jf. Without
+it a source reaches the output with a gain of 1. Sources are taken as uncorrelated, and a
+source given with `correlated_with` is refused. A bad value, an unknown kind or key, a
+garbled file or a missing file stops the command with a message and no output.
+
+The RC low-pass is the worked example (`tests/cases/rc_lowpass.toml`): 1 kOhm at 300 K
+into 1 nF, whose pole is 1/(2πRC) = 159154.94 Hz.
+
+```toml
+temperature_k = 300.0
+band_hz       = [0.0, inf]
+spot_hz       = [1e3, 159154.94309189535, 1e7]
+
+[[source]]
+name           = "r1"
+kind           = "resistor"
+resistance_ohm = 1e3
+transfer       = {gain = 1.0, poles_hz = [159154.94309189535]}
+```
+
+From 0 Hz to infinity the output noise is kT/C, so `rms_total = 2.035177388e-06` V, the
+square root of kT/C = 4.1419e-12 V². The density at the pole is half of its low-frequency
+value of 1.657e-17 V²/Hz.
+
 ## Repository
 
 The tree follows the flow from sizes to sign-off.
 
 | Path | Contents |
 | --- | --- |
-| `src/cesta_noise/` | the Python package: kits, sizes file, role netlist, command line |
+| `src/cesta_noise/` | the Python package: noise sources, spectrum and band integration, noise calculator, kits, sizes file, role netlist, OTA bench runner, command line |
 | `design/sky130/` | `sizes.toml`, the single source of sizes for schematic and layout |
 | `circuits/` | xschem schematics, symbols and testbenches |
 | `layout/` | Magic Tcl for devices and klayout.db placement and wiring |
