@@ -8,9 +8,9 @@ BUILD   := build/$(KIT)
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile circuits/$(KIT)/xschemrc
 PACKAGE := PYTHONPATH=src $(PYTHON) -m cesta_noise.cli
 
-.PHONY: all netlist layout test signoff clean
+.PHONY: all netlist layout fit fit-build test signoff clean
 
-all: netlist layout
+all: netlist layout fit-build
 
 # ------------------------------------------------------------------------
 # Netlists
@@ -48,13 +48,30 @@ $(BUILD)/bioamp_ota.gds: $(DEVICES)/devices.log $(SIZES) $(wildcard $(LAYOUT)/*.
 	PYTHONPATH=src $(PYTHON) $(LAYOUT)/place_route.py --sizes $(SIZES) --devices $(DEVICES) --out $@
 
 # ------------------------------------------------------------------------
+# Fitted noise constants
+# ------------------------------------------------------------------------
+# `fit` renews the committed fit.toml and its plots; `fit-build` makes the copy that
+# sign-off holds against the committed one.
+
+FIT_SOURCES := $(SIZES) signoff/bioamp_$(KIT).toml signoff/bioamp_$(KIT).limits.toml \
+               $(wildcard src/cesta_noise/*.py)
+
+fit:
+	$(PACKAGE) fit --kit $(KIT) --work $(BUILD)/fit --plots doc/fit --report doc/fit/fit_$(KIT).rst
+
+fit-build: $(BUILD)/fit.toml
+
+$(BUILD)/fit.toml: $(FIT_SOURCES)
+	$(PACKAGE) fit --kit $(KIT) --work $(BUILD)/fit --out $@
+
+# ------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------
 
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: netlist layout
+signoff: all
 	signoff run signoff/bioamp_$(KIT).toml
 
 clean:

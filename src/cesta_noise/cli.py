@@ -4,7 +4,8 @@
 import argparse
 import sys
 
-from . import calculator, netlist, sizes
+from . import calculator, fit, netlist, sizes
+from .ngspice import NgspiceError, corner, corners
 from .kits import KitError, kit
 from .sources import NoiseError
 
@@ -22,6 +23,40 @@ def _noise(args):
         print(line)
 
 
+def _fit(args):
+    kit(args.kit)
+    sizes_path = args.sizes or f"design/{args.kit}/sizes.toml"
+    _, fits = fit.fit_kit(args.kit, sizes_path, args.work or f"build/{args.kit}/fit")
+    fit.write(args.kit, sizes_path, fits, args.out or f"design/{args.kit}/fit.toml")
+    if args.plots:
+        fit.plot(args.kit, fits, args.plots)
+    if args.report:
+        gate = {}
+        if args.kit == "sg13g2":
+            loaded = sizes.load(sizes_path)
+            for name in ("ss_cold", "tt", "ff_hot"):
+                gate[name] = fit.gate_sweep(args.kit, loaded, "pair", corner(args.kit, name),
+                                            f"{args.work or f'build/{args.kit}/fit'}/gate_{name}")
+        with open(args.report, "w") as handle:
+            handle.write(fit.tables(args.kit, sizes_path, fits, gate))
+    largest, smallest = fit.extreme_residuals(fits)
+    print(f"fits = {len(fits)}")
+    print(f"largest_residual = {largest['residual']:.4e}")
+    print(f"smallest_residual = {smallest['residual']:.4e}")
+
+
+def _gate(args):
+    kit(args.kit)
+    loaded = sizes.load(args.sizes or f"design/{args.kit}/sizes.toml")
+    for name in args.corner or [entry.name for entry in corners(args.kit)]:
+        points = fit.gate_sweep(args.kit, loaded, args.role, corner(args.kit, name),
+                                f"{args.work or f'build/{args.kit}/gate'}/{args.role}_{name}")
+        for vgs, ig, drain in points:
+            tag = f"{vgs:.3f}".replace(".", "p")
+            print(f"ig_{args.role}_{name}_vgs{tag} = {ig:.4e}")
+            print(f"id_{args.role}_{name}_vgs{tag} = {drain:.4e}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="cesta-noise", description="Device sizing of biopotential front ends")
     commands = top.add_subparsers(dest="command", required=True)
@@ -33,6 +68,23 @@ def parser():
     command.add_argument("out")
     command.set_defaults(run=_netlist)
 
+    command = commands.add_parser("fit", help="fit K, alpha, gamma and gate current of every role and corner")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--sizes")
+    command.add_argument("--out")
+    command.add_argument("--work")
+    command.add_argument("--plots")
+    command.add_argument("--report")
+    command.set_defaults(run=_fit)
+
+    command = commands.add_parser("gate", help="gate current of a role device against its gate-source voltage")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--role", default="pair", choices=sizes.ROLES)
+    command.add_argument("--corner", action="append")
+    command.add_argument("--sizes")
+    command.add_argument("--work")
+    command.set_defaults(run=_gate)
+
     command = commands.add_parser("noise", help="densities and band rms of a noise case file")
     command.add_argument("case")
     command.set_defaults(run=_noise)
@@ -43,7 +95,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (KitError, sizes.SizesError, NoiseError, ValueError, OSError) as error:
+    except (KitError, sizes.SizesError, NoiseError, NgspiceError, fit.FitError, ValueError, OSError) as error:
         print(f"cesta-noise: {error}", file=sys.stderr)
         return 2
     return 0

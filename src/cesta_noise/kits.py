@@ -17,6 +17,7 @@ class Kit:
     pmos:     str
     nmos:     str
     mim:      str
+    length:   str
 
 
 # ------------------------------------------------------------------------
@@ -26,9 +27,9 @@ class Kit:
 KITS = {
     "sky130": Kit(name="sky130", pdk="sky130A", signoff="sky130", vdd=1.8,
                   pmos="sky130_fd_pr__pfet_01v8", nmos="sky130_fd_pr__nfet_01v8",
-                  mim="sky130_fd_pr__cap_mim_m3_1"),
+                  mim="sky130_fd_pr__cap_mim_m3_1", length=""),
     "sg13g2": Kit(name="sg13g2", pdk="ihp-sg13g2", signoff="ihp-sg13g2", vdd=1.2,
-                  pmos="sg13_lv_pmos", nmos="sg13_lv_nmos", mim="cap_cmim"),
+                  pmos="sg13_lv_pmos", nmos="sg13_lv_nmos", mim="cap_cmim", length="u"),
 }
 
 
