@@ -62,19 +62,26 @@ The first table holds DR1 to DR9 with their severity as the review gave it.
      - high
      - One K and gamma per device kind cannot fit the kit (sky130 nfet alpha = 0.84,
        pfet gamma 0.55 to 0.94).
-     - K, alpha and gamma are to be fitted per device role at the sized operating point
-       and each corner.
-     - Not covered yet. The fit step will cover it (``cesta:fit:sky130``,
-       ``cesta:fit:sg13g2``).
+     - K, alpha and gamma are fitted per device role at the role's operating current and
+       size, at every corner (``cesta-noise fit``, ``design/<kit>/fit.toml``). The sky130
+       NMOS mirror stack fits alpha = 0.84 and the pair alpha = 1.00.
+     - ``tests/test_fit.py`` (the residual limit of 5%, garbled ngspice output, and a
+       second simulation of the sky130 bias device at twice the area within 10%), and
+       the ``[[rebuilt]]`` item of sign-off, which holds each committed ``fit.toml``
+       against a fresh fit. The alternation of fit and sizer waits for the sizer
+       (``cesta:sizer:sky130``, ``cesta:sizer:sg13g2``).
    * - DR5
      - high
      - The drop_four_ktr patch never ran, because the agreement bench imported the
        package from the original tree, and resistor groups fell below the 5% threshold.
      - The package is never installed for the checks. Every command sets
-       ``PYTHONPATH=src`` and runs the copy's own sources. The MOS channel noise will
-       use the thermal kernel of 4kT/R.
-     - Not covered yet. The drop_four_ktr fault and the agreement bench will cover it
-       (``cesta:fault:drop_four_ktr``, ``cesta:noise_models``).
+       ``PYTHONPATH=src`` and runs the copy's own sources. 4kTR, 4kT/R and the MOS
+       channel noise 4kT·gamma·gm all go through one thermal kernel
+       (``cesta_noise.sources.thermal_current``).
+     - Partly. ``tests/test_noise_models.py`` and the ngspice RC cross-check in
+       ``tests/test_noise_ngspice.py`` would catch a lost factor of 4 within 1%. The
+       drop_four_ktr fault and the agreement bench are not built yet
+       (``cesta:fault:drop_four_ktr``, ``bioamp_sky130:spec:noise_model``).
    * - DR6
      - high
      - With the default gmin of 1e-12 S the simulator, not the pseudo-resistor channel
@@ -88,10 +95,14 @@ The first table holds DR1 to DR9 with their severity as the review gave it.
      - high
      - The sg13_lv_pmos gate current of a flicker-sized pair (41 to 161 pA) shifts the
        OTA inputs, raises f_low and adds 39 uVrms of shot noise.
-     - The sizer must model the gate current, its shot noise and the pseudo-resistor
-       drop. The specified device stays.
-     - Not covered yet. The sg13g2 fit and sizer and its benches will cover it
-       (``cesta:fit:sg13g2``, ``cesta:sizer:sg13g2``, ``bioamp_sg13g2:spec:*``).
+     - The first sg13g2 sizes (``doc/sizes_sg13g2.rst``) use 10 um wide units at a low
+       Vsg, and the fit records the gate current of every role at every corner, with the
+       pair's gate current against Vsg (``doc/fit.rst``). The specified device stays.
+       The sizer must still model the gate current, its shot noise and the
+       pseudo-resistor drop.
+     - Partly. The gate current is in ``design/sg13g2/fit.toml``. The sizer and the
+       sg13g2 benches will cover the rest (``cesta:sizer:sg13g2``,
+       ``bioamp_sg13g2:spec:*`` rows).
    * - DR8
      - high
      - The constant-gm current on sg13g2 is 1.9 to 2.0 times its tt value at ff_hot.

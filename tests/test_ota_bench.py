@@ -327,7 +327,7 @@ def test_gain_below_the_loop_gain_fails():
 
 
 # ------------------------------------------------------------------------
-# Mirror poles by hand
+# Mirror pole estimate
 # ------------------------------------------------------------------------
 
 def test_diode_conductance_of_one_unit():

@@ -8,11 +8,11 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import ngspice
 from . import sizes as sizes_file
 
 # ------------------------------------------------------------------------
@@ -38,8 +38,6 @@ PHASE_SIGN_SLACK   = 30.0
 
 BENCH_NAME      = "bioamp_ota_tb"
 OTA_INSTANCE    = "xota"
-LIBRARY         = "sky130A/libs.tech/combined/sky130.lib.spice"
-SPICEINIT       = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 SCALAR_FIGURES = ("v_tail", "v_x1", "v_x2", "v_y", "v_out", "i_vdd", "gm_pair",
                   "i_tail", "i_branch_y", "i_branch_out", "i_bias", "a_ol_db", "ugf_hz")
@@ -168,7 +166,7 @@ def window_levels(vdd):
     return [round(step * VCM_STEP_V, 3) for step in range(count + 1)]
 
 
-def corner_deck(corner, library, options, iref, roles):
+def corner_deck(corner, options, iref, roles):
     """The runner's part of a corner's deck: kit, conditions and probe lists."""
     probes = {
         "pair_units":         [roles["xm2"].path(u) for u in roles["xm2"].units()],
@@ -177,13 +175,13 @@ def corner_deck(corner, library, options, iref, roles):
         "branch_out_strings": [roles["xm6"].path(u) for u in roles["xm6"].tops()],
         "bias_strings":       [roles["xm10"].path(u) for u in roles["xm10"].tops()],
         "mirror_units":       mirror_paths(roles),
-        "window_vcm":         [f"{level:.3f}" for level in window_levels(corner["vdd"])],
+        "window_vcm":         [f"{level:.3f}" for level in window_levels(corner.vdd)],
     }
-    lines = [f"* corner {corner['name']} of the {BENCH_NAME} bench, written by cesta_noise.otabench",
-             f".lib {library} {corner['process']}",
-             f".temp {corner['temp']:g}",
+    lines = [f"* corner {corner.name} of the {BENCH_NAME} bench, written by cesta_noise.otabench",
+             *ngspice.model_lines("sky130", corner),
+             f".temp {corner.temp:g}",
              f".option {options}",
-             f".param vdd={corner['vdd']:g} iref={iref:g} cload={corner['params']['cload']:g}",
+             f".param vdd={corner.vdd:g} iref={iref:g} cload={corner.params['cload']:g}",
              ".control"]
     lines += [f"set {name} = ( {' '.join(values)} )" for name, values in probes.items()]
     lines += [".endc", ""]
@@ -426,7 +424,7 @@ def loop_figures(ac_points, loop_gain_db=LOOP_GAIN_DB):
 
 
 # ------------------------------------------------------------------------
-# Mirror poles by hand
+# Mirror pole estimate
 # ------------------------------------------------------------------------
 
 def diode_conductance(units_bottom_up):
@@ -574,13 +572,13 @@ def netlist_bench(root, out):
     return target
 
 
-def run_corner(corner, bench, ota, library, options, iref, roles, out):
-    folder = out / corner["name"]
+def run_corner(corner, bench, ota, options, iref, roles, out):
+    folder = out / corner.name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "corner.spice").write_text(corner_deck(corner, library, options, iref, roles))
+    (folder / ".spiceinit").write_text("\n".join(ngspice.spiceinit("sky130")) + "\n")
+    (folder / "corner.spice").write_text(corner_deck(corner, options, iref, roles))
     shutil.copyfile(ota, folder / "bioamp_ota.spice")
     shutil.copyfile(bench, folder / bench.name)
 
@@ -591,22 +589,25 @@ def run_corner(corner, bench, ota, library, options, iref, roles, out):
     except FileNotFoundError:
         raise BenchError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
-        raise BenchError(f"corner {corner['name']}: ngspice ran past {RUN_TIMEOUT_S} s") from None
+        raise BenchError(f"corner {corner.name}: ngspice ran past {RUN_TIMEOUT_S} s") from None
     log = done.stdout + done.stderr
     (folder / "ngspice.out").write_text(log)
     if done.returncode != 0:
-        raise BenchError(f"corner {corner['name']}: ngspice exited with {done.returncode}")
+        raise BenchError(f"corner {corner.name}: ngspice exited with {done.returncode}")
+    bad = [line.strip() for line in log.split("\n") if ngspice.ERROR.search(line)]
+    if bad:
+        raise BenchError(f"corner {corner.name}: ngspice reported {'; '.join(bad[:3])}")
 
     try:
         return corner_figures(corner, log, roles, bench)
     except BenchError as error:
-        raise BenchError(f"corner {corner['name']}: {error}") from None
+        raise BenchError(f"corner {corner.name}: {error}") from None
 
 
 def corner_figures(corner, log, roles, bench):
-    levels = window_levels(corner["vdd"])
+    levels = window_levels(corner.vdd)
     figures, units, sweep = parse_output(log, mirror_paths(roles), levels)
-    result = {"process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"]}
+    result = {"process": corner.process, "temp": corner.temp, "vdd": corner.vdd}
     result.update(figures)
     result.update(hand_check(figures, units, roles))
     out_level = float(_parameter(bench.read_text(), "vout_op"))
@@ -653,44 +654,23 @@ def _parameter(text, name):
 # Configuration
 # ------------------------------------------------------------------------
 
-def _toml(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{path}: missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: not valid TOML: {error}") from None
-
-
 def load_setup(root):
-    """Corners, simulator options, kit library and reference current."""
-    signoff = _toml(root / "signoff/bioamp_sky130.toml")
-    options = signoff.get("spice", {}).get("options")
-    if not isinstance(options, str) or not options.strip():
-        raise BenchError("signoff/bioamp_sky130.toml: [spice] options missing")
-    limits = _toml(root / signoff.get("include", "signoff/bioamp_sky130.limits.toml"))
-    corners = limits.get("corner")
-    if not corners:
-        raise BenchError("the limits file lists no corners")
-
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    library = Path(pdk_root) / LIBRARY
-    if not library.exists():
-        raise BenchError(f"{library}: the kit library is missing")
-    sections = set(re.findall(r"(?im)^\.lib\s+(\S+)\s*$", library.read_text()))
+    """Corners, simulator options and reference current."""
+    try:
+        corners = ngspice.corners("sky130", root)
+        options = ngspice.options("sky130", root)
+        ngspice.pdk_root()
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
     for corner in corners:
-        if corner.get("process") not in sections:
-            raise BenchError(f"corner {corner.get('name')}: no section '{corner.get('process')}' in {library}")
-        if "cload" not in corner.get("params", {}):
-            raise BenchError(f"corner {corner.get('name')}: no cload in its params")
+        if "cload" not in corner.params:
+            raise BenchError(f"corner {corner.name}: no cload in its params")
 
     try:
         sized = sizes_file.load(root / "design/sky130/sizes.toml")
     except sizes_file.SizesError as error:
         raise BenchError(str(error)) from None
-    return corners, options.strip(), library, sized.i_bias_a
+    return corners, options.strip(), sized.i_bias_a
 
 
 # ------------------------------------------------------------------------
@@ -747,9 +727,9 @@ def noise_notes(results, budget=OTA_NOISE_UVRMS, pair_minimum=PAIR_FLICKER_MIN):
 
 def run(root, out, names=None, jobs=MAX_JOBS):
     root, out = Path(root).resolve(), Path(out).resolve()
-    corners, options, library, iref = load_setup(root)
+    corners, options, iref = load_setup(root)
     if names:
-        known = {corner["name"]: corner for corner in corners}
+        known = {corner.name: corner for corner in corners}
         unknown = [name for name in names if name not in known]
         if unknown:
             raise BenchError(f"unknown corners {', '.join(unknown)}")
@@ -763,8 +743,7 @@ def run(root, out, names=None, jobs=MAX_JOBS):
     bench = netlist_bench(root, out)
 
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
-        futures = {corner["name"]: pool.submit(run_corner, corner, bench, ota, library,
-                                               options, iref, roles, out)
+        futures = {corner.name: pool.submit(run_corner, corner, bench, ota, options, iref, roles, out)
                    for corner in corners}
     results, failures = {}, []
     for name, future in futures.items():

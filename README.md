@@ -7,8 +7,8 @@ amplifier, bioamp. The same block is carried through schematic, layout and sign-
 SKY130 (sky130A) and IHP SG13G2, so that every prediction of the tool is held against a
 signed-off block.
 
-This release holds the noise models of the reference notes with a noise calculator, and
-the OTA core of bioamp (`bioamp_ota`) on sky130: a drawn xschem schematic sized from
+This release holds the noise models of the reference notes with a noise calculator, the
+kits' noise constants fitted per device role on both kits, and the OTA core of bioamp (`bioamp_ota`) on sky130: a drawn xschem schematic sized from
 `design/sky130/sizes.toml`, its open-loop testbench, and a layout of devices from
 Magic's generators placed and wired with klayout.db.
 
@@ -25,8 +25,9 @@ Two commands cover the work, both from the repository's root:
 | `make signoff KIT=sky130` | builds the netlist and layout of the sky130 OTA core and runs `signoff run signoff/bioamp_sky130.toml` |
 | `make test` | runs the tests (`python3 -m pytest -q`) |
 
-`.ci/run` installs what the check needs, builds both views from source, runs `make test`
-and the sign-off run, and prints `signoff/pending` last.
+`.ci/run` installs what the check needs, builds the sky130 views and both kits' fits from
+source, runs `make test` and `signoff run` on both configurations, and prints
+`signoff/pending` last.
 
 ## Sign-off
 
@@ -88,14 +89,24 @@ From 0 Hz to infinity the output noise is kT/C, so `rms_total = 2.035177388e-06`
 square root of kT/C = 4.1419e-12 V². The density at the pole is half of its low-frequency
 value of 1.657e-17 V²/Hz.
 
+## Fitted kit constants
+
+`make fit KIT=sky130` (or `KIT=sg13g2`) runs `cesta-noise fit`, which simulates every
+device role of the OTA core in `design/<kit>/sizes.toml` alone, at every corner of the
+specification, with one ngspice `.noise` run each. It fits gamma from the white plateau,
+K and alpha from the flicker region, records the gate current, and writes
+`design/<kit>/fit.toml`, the plots and tables in `doc/fit/`. A fit whose residual is over
+5% stops the command. `cesta-noise gate --kit sg13g2` prints the input pair's gate
+current against its gate-source voltage. The method and results are in `doc/fit.rst`.
+
 ## Repository
 
 The tree follows the flow from sizes to sign-off.
 
 | Path | Contents |
 | --- | --- |
-| `src/cesta_noise/` | the Python package: noise sources, spectrum and band integration, noise calculator, kits, sizes file, role netlist, OTA bench runner, command line |
-| `design/sky130/` | `sizes.toml`, the single source of sizes for schematic and layout |
+| `src/cesta_noise/` | the Python package: noise sources, spectrum and band integration, noise calculator, kits, sizes file, role netlist, ngspice runner, fits, OTA bench runner, command line |
+| `design/<kit>/` | `sizes.toml`, the single source of sizes for schematic and layout, and the generated `fit.toml` |
 | `circuits/` | xschem schematics, symbols and testbenches |
 | `layout/` | Magic Tcl for devices and klayout.db placement and wiring |
 | `signoff/` | sign-off configuration, locked limits and `pending` |
