@@ -15,7 +15,7 @@ Magic's generators placed and wired with klayout.db.
 ## Set-up
 
 The machine needs xschem, Magic, Netgen, KLayout (with its Python module), ngspice,
-the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Python
+the sky130A and ihp-sg13g2 kits under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Python
 3.11 with numpy, scipy and pytest runs the package and its tests.
 
 Two commands cover the work, both from the repository's root:
