@@ -143,16 +143,22 @@ def run(kit_name, at, body, folder, title="cesta-noise run", timeout=600):
     deck = folder / "deck.sp"
     deck.write_text(f"{title} at {at.name}\n" + "\n".join(header) + "\n" + body.rstrip() + "\n.end\n")
 
+    return execute(kit_name, folder, deck.name, timeout)
+
+
+def execute(kit_name, folder, deck, timeout=600):
+    """Run a deck that lies in folder beside its .spiceinit; the log, or an NgspiceError."""
+    folder = Path(folder)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK=find_kit(kit_name).pdk, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                               timeout=timeout, env=env)
     except FileNotFoundError:
         raise NgspiceError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
         raise NgspiceError(f"ngspice did not finish in {timeout} s in {folder}") from None
     log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
+    (folder / f"{Path(deck).stem}.log").write_text(log)
     bad = [line.strip() for line in log.split("\n") if ERROR.search(line)]
     if done.returncode != 0 or bad:
         raise NgspiceError(f"ngspice failed in {folder}: {'; '.join(bad[:3]) or f'exit code {done.returncode}'}")

@@ -3,7 +3,6 @@
 # ========================================================================
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -582,21 +581,10 @@ def run_corner(corner, bench, ota, options, iref, roles, out):
     shutil.copyfile(ota, folder / "bioamp_ota.spice")
     shutil.copyfile(bench, folder / bench.name)
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", bench.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"corner {corner.name}: ngspice ran past {RUN_TIMEOUT_S} s") from None
-    log = done.stdout + done.stderr
-    (folder / "ngspice.out").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"corner {corner.name}: ngspice exited with {done.returncode}")
-    bad = [line.strip() for line in log.split("\n") if ngspice.ERROR.search(line)]
-    if bad:
-        raise BenchError(f"corner {corner.name}: ngspice reported {'; '.join(bad[:3])}")
+        log = ngspice.execute("sky130", folder, bench.name, RUN_TIMEOUT_S)
+    except ngspice.NgspiceError as error:
+        raise BenchError(f"corner {corner.name}: {error}") from None
 
     try:
         return corner_figures(corner, log, roles, bench)
