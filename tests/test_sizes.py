@@ -99,3 +99,8 @@ def test_parallel_units_share_terminals():
 def test_schematic_without_subckt_is_refused():
     with pytest.raises(ValueError, match="no .subckt"):
         netlist.combine("XM1 a b c d ota_pair\n.end\n", sizes.load(SKY130))
+
+
+def test_sizes_of_another_kit_are_refused():
+    with pytest.raises(sizes.SizesError, match="is for kit sky130, not sg13g2"):
+        sizes.load(SKY130, "sg13g2")

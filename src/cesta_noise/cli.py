@@ -5,16 +5,14 @@ import argparse
 import sys
 
 from . import calculator, fit, netlist, sizes
-from .ngspice import NgspiceError, corner, corners
+from .ngspice import NgspiceError, corners
 from .kits import KitError, kit
 from .sources import NoiseError
 
 
 def _netlist(args):
     kit(args.kit)
-    loaded = sizes.load(args.sizes or f"design/{args.kit}/sizes.toml")
-    if loaded.kit != args.kit:
-        raise sizes.SizesError(f"{loaded.path} is for kit {loaded.kit}, not {args.kit}")
+    loaded = sizes.load(args.sizes or f"design/{args.kit}/sizes.toml", args.kit)
     netlist.write(args.schematic, loaded, args.out)
 
 
@@ -26,17 +24,14 @@ def _noise(args):
 def _fit(args):
     kit(args.kit)
     sizes_path = args.sizes or f"design/{args.kit}/sizes.toml"
-    _, fits = fit.fit_kit(args.kit, sizes_path, args.work or f"build/{args.kit}/fit")
+    work = args.work or f"build/{args.kit}/fit"
+    loaded, fits = fit.fit_kit(args.kit, sizes_path, work)
     fit.write(args.kit, sizes_path, fits, args.out or f"design/{args.kit}/fit.toml")
     if args.plots:
         fit.plot(args.kit, fits, args.plots)
     if args.report:
-        gate = {}
-        if args.kit == "sg13g2":
-            loaded = sizes.load(sizes_path)
-            for name in ("ss_cold", "tt", "ff_hot"):
-                gate[name] = fit.gate_sweep(args.kit, loaded, "pair", corner(args.kit, name),
-                                            f"{args.work or f'build/{args.kit}/fit'}/gate_{name}")
+        # The sky130 models carry no gate current, so only sg13g2 gets the sweep table.
+        gate = fit.gate_sweeps(args.kit, loaded, "pair", ("ss_cold", "tt", "ff_hot"), work) if args.kit == "sg13g2" else {}
         with open(args.report, "w") as handle:
             handle.write(fit.tables(args.kit, sizes_path, fits, gate))
     largest, smallest = fit.extreme_residuals(fits)
@@ -47,10 +42,9 @@ def _fit(args):
 
 def _gate(args):
     kit(args.kit)
-    loaded = sizes.load(args.sizes or f"design/{args.kit}/sizes.toml")
-    for name in args.corner or [entry.name for entry in corners(args.kit)]:
-        points = fit.gate_sweep(args.kit, loaded, args.role, corner(args.kit, name),
-                                f"{args.work or f'build/{args.kit}/gate'}/{args.role}_{name}")
+    loaded = sizes.load(args.sizes or f"design/{args.kit}/sizes.toml", args.kit)
+    names = args.corner or [entry.name for entry in corners(args.kit)]
+    for name, points in fit.gate_sweeps(args.kit, loaded, args.role, names, args.work or f"build/{args.kit}/gate").items():
         for vgs, ig, drain in points:
             tag = f"{vgs:.3f}".replace(".", "p")
             print(f"ig_{args.role}_{name}_vgs{tag} = {ig:.4e}")

@@ -267,9 +267,7 @@ def fit_role(kit_name, loaded, role, at, folder):
 # ------------------------------------------------------------------------
 
 def fit_kit(kit_name, sizes_path, work, workers=None):
-    loaded = sizes.load(sizes_path)
-    if loaded.kit != kit_name:
-        raise FitError(f"{sizes_path} is for kit {loaded.kit}, not {kit_name}")
+    loaded = sizes.load(sizes_path, kit_name)
     jobs = [(role, at) for role in sizes.ROLES for at in ngspice.corners(kit_name)]
     workers = workers or max(1, min(len(jobs), (os.cpu_count() or 2) - 1))
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -370,6 +368,12 @@ def gate_sweep(kit_name, loaded, role, at, folder, start=0.2, stop=0.7, step=0.0
     ngspice.run(kit_name, at, body, folder, title=f"gate current of {role}")
     data = ngspice.table(Path(folder, "gate.txt"), ["vgs_v", "ig_a", "id_a"])
     return list(zip(data["vgs_v"], data["ig_a"], data["id_a"]))
+
+
+def gate_sweeps(kit_name, loaded, role, names, work):
+    """gate_sweep at each named corner, each in its own folder under work."""
+    return {name: gate_sweep(kit_name, loaded, role, ngspice.corner(kit_name, name), Path(work, f"gate_{role}_{name}"))
+            for name in names}
 
 
 # ------------------------------------------------------------------------

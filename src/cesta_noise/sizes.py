@@ -48,8 +48,11 @@ def _number(table, key, where, integer=False):
     return value
 
 
-def load(path):
-    """The sizes of a file, or a SizesError that says what is wrong with it."""
+def load(path, expected=None):
+    """The sizes of a file, or a SizesError that says what is wrong with it.
+
+    With expected, a file written for another kit is refused too.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -64,6 +67,8 @@ def load(path):
     if not isinstance(kit_name, str):
         raise SizesError(f"{path}: 'kit' must name the kit")
     kit(kit_name)
+    if expected is not None and kit_name != expected:
+        raise SizesError(f"{path} is for kit {kit_name}, not {expected}")
     origin = table.get("origin")
     if origin not in ("hand-picked", "sizer"):
         raise SizesError(f"{path}: 'origin' must be 'hand-picked' or 'sizer', not {origin!r}")
