@@ -877,8 +877,6 @@ def draw(sizes, devices_dir, out):
         cells[role] = read[name]
 
     blocks = blocks_of(sizes, cells)
-    for block in blocks.values():
-        measure(block)
     shapes, slots, points = assemble(blocks)
     shapes += trunks(points)
     faults = spacing_faults(shapes)
