@@ -3,12 +3,18 @@
 # ========================================================================
 
 KIT     ?= sky130
+KITS    := sky130 sg13g2
 PYTHON  ?= python3
+JOBS    ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 BUILD   := build/$(KIT)
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile circuits/$(KIT)/xschemrc
 PACKAGE := PYTHONPATH=src $(PYTHON) -m cesta_noise.cli
 
 .PHONY: all netlist layout fit fit-build test signoff clean
+
+ifneq ($(words $(KIT)) $(filter $(KIT),$(KITS)),1 $(KIT))
+$(error unknown kit '$(KIT)': the known kits are $(KITS))
+endif
 
 all: netlist layout fit-build
 
@@ -57,12 +63,12 @@ FIT_SOURCES := $(SIZES) signoff/bioamp_$(KIT).toml signoff/bioamp_$(KIT).limits.
                $(wildcard src/cesta_noise/*.py)
 
 fit:
-	$(PACKAGE) fit --kit $(KIT) --work $(BUILD)/fit --plots doc/fit --report doc/fit/fit_$(KIT).rst
+	$(PACKAGE) fit --kit $(KIT) --jobs $(JOBS) --work $(BUILD)/fit --plots doc/fit --report doc/fit/fit_$(KIT).rst
 
 fit-build: $(BUILD)/fit.toml
 
 $(BUILD)/fit.toml: $(FIT_SOURCES)
-	$(PACKAGE) fit --kit $(KIT) --work $(BUILD)/fit --out $@
+	$(PACKAGE) fit --kit $(KIT) --jobs $(JOBS) --work $(BUILD)/fit --out $@
 
 # ------------------------------------------------------------------------
 # Tests and sign-off

@@ -87,7 +87,7 @@ adjacent points, to give the input-referred rms. The integrated input noise of n
 where the gain falls within the band. The open-loop gain of the core falls by 17 dB
 between 1 Hz and 1 kHz, and at 20 points a decade ``inoise_total`` came out 3% above the
 per-frequency figure at tt. At 100 points a decade the two agree within 0.7% at every
-corner, and the runner stops with an error when they differ by more than 2%.
+corner, and the runner stops with an error when they differ by more than 1%.
 
 Each device is assigned to a noise group by its instance in the OTA. M1 and M2 form the
 input pair, M3 to M6 the NMOS mirror, M7 and M8 the PMOS mirror, and M9 and M10 the tail

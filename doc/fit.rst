@@ -54,8 +54,12 @@ within 3% of its lowest value, and gamma = S_id/(4kT·gm) there ("Analog IC Desi
 Chapter 2", Channel Thermal Noise). The fit is repeated four times, and its residual is
 the largest deviation of the fitted density from ngspice over both regions. A residual
 over 5% fails the command. Cox is epsrox·ε0/tox of the kit's model file, named in each
-entry of ``fit.toml``. W and L are the role's total width (parallel strings) and length
-(series units).
+entry of ``fit.toml``. W and L in the formula are the role's total width (parallel strings)
+and length (series units), recorded as ``total_w_um`` and ``total_l_um``. Each entry also
+records the unit (``unit_w_um``, ``unit_l_um``) and the counts (``parallel``, ``series``), so
+that the fitted device can be rebuilt from ``fit.toml`` alone, and the head of the file names
+the model libraries that the runs loaded (``model_libraries``). The sky130 fit loads the
+combined continuous models, which disagree with the binned ones away from tt.
 
 2. Results on sky130
 --------------------

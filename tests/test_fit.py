@@ -2,6 +2,7 @@
 # test_fit.py  noise constant fits and the ngspice runner
 # ========================================================================
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -166,6 +167,82 @@ def test_committed_fit_covers_every_role_and_corner(kit_name):
     assert all(entry["cox_file"].startswith("$PDK_ROOT/") and entry["cox_parameter"] for entry in table["fit"])
 
 
+BUILD_FIELDS = ("model", "unit_w_um", "unit_l_um", "parallel", "series", "total_w_um", "total_l_um")
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_committed_fit_records_how_each_role_is_built(kit_name):
+    table = tomllib.loads((ROOT / f"design/{kit_name}/fit.toml").read_text())
+    root = str(ngspice.pdk_root())
+    assert table["model_libraries"] == [str(path).replace(root, "$PDK_ROOT", 1)
+                                        for path in ngspice.model_libraries(kit_name)]
+    assert all(Path(name.replace("$PDK_ROOT", root)).is_file() for name in table["model_libraries"])
+    for entry in table["fit"]:
+        assert all(name in entry for name in BUILD_FIELDS)
+        assert "w_um" not in entry and "l_um" not in entry
+        assert isinstance(entry["parallel"], int) and isinstance(entry["series"], int)
+        assert entry["total_w_um"] == pytest.approx(entry["unit_w_um"] * entry["parallel"], rel=1e-6)
+        assert entry["total_l_um"] == pytest.approx(entry["unit_l_um"] * entry["series"], rel=1e-6)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_device_rebuilt_from_the_committed_fit_matches_the_sizes(kit_name):
+    table = tomllib.loads((ROOT / f"design/{kit_name}/fit.toml").read_text())
+    loaded = sizes.load(ROOT / table["sizes"], kit_name)
+    for entry in table["fit"]:
+        rebuilt = sizes.Device(entry["role"], entry["model"], entry["unit_w_um"], entry["unit_l_um"],
+                               entry["parallel"], entry["series"])
+        assert rebuilt == loaded.devices[entry["role"]]
+        assert rebuilt.area_um2 == pytest.approx(loaded.devices[entry["role"]].area_um2, rel=1e-12)
+        assert rebuilt.area_um2 == pytest.approx(entry["total_w_um"] * entry["total_l_um"], rel=1e-6)
+
+
+def test_sky130_mirror_stack_is_recorded_as_its_units():
+    table = tomllib.loads((ROOT / "design/sky130/fit.toml").read_text())
+    entry = next(entry for entry in table["fit"] if entry["role"] == "nmirror")
+    assert (entry["unit_w_um"], entry["unit_l_um"], entry["parallel"], entry["series"]) == (4.0, 20.0, 1, 10)
+    assert (entry["total_w_um"], entry["total_l_um"]) == (4.0, 200.0)
+
+
+# ------------------------------------------------------------------------
+# One role fitted from a made-up ngspice run
+# ------------------------------------------------------------------------
+
+def faked_run(amplitude, alpha, white, gm, calls):
+    def run(kit_name, at, body, folder, title="", timeout=600, root=None):
+        calls.append(root)
+        f = np.logspace(-3, 8, 221)
+        onoise = np.sqrt(amplitude * f ** -alpha + white)
+        rows = [" frequency onoise_spectrum inoise_spectrum"]
+        rows += [f" {x:.10e} {y:.10e} {y / gm:.10e}" for x, y in zip(f, onoise)]
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        Path(folder, "spectrum.txt").write_text("\n".join(rows) + "\n")
+        current = float(re.search(r"abs\(i\(vd\)\) > (\S+)", body)[1])
+        return f"id_a = {current:.10e}\nig_a = 1e-15\nvgs_v = 0.8\nvds_v = 0.3\n"
+    return run
+
+
+def test_fit_role_records_the_units_and_takes_the_device_area(tmp_path, monkeypatch):
+    calls = []
+    amplitude, alpha, white, gm = 1e-22, 0.9, 2e-26, 4e-6
+    monkeypatch.setattr(ngspice, "run", faked_run(amplitude, alpha, white, gm, calls))
+    loaded = sizes.load(ROOT / "design/sky130/sizes.toml")
+    at = ngspice.corner("sky130", "tt", ROOT)
+    device = loaded.devices["nmirror"]
+    cox = fit.oxide("sky130", device.model).cox
+
+    entry = fit.fit_role("sky130", loaded, "nmirror", at, tmp_path / "a", ROOT)
+    assert calls == [ROOT]
+    assert {name: entry[name] for name in BUILD_FIELDS} == {
+        "model": device.model, "unit_w_um": 4.0, "unit_l_um": 20.0, "parallel": 1, "series": 10,
+        "total_w_um": 4.0, "total_l_um": 200.0}
+    assert entry["k_v2f"] == pytest.approx(amplitude / gm ** 2 * cox * device.area_um2 * 1e-12, rel=1e-3)
+
+    monkeypatch.setattr(sizes.Device, "area_um2", property(lambda self: 1234.0))
+    entry = fit.fit_role("sky130", loaded, "nmirror", at, tmp_path / "b", ROOT)
+    assert entry["k_v2f"] == pytest.approx(amplitude / gm ** 2 * cox * 1234.0e-12, rel=1e-3)
+
+
 # ------------------------------------------------------------------------
 # Second simulation: the same device at twice the area
 # ------------------------------------------------------------------------
@@ -185,7 +262,7 @@ def test_fitted_constants_predict_a_device_of_twice_the_area(tmp_path):
     s_id = np.array(data["onoise_spectrum"]) ** 2
     gm = data["onoise_spectrum"][0] / data["inoise_spectrum"][0]
 
-    area = wider.w_um * wider.parallel * wider.l_um * wider.series * 1e-12
+    area = wider.area_um2 * 1e-12
     flicker = gm ** 2 * fitted["k_v2f"] / (fitted["cox_f_m2"] * area * f ** fitted["alpha"])
     white = 4 * BOLTZMANN * (at.temp + 273.15) * fitted["gamma"] * gm
     low = f <= 0.1

@@ -1,37 +1,27 @@
 # ========================================================================
 # test_kit_resistor.py  temperature coefficient of the bias resistor
 # ========================================================================
-import os
-import re
-import subprocess
-from pathlib import Path
+from dataclasses import replace
 
 import pytest
 
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+from cesta_noise import ngspice
+
 TC1, TC2, TNOM = -1.47e-3, 2.7e-6, 25.0
 TEMPERATURES = (-40, 27, 85)
 
 
 def resistance(folder, temp):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "r.sp").write_text(f"""xhigh_po over temperature
-.lib {LIBRARY} tt
-.temp {temp}
-.option gmin=1e-20
-v1 a 0 1
+    at = replace(ngspice.corner("sky130", "tt"), name=f"tt_{temp}", temp=float(temp))
+    body = """v1 a 0 1
 xr a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=50
 .control
 op
-print v(a)/(-i(v1))
-.endc
-.end
-""")
-    done = subprocess.run(["ngspice", "-b", "r.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    values = re.findall(r"^v\(a\)/\(-i\(v1\)\)\s*=\s*(\S+)", done.stdout, re.M)
-    assert done.returncode == 0 and len(values) == 1, done.stdout[-2000:]
-    return float(values[0])
+let r_ohm = v(a)/(-i(v1))
+print r_ohm
+.endc"""
+    log = ngspice.run("sky130", at, body, folder, title="xhigh_po over temperature", timeout=120)
+    return ngspice.values(log, ["r_ohm"])["r_ohm"]
 
 
 @pytest.fixture(scope="module")

@@ -15,7 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def white(name, level, transfer=Transfer()):
-    return Source(name, lambda f: np.full_like(np.asarray(f, dtype=float), level), transfer, white=True)
+    return Source(name, lambda f: np.full_like(np.asarray(f, dtype=float), level), transfer, slope=0.0)
 
 
 # ------------------------------------------------------------------------
@@ -123,8 +123,8 @@ def test_bad_band_fails(f1, f2):
         band_power(white("a", 1.0), f1, f2)
 
 
-def test_flicker_band_from_zero_fails():
-    with pytest.raises(NoiseError, match="cannot start at 0 Hz"):
+def test_band_of_an_unknown_density_law_from_zero_fails():
+    with pytest.raises(NoiseError, match="source f: its density law is not known, so its band cannot reach 0 Hz"):
         band_power(Source("f", lambda f: 1 / f), 0.0, 1e3)
 
 
@@ -137,6 +137,100 @@ def test_flicker_band_from_zero_fails():
 def test_bad_transfer_fails(transfer):
     with pytest.raises(NoiseError):
         transfer()
+
+
+# ------------------------------------------------------------------------
+# Band integration at any frequency scale
+# ------------------------------------------------------------------------
+
+RC_POLES_HZ = [10.0 ** exponent for exponent in range(-3, 13)]
+
+
+@pytest.mark.parametrize("pole", RC_POLES_HZ)
+def test_rc_low_pass_gives_kt_over_c_at_any_pole(pole):
+    temp, resistance = 300.0, 1e3
+    capacitance = 1 / (2 * math.pi * resistance * pole)
+    source = white("r", sources.resistor_voltage(resistance, temp), Transfer(1.0, (pole,)))
+    assert band_power(source, 0.0, math.inf) == pytest.approx(BOLTZMANN * temp / capacitance, rel=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(1e3, 1e4), (2e7, 3e9), (1e-2, 5e11)])
+def test_two_pole_low_pass_against_its_closed_form(low, high):
+    level = 3e-17
+    source = white("lp", level, Transfer(2.0, (low, high)))
+    expected = 4.0 * level * (math.pi / 2) * low * high / (low + high)
+    assert band_power(source, 0.0, math.inf) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(0.5, 5e3), (1e6, 1e10), (1e-3, 1e12)])
+def test_band_pass_against_its_closed_form(low, high):
+    # |H|² = g²·f²/((1 + (f/low)²)(1 + (f/high)²)), whose integral is (π/2)·low²·high²/(low + high)
+    level, gain = 2e-16, 1 / low
+    source = white("bp", level, Transfer(gain, (low, high), (0.0,)))
+    expected = level * gain ** 2 * (math.pi / 2) * low ** 2 * high ** 2 / (low + high)
+    assert band_power(source, 0.0, math.inf) == pytest.approx(expected, rel=1e-6)
+    assert band_power(source, 1e-9 * low, math.inf) == pytest.approx(expected, rel=1e-6)
+
+
+def test_finite_band_above_a_high_pole_against_its_closed_form():
+    pole, level = 1e9, 1e-18
+    source = white("r", level, Transfer(1.0, (pole,)))
+    expected = level * pole * (math.atan(1e11 / pole) - math.atan(1e8 / pole))
+    assert band_power(source, 1e8, 1e11) == pytest.approx(expected, rel=1e-9)
+
+
+def test_integration_error_over_its_tolerance_fails():
+    # a ripple far finer than any corner leaves the integrator's error estimate high
+    ripple = Source("ripple", lambda f: 1.0 + np.sin(1e3 * np.asarray(f)) ** 2, slope=0.0)
+    with pytest.raises(NoiseError, match="ripple: the band integral's error estimate .* over the tolerance 1e-09"):
+        band_power(ripple, 1.0, 1e5)
+
+
+# ------------------------------------------------------------------------
+# Divergent bands
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("source, f1", [
+    (Source("f", lambda f: sources.flicker_voltage(3e-24, 8e-3, 25e-6, 4e-6, f), slope=-1.0), 1.0),
+    (Source("f", lambda f: sources.flicker_voltage(3e-24, 8e-3, 25e-6, 4e-6, f, 0.8), slope=-0.8), 1.0),
+    (white("w", 1e-17), 1.0),
+    (white("w", 1e-17), 0.0),
+    (white("w", 1e-17, Transfer(1.0, (1e3,), (10.0,))), 1.0),
+])
+def test_band_power_to_infinity_that_does_not_converge_is_refused(source, f1):
+    with pytest.raises(NoiseError, match=f"source {source.name}: its band power does not converge"):
+        band_power(source, f1, math.inf)
+
+
+def test_flicker_band_from_zero_does_not_converge():
+    source = Source("f", lambda f: 1 / np.asarray(f), Transfer(1.0, (1e3,)), slope=-1.0)
+    with pytest.raises(NoiseError, match="source f: its band power does not converge"):
+        band_power(source, 0.0, 1e3)
+
+
+def test_flicker_through_a_band_pass_converges_from_zero_to_infinity():
+    # f^-1·f²/((1 + f²)(1 + f²/1e4)) integrates to ln(1e4)/(2·(1e4 − 1))·1e4 in closed form
+    source = Source("f", lambda f: 1 / np.asarray(f), Transfer(1.0, (1.0, 100.0), (0.0,)), slope=-1.0)
+    expected = 1e4 * math.log(1e4) / (2 * (1e4 - 1))
+    assert band_power(source, 0.0, math.inf) == pytest.approx(expected, rel=1e-6)
+
+
+def test_unknown_density_law_cannot_reach_infinity():
+    with pytest.raises(NoiseError, match="source u: its density law is not known"):
+        band_power(Source("u", lambda f: np.ones_like(np.asarray(f, dtype=float)), Transfer(1.0, (1e3,))), 1.0, math.inf)
+
+
+@pytest.mark.parametrize("kind_lines", [
+    'kind = "flicker"\nk_v2f = 3e-24\ncox_f_m2 = 8e-3\nw_m = 25e-6\nl_m = 4e-6',
+    'kind = "resistor"\nresistance_ohm = 1e3',
+])
+def test_calculator_refuses_a_divergent_band_with_no_output(tmp_path, capsys, kind_lines):
+    path = tmp_path / "case.toml"
+    path.write_text(f'temperature_k = 300.0\nband_hz = [1.0, inf]\n[[source]]\nname = "d"\n{kind_lines}\n')
+    assert cli.main(["noise", str(path)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "source d: its band power does not converge" in captured.err
 
 
 # ------------------------------------------------------------------------
@@ -183,6 +277,22 @@ def test_bad_case_fails_with_no_output(tmp_path, capsys, old, new, message):
     path = tmp_path / "case.toml"
     assert old in CASE
     path.write_text(CASE.replace(old, new))
+    assert cli.main(["noise", str(path)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "the case file has no temperature_k, band_hz, [[source]]"),
+    ("temperature_k = 300.0\n", "the case file has no band_hz, [[source]]"),
+    ("temperature_k = 300.0\nband_hz = [1.0, 1e3]\n", "the case file has no [[source]]"),
+    ('band_hz = [1.0, 1e3]\n[[source]]\nname = "r"\nkind = "resistor"\nresistance_ohm = 1e3\n',
+     "the case file has no temperature_k"),
+])
+def test_case_file_without_a_key_names_the_key(tmp_path, capsys, text, message):
+    path = tmp_path / "case.toml"
+    path.write_text(text)
     assert cli.main(["noise", str(path)]) == 2
     captured = capsys.readouterr()
     assert captured.out == ""

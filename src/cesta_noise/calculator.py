@@ -34,10 +34,8 @@ def _density(kind, values, temp):
     elif kind == "shot":
         level = sources.shot_current(values["current_a"])
     else:
-        arguments = (values["k_v2f"], values["cox_f_m2"], values["w_m"], values["l_m"])
-        alpha = values.get("alpha", 1.0)
-        sources.flicker_voltage(*arguments, 1.0, alpha)
-        return lambda f: sources.flicker_voltage(*arguments, f, alpha)
+        return sources.flicker_density(values["k_v2f"], values["cox_f_m2"], values["w_m"], values["l_m"],
+                                       values.get("alpha", 1.0))
     return lambda f: np.full_like(np.asarray(f, dtype=float), level)
 
 
@@ -83,7 +81,8 @@ def source(entry, temp, index):
         density = _density(kind, entry, temp)
     except NoiseError as error:
         raise NoiseError(f"{where}: {error}") from None
-    return Source(name, density, _transfer(entry.get("transfer"), where), white=kind != "flicker")
+    slope = -float(entry.get("alpha", 1.0)) if kind == "flicker" else 0.0
+    return Source(name, density, _transfer(entry.get("transfer"), where), slope=slope)
 
 
 # ------------------------------------------------------------------------
@@ -103,6 +102,10 @@ def load(path):
     unknown = sorted(set(table) - {"temperature_k", "band_hz", "spot_hz", "source"})
     if unknown:
         raise NoiseError(f"{path}: unknown keys {', '.join(unknown)}")
+    missing = [key for key in ("temperature_k", "band_hz", "source") if key not in table]
+    if missing:
+        keys = ", ".join("[[source]]" if key == "source" else key for key in missing)
+        raise NoiseError(f"{path}: the case file has no {keys}")
     temp = table.get("temperature_k")
     if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp) or temp <= 0:
         raise NoiseError(f"{path}: temperature_k must be positive and finite, not {temp!r}")

@@ -3,9 +3,9 @@
 # ========================================================================
 import argparse
 import sys
+from pathlib import Path
 
-from . import calculator, fit, netlist, sizes
-from .ngspice import NgspiceError, corners
+from . import calculator, fit, netlist, ngspice, sizes
 from .kits import KitError, kit
 from .sources import NoiseError
 
@@ -21,19 +21,49 @@ def _noise(args):
         print(line)
 
 
+def _jobs(text):
+    try:
+        number = int(text)
+    except ValueError:
+        number = 0
+    if number < 1:
+        raise argparse.ArgumentTypeError(f"must be a whole number of 1 or more, not {text!r}")
+    return number
+
+
+def _project_path(given, root, default):
+    """A path given on the command line as it stands, else the default under the project."""
+    return Path(given) if given else root / default
+
+
+def _shown(path, root):
+    """A path inside the project relative to it, so that the generated files read the same everywhere."""
+    try:
+        return Path(path).resolve().relative_to(root).as_posix()
+    except ValueError:
+        return str(path)
+
+
 def _fit(args):
     kit(args.kit)
-    sizes_path = args.sizes or f"design/{args.kit}/sizes.toml"
-    work = args.work or f"build/{args.kit}/fit"
-    loaded, fits = fit.fit_kit(args.kit, sizes_path, work)
-    fit.write(args.kit, sizes_path, fits, args.out or f"design/{args.kit}/fit.toml")
+    root = ngspice.project(args.kit, args.project)
+    sizes_path = _project_path(args.sizes, root, f"design/{args.kit}/sizes.toml")
+    work = _project_path(args.work, root, f"build/{args.kit}/fit")
+    out = _project_path(args.out, root, f"design/{args.kit}/fit.toml")
+    loaded, fits = fit.fit_kit(args.kit, sizes_path, work, args.jobs, root)
+
+    # outputs, each moved into place only once all of them are made
+    shown = _shown(sizes_path, root)
+    files = {out: fit.document(args.kit, shown, fits)}
     if args.plots:
-        fit.plot(args.kit, fits, args.plots)
+        files.update({Path(args.plots, name): image for name, image in fit.plot(args.kit, fits).items()})
     if args.report:
         # The sky130 models carry no gate current, so only sg13g2 gets the sweep table.
-        gate = fit.gate_sweeps(args.kit, loaded, "pair", ("ss_cold", "tt", "ff_hot"), work) if args.kit == "sg13g2" else {}
-        with open(args.report, "w") as handle:
-            handle.write(fit.tables(args.kit, sizes_path, fits, gate))
+        gate = fit.gate_sweeps(args.kit, loaded, "pair", ("ss_cold", "tt", "ff_hot"), work, args.jobs,
+                               root) if args.kit == "sg13g2" else {}
+        files[Path(args.report)] = fit.tables(args.kit, shown, fits, gate)
+    fit.publish(files)
+
     largest, smallest = fit.extreme_residuals(fits)
     print(f"fits = {len(fits)}")
     print(f"largest_residual = {largest['residual']:.4e}")
@@ -42,9 +72,11 @@ def _fit(args):
 
 def _gate(args):
     kit(args.kit)
-    loaded = sizes.load(args.sizes or f"design/{args.kit}/sizes.toml", args.kit)
-    names = args.corner or [entry.name for entry in corners(args.kit)]
-    for name, points in fit.gate_sweeps(args.kit, loaded, args.role, names, args.work or f"build/{args.kit}/gate").items():
+    root = ngspice.project(args.kit, args.project)
+    loaded = sizes.load(_project_path(args.sizes, root, f"design/{args.kit}/sizes.toml"), args.kit)
+    names = args.corner or [entry.name for entry in ngspice.corners(args.kit, root)]
+    work = _project_path(args.work, root, f"build/{args.kit}/gate")
+    for name, points in fit.gate_sweeps(args.kit, loaded, args.role, names, work, args.jobs, root).items():
         for vgs, ig, drain in points:
             tag = f"{vgs:.3f}".replace(".", "p")
             print(f"ig_{args.role}_{name}_vgs{tag} = {ig:.4e}")
@@ -69,6 +101,9 @@ def parser():
     command.add_argument("--work")
     command.add_argument("--plots")
     command.add_argument("--report")
+    command.add_argument("--project", help="project folder (default: found up from the working folder)")
+    command.add_argument("--jobs", type=_jobs, default=fit.default_jobs(),
+                         help="ngspice runs at once (default: half the cores, at least 1)")
     command.set_defaults(run=_fit)
 
     command = commands.add_parser("gate", help="gate current of a role device against its gate-source voltage")
@@ -77,6 +112,9 @@ def parser():
     command.add_argument("--corner", action="append")
     command.add_argument("--sizes")
     command.add_argument("--work")
+    command.add_argument("--project", help="project folder (default: found up from the working folder)")
+    command.add_argument("--jobs", type=_jobs, default=fit.default_jobs(),
+                         help="ngspice runs at once (default: half the cores, at least 1)")
     command.set_defaults(run=_gate)
 
     command = commands.add_parser("noise", help="densities and band rms of a noise case file")
@@ -89,7 +127,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (KitError, sizes.SizesError, NoiseError, NgspiceError, fit.FitError, ValueError, OSError) as error:
+    except (KitError, sizes.SizesError, NoiseError, ngspice.NgspiceError, fit.FitError, ValueError, OSError) as error:
         print(f"cesta-noise: {error}", file=sys.stderr)
         return 2
     return 0

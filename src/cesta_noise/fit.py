@@ -1,12 +1,7 @@
 # ========================================================================
 # fit.py  K, alpha, gamma and gate current of each device role
 # ========================================================================
-"""Fits of the kit's noise constants from single-device ngspice .noise runs.
-
-The drain current noise S_id of one role device at its operating point is split into a
-white plateau 4kT·γ·gm ("Analog IC Design, Chapter 2", Channel Thermal Noise) and a
-flicker part gm²·K/(Cox·W·L·f^α) (same chapter, Flicker Noise).
-"""
+import io
 import math
 import os
 import re
@@ -97,6 +92,7 @@ def oxide(kit_name, model):
 # ------------------------------------------------------------------------
 # Spectrum fit
 # ------------------------------------------------------------------------
+# S_id = 4kT·γ·gm + gm²·K/(Cox·W·L·f^α)
 
 @dataclass(frozen=True)
 class Spectrum:
@@ -236,11 +232,11 @@ def deck(kit_name, device, current, vds, at):
     return "\n".join(lines)
 
 
-def fit_role(kit_name, loaded, role, at, folder):
+def fit_role(kit_name, loaded, role, at, folder, root=None):
     device = loaded.devices[role]
     current = role_current(loaded, role)
     log = ngspice.run(kit_name, at, deck(kit_name, device, current, ROLE_VDS.get(role), at), folder,
-                      title=f"fit of {role}")
+                      title=f"fit of {role}", root=root)
     point = ngspice.values(log, ["id_a", "ig_a", "vgs_v", "vds_v"])
     if abs(point["id_a"] / current - 1) > 1e-3:
         raise FitError(f"{role} at {at.name}: the bias search reached {point['id_a']:.4g} A, not {current:.4g} A")
@@ -250,10 +246,11 @@ def fit_role(kit_name, loaded, role, at, folder):
     gm = data["onoise_spectrum"][0] / data["inoise_spectrum"][0]
 
     oxide_of = oxide(kit_name, device.model)
-    area = device.w_um * device.parallel * device.l_um * device.series * 1e-12
+    area = device.area_um2 * 1e-12
     spectrum = fit_spectrum(frequency, s_id, gm, at.temp + 273.15, oxide_of.cox, area)
     return {"role": role, "corner": at.name, "model": device.model,
-            "w_um": device.w_um * device.parallel, "l_um": device.l_um * device.series,
+            "unit_w_um": device.w_um, "unit_l_um": device.l_um, "parallel": device.parallel, "series": device.series,
+            "total_w_um": device.w_um * device.parallel, "total_l_um": device.l_um * device.series,
             "id_a": point["id_a"], "vgs_v": point["vgs_v"], "vds_v": point["vds_v"], "gm_s": gm,
             "ig_a": point["ig_a"], "gamma": spectrum.gamma, "k_v2f": spectrum.k, "alpha": spectrum.alpha,
             "white_a2_hz": spectrum.white, "flicker_corner_hz": spectrum.corner_hz,
@@ -266,13 +263,17 @@ def fit_role(kit_name, loaded, role, at, folder):
 # Every role at every corner
 # ------------------------------------------------------------------------
 
-def fit_kit(kit_name, sizes_path, work, workers=None):
+def default_jobs():
+    """Half the cores, so that other runs on a shared machine keep the rest."""
+    return max(1, (os.cpu_count() or 1) // 2)
+
+
+def fit_kit(kit_name, sizes_path, work, jobs=None, root=None):
     loaded = sizes.load(sizes_path, kit_name)
-    jobs = [(role, at) for role in sizes.ROLES for at in ngspice.corners(kit_name)]
-    workers = workers or max(1, min(len(jobs), (os.cpu_count() or 2) - 1))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(fit_role, kit_name, loaded, role, at, Path(work, f"{role}_{at.name}"))
-                   for role, at in jobs]
+    runs = [(role, at) for role in sizes.ROLES for at in ngspice.corners(kit_name, root)]
+    with ThreadPoolExecutor(max_workers=min(len(runs), jobs or default_jobs())) as pool:
+        futures = [pool.submit(fit_role, kit_name, loaded, role, at, Path(work, f"{role}_{at.name}"), root)
+                   for role, at in runs]
         fits = [future.result() for future in futures]
     largest, _ = extreme_residuals(fits)
     try:
@@ -282,47 +283,78 @@ def fit_kit(kit_name, sizes_path, work, workers=None):
     return loaded, fits
 
 
+# ------------------------------------------------------------------------
+# Outputs
+# ------------------------------------------------------------------------
+
 def _value(value):
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
     return f"{value:.6e}" if isinstance(value, float) else str(value)
 
 
-FIELDS = ("role", "corner", "model", "w_um", "l_um", "id_a", "vgs_v", "vds_v", "gm_s", "ig_a", "gamma", "k_v2f",
-          "alpha", "white_a2_hz", "flicker_corner_hz", "white_decades", "residual", "cox_f_m2", "cox_file", "cox_parameter")
+FIELDS = ("role", "corner", "model", "unit_w_um", "unit_l_um", "parallel", "series", "total_w_um", "total_l_um",
+          "id_a", "vgs_v", "vds_v", "gm_s", "ig_a", "gamma", "k_v2f", "alpha", "white_a2_hz", "flicker_corner_hz",
+          "white_decades", "residual", "cox_f_m2", "cox_file", "cox_parameter")
 
 
-def write(kit_name, sizes_path, fits, out):
-    """fit.toml: one [[fit]] table a role and corner, in the order of roles and corners."""
+def document(kit_name, sizes_name, fits):
+    """The text of fit.toml: one [[fit]] table a role and corner, in the order of roles and corners."""
     root = str(ngspice.pdk_root())
-    lines = [f"# Generated by `cesta-noise fit --kit {kit_name}` from {sizes_path}; not edited.",
+    libraries = [str(path).replace(root, "$PDK_ROOT", 1) for path in ngspice.model_libraries(kit_name)]
+    lines = [f"# Generated by `cesta-noise fit --kit {kit_name}` from {sizes_name}; not edited.",
              "# " + "=" * 72,
              f"# fit.toml  fitted noise constants of the {kit_name} roles",
              "# " + "=" * 72,
              "",
-             f'kit            = "{kit_name}"',
-             f'sizes          = "{sizes_path}"',
-             f"residual_limit = {RESIDUAL_LIMIT}",
-             f"largest        = {max(entry['residual'] for entry in fits):.6e}"]
+             f'kit             = "{kit_name}"',
+             f'sizes           = "{sizes_name}"',
+             "model_libraries = ["]
+    lines += [f"    {_value(name)}," for name in libraries]
+    lines += ["]",
+              f"residual_limit  = {RESIDUAL_LIMIT}",
+              f"largest         = {max(entry['residual'] for entry in fits):.6e}"]
     for entry in fits:
         lines += ["", "[[fit]]"]
         for name in FIELDS:
             value = entry[name]
             if name == "cox_file":
-                value = value.replace(root, "$PDK_ROOT")
+                value = value.replace(root, "$PDK_ROOT", 1)
             lines.append(f"{name:<17} = {_value(value)}")
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
 
 
-def plot(kit_name, fits, folder):
-    """One PNG a role: simulated and fitted S_id at every corner."""
-    import matplotlib
+def publish(files):
+    """Write each path's text or bytes under a temporary name, then move them all into place."""
+    staged = []
+    try:
+        for path, content in files.items():
+            path = Path(path)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            temporary = path.with_name(f".{path.name}.{os.getpid()}.part")
+            staged.append((temporary, path))
+            if isinstance(content, str):
+                temporary.write_text(content)
+            else:
+                temporary.write_bytes(content)
+    except BaseException:
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)
+        raise
+    for temporary, path in staged:
+        os.replace(temporary, path)
+
+
+def plot(kit_name, fits):
+    """One PNG a role, by file name: simulated and fitted S_id at every corner."""
+    try:
+        import matplotlib
+    except ImportError:
+        raise FitError("--plots needs matplotlib (pip install \".[plot]\")") from None
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    images = {}
     for role in sizes.ROLES:
         figure, axes = pyplot.subplots(figsize=(6.0, 4.0), dpi=80)
         for entry in (entry for entry in fits if entry["role"] == role):
@@ -336,15 +368,18 @@ def plot(kit_name, fits, folder):
         axes.grid(True, which="major", linewidth=0.3)
         axes.legend(fontsize=6, ncol=2)
         figure.tight_layout()
-        figure.savefig(folder / f"fit_{kit_name}_{role}.png", metadata={"Software": None})
+        image = io.BytesIO()
+        figure.savefig(image, format="png", metadata={"Software": None})
         pyplot.close(figure)
+        images[f"fit_{kit_name}_{role}.png"] = image.getvalue()
+    return images
 
 
 # ------------------------------------------------------------------------
 # Gate current against gate-source voltage
 # ------------------------------------------------------------------------
 
-def gate_sweep(kit_name, loaded, role, at, folder, start=0.2, stop=0.7, step=0.05):
+def gate_sweep(kit_name, loaded, role, at, folder, root=None, start=0.2, stop=0.7, step=0.05):
     """|I_g| of a role device against |Vgs| at |Vds| of its role, from one .dc run."""
     device = loaded.devices[role]
     pmos = is_pmos(device.model)
@@ -365,15 +400,19 @@ def gate_sweep(kit_name, loaded, role, at, folder, start=0.2, stop=0.7, step=0.0
                       "let id_a = abs(i(vd))",
                       "wrdata gate.txt vgs_v ig_a id_a",
                       ".endc"])
-    ngspice.run(kit_name, at, body, folder, title=f"gate current of {role}")
+    ngspice.run(kit_name, at, body, folder, title=f"gate current of {role}", root=root)
     data = ngspice.table(Path(folder, "gate.txt"), ["vgs_v", "ig_a", "id_a"])
     return list(zip(data["vgs_v"], data["ig_a"], data["id_a"]))
 
 
-def gate_sweeps(kit_name, loaded, role, names, work):
+def gate_sweeps(kit_name, loaded, role, names, work, jobs=None, root=None):
     """gate_sweep at each named corner, each in its own folder under work."""
-    return {name: gate_sweep(kit_name, loaded, role, ngspice.corner(kit_name, name), Path(work, f"gate_{role}_{name}"))
-            for name in names}
+    names = list(names)
+    with ThreadPoolExecutor(max_workers=min(len(names), jobs or default_jobs())) as pool:
+        futures = {name: pool.submit(gate_sweep, kit_name, loaded, role, ngspice.corner(kit_name, name, root),
+                                     Path(work, f"gate_{role}_{name}"), root)
+                   for name in names}
+    return {name: future.result() for name, future in futures.items()}
 
 
 # ------------------------------------------------------------------------

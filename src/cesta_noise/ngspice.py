@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .kits import kit as find_kit
 
-ROOT = Path(__file__).resolve().parents[2]
+LIMITS = "signoff/bioamp_{kit}.limits.toml"
 
 
 class NgspiceError(RuntimeError):
@@ -31,6 +31,26 @@ class Corner:
 
 
 # ------------------------------------------------------------------------
+# Project
+# ------------------------------------------------------------------------
+
+def project(kit_name, folder=None):
+    """The project folder: folder when given, else the nearest one up from the working folder."""
+    limits = LIMITS.format(kit=find_kit(kit_name).name)
+    if folder is not None:
+        folder = Path(folder).resolve()
+        if not (folder / limits).is_file():
+            raise NgspiceError(f"no cesta-noise project at {folder}: it holds no {limits}")
+        return folder
+    start = Path.cwd()
+    for candidate in (start, *start.parents):
+        if (candidate / limits).is_file():
+            return candidate
+    raise NgspiceError(f"no cesta-noise project found from {start}: no folder from there up holds {limits} "
+                       f"(run from the project or give --project DIR)")
+
+
+# ------------------------------------------------------------------------
 # Specification and configuration
 # ------------------------------------------------------------------------
 
@@ -43,10 +63,9 @@ def _toml(path):
         raise NgspiceError(f"{path}: not valid TOML: {error}") from None
 
 
-def corners(kit_name, root=ROOT):
+def corners(kit_name, root=None):
     """The corners of the kit's locked specification."""
-    find_kit(kit_name)
-    table = _toml(Path(root, "signoff", f"bioamp_{kit_name}.limits.toml"))
+    table = _toml(project(kit_name, root) / LIMITS.format(kit=kit_name))
     found = []
     for entry in table.get("corner", []):
         found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
@@ -57,17 +76,17 @@ def corners(kit_name, root=ROOT):
     return found
 
 
-def corner(kit_name, name, root=ROOT):
+def corner(kit_name, name, root=None):
     for entry in corners(kit_name, root):
         if entry.name == name:
             return entry
     raise NgspiceError(f"the specification of {kit_name} has no corner {name}")
 
 
-def options(kit_name, root=ROOT):
+def options(kit_name, root=None):
     """The [spice] options of the kit's sign-off configuration, gmin among them."""
-    find_kit(kit_name)
-    text = _toml(Path(root, "signoff", f"bioamp_{kit_name}.toml")).get("spice", {}).get("options", "")
+    path = project(kit_name, root) / f"signoff/bioamp_{kit_name}.toml"
+    text = _toml(path).get("spice", {}).get("options", "")
     if "gmin=" not in text.replace(" ", ""):
         raise NgspiceError(f"signoff/bioamp_{kit_name}.toml states no gmin in [spice] options")
     return text
@@ -99,20 +118,32 @@ def _section(path, name):
             yield line
 
 
-def model_lines(kit_name, at):
-    """The lines that load the kit's models at a corner, passive corners included."""
+SKY130_LIBRARY    = "sky130A/libs.tech/combined/sky130.lib.spice"
+SG13G2_MODELS     = "ihp-sg13g2/libs.tech/ngspice/models"
+SG13G2_LIBRARIES  = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
+
+
+def model_libraries(kit_name):
+    """The model library files that model_lines loads."""
     root = pdk_root()
     if find_kit(kit_name).name == "sky130":
-        lines = "\n".join(_section(root / "sky130A/libs.tech/combined/sky130.lib.spice", at.process))
+        return [root / SKY130_LIBRARY]
+    return [root / SG13G2_MODELS / f"corner{name}.lib" for name in SG13G2_LIBRARIES]
+
+
+def model_lines(kit_name, at):
+    """The lines that load the kit's models at a corner, passive corners included."""
+    libraries = model_libraries(kit_name)
+    if find_kit(kit_name).name == "sky130":
+        lines = "\n".join(_section(libraries[0], at.process))
         if at.res != "typ" or at.cap != "typ":
             # The kit pairs its passive corners with typical devices only, so they are swapped in here.
             lines = lines.replace("res_nom", f"res_{at.res}").replace("cap_nom", f"cap_{at.cap}")
             lines = lines.replace("res_typical__cap_typical", f"res_{at.res}__cap_{at.cap}")
         return lines.split("\n")
-    folder = root / "ihp-sg13g2/libs.tech/ngspice/models"
     sections = {"MOSlv": f"mos_{at.process}", "MOShv": f"mos_{at.process}", "RES": f"res_{at.res}",
                 "CAP": f"cap_{at.cap}", "HBT": f"hbt_{at.hbt}"}
-    return [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()]
+    return [f".lib {path} {sections[name]}" for name, path in zip(SG13G2_LIBRARIES, libraries)]
 
 
 def spiceinit(kit_name):
@@ -132,12 +163,12 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too 
                    r"could not find a valid modelname|unable to open|^undefined parameter", re.I | re.M)
 
 
-def run(kit_name, at, body, folder, title="cesta-noise run", timeout=600):
+def run(kit_name, at, body, folder, title="cesta-noise run", timeout=600, root=None):
     """Run a deck body at a corner in its own folder; the log's text, or an NgspiceError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(spiceinit(kit_name)) + "\n")
-    header = model_lines(kit_name, at) + [f".temp {at.temp:g}", f".option {options(kit_name)}",
+    header = model_lines(kit_name, at) + [f".temp {at.temp:g}", f".option {options(kit_name, root)}",
                                           f".param vdd={at.vdd:g}"]
     header += [f".param {name}={value}" for name, value in at.params.items()]
     deck = folder / "deck.sp"
@@ -147,9 +178,14 @@ def run(kit_name, at, body, folder, title="cesta-noise run", timeout=600):
 
 
 def execute(kit_name, folder, deck, timeout=600):
-    """Run a deck that lies in folder beside its .spiceinit; the log, or an NgspiceError."""
+    """Run a deck that lies in folder beside its .spiceinit; the log, or an NgspiceError.
+
+    A deck that loads no kit models is run with kit_name None.
+    """
     folder = Path(folder)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK=find_kit(kit_name).pdk, OMP_NUM_THREADS="1")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    if kit_name is not None:
+        env["PDK"] = find_kit(kit_name).pdk
     try:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                               timeout=timeout, env=env)

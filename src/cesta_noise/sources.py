@@ -1,13 +1,6 @@
 # ========================================================================
 # sources.py  noise sources of the reference notes
 # ========================================================================
-"""One-sided power spectral densities in SI units.
-
-Resistor thermal noise and its Norton form follow "Noise: Statistics, Spectra and
-Electronic Noise Sources", Thermal Noise Models. MOS channel noise follows "Analog IC
-Design, Chapter 2", Channel Thermal Noise, flicker noise the same chapter's Flicker
-Noise, and shot noise "Lecture 8: Noise", 3) Shot noise.
-"""
 import math
 
 import numpy as np
@@ -40,6 +33,8 @@ def _frequency(f):
 # ------------------------------------------------------------------------
 # Thermal kernel
 # ------------------------------------------------------------------------
+# Resistor noise follows "Noise: Statistics, Spectra and Electronic Noise Sources", Thermal
+# Noise Models, and channel noise "Analog IC Design, Chapter 2", Channel Thermal Noise.
 
 def thermal_current(conductance, temp):
     """4kTG in A²/Hz, the one thermal kernel of every source below."""
@@ -65,11 +60,19 @@ def channel_current(gm, gamma, temp):
 # ------------------------------------------------------------------------
 # Flicker and shot
 # ------------------------------------------------------------------------
+# Flicker noise follows "Analog IC Design, Chapter 2", Flicker Noise, and shot noise
+# "Lecture 8: Noise", 3) Shot noise.
+
+def flicker_density(k, cox, w, l, alpha=1.0):
+    """The density f -> K/(Cox·W·L·f^α) in V²/Hz, its parameters checked once."""
+    scale = _positive(k, "K") / (_positive(cox, "Cox") * _positive(w, "W") * _positive(l, "L"))
+    alpha = _positive(alpha, "alpha")
+    return lambda f: scale / _frequency(f) ** alpha
+
 
 def flicker_voltage(k, cox, w, l, f, alpha=1.0):
     """Gate-referred flicker noise K/(Cox·W·L·f^α) in V²/Hz."""
-    scale = _positive(k, "K") / (_positive(cox, "Cox") * _positive(w, "W") * _positive(l, "L"))
-    return scale / _frequency(f) ** _positive(alpha, "alpha")
+    return flicker_density(k, cox, w, l, alpha)(f)
 
 
 def shot_current(current):

@@ -14,9 +14,21 @@ Magic's generators placed and wired with klayout.db.
 
 ## Set-up
 
-The machine needs xschem, Magic, Netgen, KLayout (with its Python module), ngspice,
-the sky130A and ihp-sg13g2 kits under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Python
-3.11 with numpy, scipy and pytest runs the package and its tests.
+The machine needs xschem, Magic, Netgen, KLayout, ngspice, the sky130A and ihp-sg13g2
+kits under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The package runs
+on Python 3.11 or later and needs numpy and scipy. The other Python packages are
+declared in `pyproject.toml` as optional extras.
+
+| Extra | Packages | Needed by |
+| --- | --- | --- |
+| `plot` | matplotlib | `cesta-noise fit --plots` |
+| `layout` | klayout (the `klayout.db` module) | the placement and wiring scripts in `layout/` |
+| `test` | pytest | the tests, which also need `plot` and `layout` |
+
+`pip install ".[plot,layout,test]"` from the repository's root installs the package with
+every extra, and `pip install .` installs it alone. The installed `cesta-noise` command
+finds the project from the working folder. It searches upward for the folder that holds
+`signoff/bioamp_<kit>.limits.toml`, or takes `--project DIR`.
 
 Two commands cover the work, both from the repository's root:
 
@@ -68,7 +80,15 @@ The kinds and their parameters are the following.
 H(f) = G·Π(1 + jf/fz)/Π(1 + jf/fp), where a zero at 0 Hz stands for a factor jf. Without
 it a source reaches the output with a gain of 1. Sources are taken as uncorrelated, and a
 source given with `correlated_with` is refused. A bad value, an unknown kind or key, a
-garbled file or a missing file stops the command with a message and no output.
+missing key, a garbled file or a missing file stops the command with a message and no
+output.
+
+The band is integrated between the corners of each transfer function in log frequency, and
+above the last corner on a finite interval (f = f_c/t), so the result does not depend on
+the frequency scale. Each segment's error estimate must stay within 1e-9 of its value, or
+the command stops. A source whose band power does not converge (white or flicker noise up
+to infinity without enough poles, flicker noise down from 0 Hz) is refused before any
+integration, with its name.
 
 The RC low-pass is the worked example (`tests/cases/rc_lowpass.toml`): 1 kOhm at 300 K
 into 1 nF, whose pole is 1/(2πRC) = 159154.94 Hz.
@@ -98,6 +118,22 @@ K and alpha from the flicker region, records the gate current, and writes
 `design/<kit>/fit.toml`, the plots and tables in `doc/fit/`. A fit whose residual is over
 5% stops the command. `cesta-noise gate --kit sg13g2` prints the input pair's gate
 current against its gate-source voltage. The method and results are in `doc/fit.rst`.
+
+Both commands take `--jobs N`, the number of ngspice runs at once. It must be a whole
+number of 1 or more, and it defaults to half the machine's cores (at least 1) to leave
+room for other runs on a shared machine. The fit writes `fit.toml`, the plots and the
+report under temporary names and moves them into place only when all of them are made,
+so a failed run leaves the committed files as they were.
+
+`fit.toml` starts with the model libraries that the runs loaded, with `$PDK_ROOT` written
+in place of the kits' folder. Each `[[fit]]` table records how its role is built, so that
+the fitted device can be rebuilt from the file alone.
+
+| Key | Meaning |
+| --- | --- |
+| `unit_w_um`, `unit_l_um` | width and length of one unit |
+| `parallel`, `series` | parallel strings, and units in series in each string |
+| `total_w_um`, `total_l_um` | unit width times `parallel`, unit length times `series` |
 
 ## Repository
 
