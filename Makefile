@@ -71,6 +71,31 @@ $(BUILD)/fit.toml: $(FIT_SOURCES)
 	$(PACKAGE) fit --kit $(KIT) --jobs $(JOBS) --work $(BUILD)/fit --out $@
 
 # ------------------------------------------------------------------------
+# Sizer
+# ------------------------------------------------------------------------
+# `size` renews the committed sizes.toml and fit.toml; `bench-size` times one sizing
+# run against one OTA bench run at tt on this machine, and writes nothing committed.
+
+.PHONY: size bench-size
+
+size:
+	$(PACKAGE) size --kit $(KIT) --jobs $(JOBS) --work $(BUILD)/size
+
+BENCH := $(BUILD)/bench
+
+bench-size: $(BUILD)/bioamp_ota.spice
+	mkdir -p $(BENCH) $(HOME)/.xschem
+	@start=$$(date +%s.%N); \
+	$(PACKAGE) size --kit $(KIT) --jobs $(JOBS) --work $(BENCH)/size --out $(BENCH)/sizes.toml \
+	    --fit-out $(BENCH)/fit.toml > $(BENCH)/size.txt || exit 1; \
+	middle=$$(date +%s.%N); \
+	PYTHONPATH=src $(PYTHON) -m cesta_noise.otabench --corner tt --jobs 1 --out $(BENCH)/ota > $(BENCH)/ota.txt || exit 1; \
+	end=$$(date +%s.%N); \
+	rounds=$$(sed -n 's/^rounds = //p' $(BENCH)/size.txt); \
+	awk -v a=$$start -v b=$$middle -v c=$$end -v r=$$rounds 'BEGIN { \
+	    printf "size_s = %.1f\nota_bench_tt_s = %.1f\nratio = %.2f\nrounds = %s\n", b - a, c - b, (b - a) / (c - b), r }'
+
+# ------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------
 

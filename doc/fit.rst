@@ -21,7 +21,12 @@ series units with the bulk on the source. One ngspice run is made for each role 
 corner of the specification, with the corner's models, temperature and supply and the
 ``[spice]`` options of the sign-off configuration (gmin = 1e-20 S).
 
-The operating point of each role is set as follows.
+The role currents follow from the reference current at the corner. This is the bias cell's
+own current at that corner when the sizes file holds a ``[bias.corner]`` table, and the
+``[bias] i_ref_a`` figure otherwise. A ``[bias.corner]`` table that lacks one of the
+specification's corners fails the command. The tail current is the reference current times
+the ratio of tail strings to bias strings. The operating point of each role is set as
+follows.
 
 .. list-table::
    :header-rows: 1
@@ -45,6 +50,48 @@ The operating point of each role is set as follows.
 The gate voltage is found by bisection on the drain current, to within 0.1%. The drain
 current noise S_id is read through a noiseless 1 Ohm current probe from 1 mHz to 100 MHz
 at 20 points a decade, and gm is the ratio of output to input-referred noise at 1 mHz.
+
+The same deck then measures the gate capacitance and, for the two mirrors, the output
+conductance, so the run count does not grow. The gate capacitance Cgg of the whole role is
+taken from a small-signal AC run at 10 Hz at the operating point, with the AC source on the
+gate and the drain, source and bulk held by their DC sources. Cgg is the imaginary part of
+the gate current divided by 2π·10 Hz. The real part is left out, because the sg13g2 gates
+leak.
+
+The output conductance of a mirror is taken with its gate held at the diode voltage that
+the bisection found and its drain moved to the rest level of OUT (``[output] rest_v`` of the
+sizes file, else 0.47 of the kit's nominal supply rounded to 10 mV). This places |Vds| at
+the rest level for nmirror and at the corner's supply minus the rest level for pmirror. A
+DC sweep through three drain voltages 5 mV apart gives gout = |ΔId/ΔVd| between the outer
+two, 10 mV apart, and the drain current at the middle one. The pair, tail and bias have no
+output at OUT, so their entries carry none of the three output keys.
+
+Each entry records the following operating-point keys beside the fitted constants.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``i_ref_a``
+     - reference current at the corner (A)
+   * - ``i_role_a``
+     - role current that the bisection aimed at (A)
+   * - ``id_a``, ``vgs_v``, ``vds_v``
+     - drain current and voltage magnitudes reached at the noise operating point
+   * - ``cgg_f``
+     - gate capacitance of the whole role at the noise operating point (F)
+   * - ``vds_out_v``
+     - drain-source voltage magnitude at the output point, mirrors only (V)
+   * - ``id_out_a``
+     - drain current at the output point, mirrors only (A)
+   * - ``gout_s``
+     - output conductance of the whole series stack at the output point, mirrors only (S)
+
+The tests hold both figures against a second one on the sky130 kit at tt. The pair's Cgg
+must agree within 1% with the sum of the model's own cgg, cgso and cgdo over its units, and
+lie between 0.3 and 1 times Cox·W·L. The NMOS mirror's gout must agree within 1% with the
+real part of the drain admittance from an AC run on the drain at the same bias.
 
 The flicker region is where S_id exceeds the white level by a hundred times. A straight
 line through log(S_id - white) against log f gives alpha and the amplitude, so that

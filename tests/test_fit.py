@@ -4,15 +4,18 @@
 import math
 import re
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cesta_noise import cli, fit, ngspice, sizes
+from cesta_noise import cli, fit, netlist, ngspice, sizes
 from cesta_noise.sources import BOLTZMANN
 
 ROOT = Path(__file__).resolve().parent.parent
+SIZER = ROOT / "tests/cases/sizes_sizer_sky130.toml"
+OUTPUT_KEYS = ("vds_out_v", "id_out_a", "gout_s")
 
 
 def synthetic(amplitude=1e-22, alpha=0.9, white=2e-26, bump=None):
@@ -208,7 +211,8 @@ def test_sky130_mirror_stack_is_recorded_as_its_units():
 # One role fitted from a made-up ngspice run
 # ------------------------------------------------------------------------
 
-def faked_run(amplitude, alpha, white, gm, calls):
+def faked_run(amplitude, alpha, white, gm, calls, printed=None):
+    """A stand-in for ngspice.run; printed overrides the printed figures, None leaves one out."""
     def run(kit_name, at, body, folder, title="", timeout=600, root=None):
         calls.append(root)
         f = np.logspace(-3, 8, 221)
@@ -218,7 +222,11 @@ def faked_run(amplitude, alpha, white, gm, calls):
         Path(folder).mkdir(parents=True, exist_ok=True)
         Path(folder, "spectrum.txt").write_text("\n".join(rows) + "\n")
         current = float(re.search(r"abs\(i\(vd\)\) > (\S+)", body)[1])
-        return f"id_a = {current:.10e}\nig_a = 1e-15\nvgs_v = 0.8\nvds_v = 0.3\n"
+        figures = {"id_a": f"{current:.10e}", "ig_a": "1e-15", "vgs_v": "0.8", "vds_v": "0.3", "cgg_f": "2e-12"}
+        if "dc vd" in body:
+            figures.update(out_points="3", id_out_a=f"{current:.10e}", vds_out_v="0.9", gout_s="1e-9")
+        figures.update(printed or {})
+        return "".join(f"{name} = {value}\n" for name, value in figures.items() if value is not None)
     return run
 
 
@@ -269,3 +277,163 @@ def test_fitted_constants_predict_a_device_of_twice_the_area(tmp_path):
     plateau = (f >= 1e5) & (f <= 1e6)
     assert np.all(np.abs(flicker[low] / s_id[low] - 1) < 0.10)
     assert np.all(np.abs(white / s_id[plateau] - 1) < 0.10)
+
+
+# ------------------------------------------------------------------------
+# Corner currents, gate capacitance and output conductance
+# ------------------------------------------------------------------------
+
+def test_role_currents_follow_the_reference_current_at_each_corner():
+    loaded = sizes.load(SIZER)
+    expected = {"ss_cold": 2.4e-7, "ff_hot": 3.6e-7, "no_such_corner": 3.0e-7}
+    for name, reference in expected.items():
+        assert fit.role_current(loaded, "bias", name) == reference
+        assert fit.role_current(loaded, "tail", name) == pytest.approx(2 * reference)
+        for role in ("pair", "nmirror", "pmirror"):
+            assert fit.role_current(loaded, role, name) == pytest.approx(reference)
+
+
+def test_role_currents_without_a_corner_table_are_those_of_the_reference_current():
+    loaded = sizes.load(ROOT / "design/sg13g2/sizes.toml")
+    ratio = loaded.devices["tail"].parallel / loaded.devices["bias"].parallel
+    for at in ngspice.corners("sg13g2", ROOT):
+        assert fit.role_current(loaded, "tail", at.name) == pytest.approx(ratio * loaded.i_bias_a)
+        assert fit.role_current(loaded, "bias", at.name) == loaded.i_bias_a
+
+
+def fake_fit(tmp_path, monkeypatch, role, name="ss_cold", loaded=None, printed=None):
+    bodies = []
+
+    def run(kit_name, at, body, folder, title="", timeout=600, root=None):
+        bodies.append(body)
+        return faked_run(1e-22, 0.9, 2e-26, 4e-6, [], printed)(kit_name, at, body, folder, title, timeout, root)
+
+    monkeypatch.setattr(ngspice, "run", run)
+    at = ngspice.corner("sky130", name, ROOT)
+    entry = fit.fit_role("sky130", loaded or sizes.load(SIZER), role, at, tmp_path / role, ROOT)
+    return entry, bodies[0]
+
+
+def test_mirror_entry_records_the_corner_current_and_the_output_point(tmp_path, monkeypatch):
+    entry, body = fake_fit(tmp_path, monkeypatch, "nmirror")
+    assert (entry["i_ref_a"], entry["i_role_a"]) == (2.4e-7, pytest.approx(2.4e-7))
+    assert entry["cgg_f"] == 2e-12
+    assert (entry["vds_out_v"], entry["gout_s"]) == (0.9, 1e-9)
+    assert "dc vd 0.895000 0.905000 0.005000" in body
+    assert "ac lin 1 10 10" in body
+
+
+@pytest.mark.parametrize("role", ["pair", "tail", "bias"])
+def test_other_roles_have_no_output_point(tmp_path, monkeypatch, role):
+    entry, body = fake_fit(tmp_path, monkeypatch, role)
+    assert "dc vd" not in body
+    assert not any(key in entry for key in OUTPUT_KEYS)
+    assert entry["cgg_f"] == 2e-12
+    text = fit.document("sky130", "sizes.toml", [entry])
+    assert "cgg_f" in text and not any(key in text for key in OUTPUT_KEYS)
+
+
+@pytest.mark.parametrize("role, printed, error, message", [
+    ("pair", {"cgg_f": None}, ngspice.NgspiceError, "cgg_f 0 times"),
+    ("pair", {"cgg_f": "0"}, fit.FitError, "gate capacitance"),
+    ("pair", {"cgg_f": "-2e-12"}, fit.FitError, "gate capacitance"),
+    ("pair", {"cgg_f": "2e-1x"}, ngspice.NgspiceError, "not a number"),
+    ("nmirror", {"gout_s": None}, ngspice.NgspiceError, "gout_s 0 times"),
+    ("nmirror", {"gout_s": "0"}, fit.FitError, "not both positive"),
+    ("nmirror", {"id_out_a": "-1e-7"}, fit.FitError, "not both positive"),
+    ("pmirror", {"out_points": "2"}, fit.FitError, "three operating points"),
+    ("pmirror", {"gout_s": "nan"}, ngspice.NgspiceError, "gout_s = nan"),
+])
+def test_missing_or_garbled_new_figure_fails(tmp_path, monkeypatch, role, printed, error, message):
+    with pytest.raises(error, match=message):
+        fake_fit(tmp_path, monkeypatch, role, printed=printed)
+
+
+@pytest.mark.parametrize("role", ["nmirror", "pmirror"])
+@pytest.mark.parametrize("below, fails", [(0.0, True), (0.001, False)])
+def test_output_level_at_the_supply_fails(tmp_path, monkeypatch, role, below, fails):
+    at = ngspice.corner("sky130", "ss_cold", ROOT)
+    loaded = replace(sizes.load(SIZER), out_rest_v=at.vdd - below)
+    if fails:
+        with pytest.raises(fit.FitError, match="outside the 1.62 V supply"):
+            fake_fit(tmp_path, monkeypatch, role, loaded=loaded)
+    else:
+        fake_fit(tmp_path, monkeypatch, role, loaded=loaded)
+
+
+def test_corner_table_short_of_a_corner_is_refused_before_any_run(tmp_path, monkeypatch):
+    path = tmp_path / "sizes.toml"
+    path.write_text(SIZER.read_text().replace("sf_cold = 2.5e-07\n", ""))
+    runs = []
+    monkeypatch.setattr(fit, "fit_role", lambda *args: runs.append(args))
+    with pytest.raises(sizes.SizesError, match="no current for corner sf_cold"):
+        fit.fit_kit("sky130", path, tmp_path / "work", 1, ROOT)
+    assert runs == []
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_committed_fit_records_the_currents_cgg_and_the_mirror_outputs(kit_name):
+    table = tomllib.loads((ROOT / f"design/{kit_name}/fit.toml").read_text())
+    loaded = sizes.load(ROOT / table["sizes"], kit_name)
+    vdd = {at.name: at.vdd for at in ngspice.corners(kit_name, ROOT)}
+    for entry in table["fit"]:
+        role, name = entry["role"], entry["corner"]
+        assert entry["i_ref_a"] == pytest.approx(loaded.i_ref_at(name), rel=1e-6)
+        assert entry["i_role_a"] == pytest.approx(fit.role_current(loaded, role, name), rel=1e-6)
+        assert abs(entry["id_a"] / entry["i_role_a"] - 1) <= 1e-3
+        assert entry["cgg_f"] > 0
+        if role in fit.MIRROR_ROLES:
+            level = loaded.out_rest_v if role == "nmirror" else vdd[name] - loaded.out_rest_v
+            assert entry["vds_out_v"] == pytest.approx(level, abs=1e-6)
+            assert entry["gout_s"] > 0 and entry["id_out_a"] > 0
+        else:
+            assert not any(key in entry for key in OUTPUT_KEYS)
+
+
+# ------------------------------------------------------------------------
+# Second figures for Cgg and gout on sky130 at tt
+# ------------------------------------------------------------------------
+
+def held_deck(loaded, role, entry, at, drain, control):
+    """The role alone at the fit's gate voltage, for a second ngspice run."""
+    device = loaded.devices[role]
+    pmos = fit.is_pmos(device.model)
+    rail, sign = (at.vdd, -1.0) if pmos else (0.0, 1.0)
+    return "\n".join([netlist.role_subckt(device),
+                      f"vsrc s 0 dc {rail:g}",
+                      f"vg   g 0 dc {rail + sign * entry['vgs_v']:.10g}",
+                      drain,
+                      f"xdut d g s s ota_{role}",
+                      ".control", *control, ".endc"])
+
+
+def test_pair_cgg_agrees_with_the_model_capacitances_of_its_units(tmp_path):
+    loaded = sizes.load(ROOT / "design/sky130/sizes.toml")
+    at = ngspice.corner("sky130", "tt", ROOT)
+    entry = fit.fit_role("sky130", loaded, "pair", at, tmp_path / "fit", ROOT)
+
+    # @m[cgg] leaves out the gate overlap capacitances, so cgso and cgdo are added for each unit.
+    device = loaded.devices["pair"]
+    units = [f"@m.xdut.xu{k}.m{device.model}" for k in range(device.parallel)]
+    terms = [f"{unit}[{name}]" for unit in units for name in ("cgg", "cgso", "cgdo")]
+    body = held_deck(loaded, "pair", entry, at, f"vd   d 0 dc {at.vdd - fit.ROLE_VDS['pair']:g}",
+                     ["op", f"let cgg_model = {' + '.join(terms)}", "print cgg_model"])
+    log = ngspice.run("sky130", at, body, tmp_path / "model", root=ROOT)
+    model = ngspice.values(log, ["cgg_model"])["cgg_model"]
+    assert entry["cgg_f"] == pytest.approx(model, rel=0.01)
+
+    # Weak inversion puts Cgg between 0.3 and 1 times Cox·W·L.
+    full = entry["cox_f_m2"] * device.area_um2 * 1e-12
+    assert 0.3 * full < entry["cgg_f"] < full
+
+
+def test_nmirror_gout_agrees_with_the_drain_admittance(tmp_path):
+    loaded = sizes.load(ROOT / "design/sky130/sizes.toml")
+    at = ngspice.corner("sky130", "tt", ROOT)
+    entry = fit.fit_role("sky130", loaded, "nmirror", at, tmp_path / "fit", ROOT)
+    assert entry["vds_out_v"] == pytest.approx(loaded.out_rest_v, abs=1e-9)
+
+    body = held_deck(loaded, "nmirror", entry, at, f"vd   d 0 dc {loaded.out_rest_v:g} ac 1",
+                     ["ac lin 1 1 1", "let gout_ac = real(-i(vd))", "print gout_ac"])
+    log = ngspice.run("sky130", at, body, tmp_path / "ac", root=ROOT)
+    assert entry["gout_s"] == pytest.approx(ngspice.values(log, ["gout_ac"])["gout_ac"], rel=0.01)

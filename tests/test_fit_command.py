@@ -34,7 +34,10 @@ def synthetic_fits(kit_name="sky130"):
                          "white_decades": 2.0, "residual": 1e-3, "cox_f_m2": 8e-3,
                          "cox_file": f"{ngspice.pdk_root()}/sky130A/libs.tech/combined/continuous/models_fet.spice",
                          "cox_parameter": "toxe = 4.23e-09 m, epsrox = 3.9",
+                         "i_ref_a": 2.5e-7, "i_role_a": 2.5e-7, "cgg_f": 2e-12,
                          "frequency": frequency, "s_id": 1e-23 / frequency + 3e-26, "amplitude": 1e-23})
+            if role in fit.MIRROR_ROLES:
+                fits[-1].update(vds_out_v=0.85, id_out_a=2.49e-7, gout_s=1.2e-9)
     return loaded, fits
 
 
@@ -64,7 +67,25 @@ def test_fit_writes_every_output(tmp_path, faked_fit):
         [f"plots/fit_sky130_{role}.png" for role in sorted(sizes.ROLES)]
     assert tomllib.loads((tmp_path / "fit.toml").read_text())["kit"] == "sky130"
     assert (tmp_path / "plots/fit_sky130_pair.png").read_bytes().startswith(b"\x89PNG")
-    assert "Fitted constants on sky130" in (tmp_path / "doc/fit.rst").read_text()
+    report = (tmp_path / "doc/fit.rst").read_text()
+    assert "Fitted constants on sky130" in report and "Output conductance of the mirrors on sky130" in report
+
+    entries = tomllib.loads((tmp_path / "fit.toml").read_text())["fit"]
+    for entry in entries:
+        assert entry["cgg_f"] == 2e-12 and entry["i_ref_a"] == entry["i_role_a"] == 2.5e-7
+        assert ("gout_s" in entry) == (entry["role"] in fit.MIRROR_ROLES)
+    assert {entry["gout_s"] for entry in entries if "gout_s" in entry} == {1.2e-9}
+
+
+def test_sizes_short_of_a_corner_current_fail_the_command_and_write_nothing(tmp_path, capsys):
+    sizes_path = tmp_path / "sizes.toml"
+    text = (ROOT / "tests/cases/sizes_sizer_sky130.toml").read_text()
+    sizes_path.write_text(text.replace("fs_hot  = 3.5e-07\n", ""))
+    (tmp_path / "fit.toml").write_bytes(OLD)
+    assert cli.main(fit_command(tmp_path, "--sizes", str(sizes_path))) == 2
+    assert "[bias.corner]: no current for corner fs_hot" in capsys.readouterr().err
+    assert (tmp_path / "fit.toml").read_bytes() == OLD
+    assert files_in(tmp_path) == ["fit.toml", "sizes.toml"]
 
 
 def test_failed_plot_leaves_the_committed_fit_alone(tmp_path, monkeypatch, faked_fit):

@@ -3,14 +3,16 @@
 # ========================================================================
 import math
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from cesta_noise import otabench
+from cesta_noise import ngspice, otabench, sizes
 from cesta_noise.otabench import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
+SIZER = ROOT / "tests/cases/sizes_sizer_sky130.toml"
 
 NMOS = "msky130_fd_pr__nfet_01v8"
 UNITS = [f"m.xota.xm6.xu0_{k}.{NMOS}" for k in range(2)]
@@ -102,7 +104,13 @@ def test_window_drops_points_where_out_is_not_held():
 
 def test_window_without_passing_point_fails():
     with pytest.raises(BenchError, match="no VCM"):
-        otabench.pick_window([(0.3, 61.99, 0.85), (0.4, 20.0, 0.85)], 0.85)
+        otabench.pick_window([(0.3, 61.99, 0.85), (0.4, 20.0, 0.85)], 0.85, 0.4)
+
+
+def test_window_is_held_at_the_given_out_level():
+    sweep = [(0.30, 66.0, 0.90), (0.31, 66.0, 0.85), (0.32, 66.0, 0.90)]
+    assert otabench.pick_window(sweep, 0.90, nominal=0.32) == (0.32, 0.32)
+    assert otabench.pick_window(sweep, 0.85, nominal=0.32) == (0.31, 0.31)
 
 
 # ------------------------------------------------------------------------
@@ -374,6 +382,82 @@ def test_pair_flicker_share_just_below_the_limit_is_named():
 
 
 # ------------------------------------------------------------------------
+# Corner conditions from the sizes
+# ------------------------------------------------------------------------
+
+CORNERS = ngspice.corners("sky130", ROOT)
+
+
+def short_sizes(tmp_path, corner="ff_hot"):
+    path = tmp_path / "sizes.toml"
+    text = SIZER.read_text()
+    line = next(line for line in text.splitlines() if line.startswith(f"{corner} "))
+    path.write_text(text.replace(line + "\n", ""))
+    return path
+
+
+def test_conditions_without_new_tables_are_those_of_before():
+    conditions = otabench.corner_conditions(sizes.load(ROOT / "tests/cases/sizes_hand_sky130.toml"), CORNERS)
+    assert conditions == {at.name: {"iref": 2.5e-7, "vcm": 0.4, "vout_op": 0.85} for at in CORNERS}
+
+
+def test_conditions_follow_the_bias_cell_at_each_corner():
+    conditions = otabench.corner_conditions(sizes.load(SIZER), CORNERS)
+    assert {name: value["iref"] for name, value in conditions.items()} == {
+        "tt": 3.0e-7, "ss_cold": 2.4e-7, "sf_cold": 2.5e-7, "ff_hot": 3.6e-7, "fs_hot": 3.5e-7}
+    assert all((value["vcm"], value["vout_op"]) == (0.45, 0.9) for value in conditions.values())
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+def test_corner_table_short_of_a_corner_is_refused(tmp_path, corner):
+    loaded = sizes.load(short_sizes(tmp_path, corner))
+    with pytest.raises(BenchError, match=rf"no current for corner {corner}$"):
+        otabench.corner_conditions(loaded, CORNERS)
+    others = [at for at in CORNERS if at.name != corner]
+    assert set(otabench.corner_conditions(loaded, others)) == {at.name for at in others}
+
+
+def test_bench_refuses_a_sizes_file_short_of_a_corner_before_it_runs(tmp_path):
+    out = tmp_path / "bench"
+    with pytest.raises(BenchError, match="no current for corner sf_cold"):
+        otabench.run(ROOT, out, sizes_path=short_sizes(tmp_path, "sf_cold"))
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("name", ["vcm", "vout_op"])
+@pytest.mark.parametrize("below, fails", [(0.0, True), (-0.01, True), (0.001, False)])
+def test_level_at_or_above_the_supply_is_refused(name, below, fails):
+    at = ngspice.corner("sky130", "ss_cold", ROOT)
+    field = {"vcm": "vcm_v", "vout_op": "out_rest_v"}[name]
+    loaded = replace(sizes.load(SIZER), **{field: at.vdd - below})
+    if fails:
+        with pytest.raises(BenchError, match=rf"corner ss_cold: {name} = .* not below the 1.62 V supply"):
+            otabench.corner_conditions(loaded, [at])
+    else:
+        assert otabench.corner_conditions(loaded, [at])["ss_cold"][name] == at.vdd - below
+
+
+def test_corner_deck_sets_the_conditions():
+    lines = [".subckt bioamp_ota VDD VSS INP INN OUT VBP", *(f"XM{k} a b c d ota_unit" for k in range(1, 11)),
+             ".ends", ".subckt ota_unit D G S B", "XU0 D G S B nfet w=1 l=1", ".ends"]
+    roles = otabench.read_roles("\n".join(lines))
+    at = ngspice.corner("sky130", "ss_cold", ROOT)
+    text = otabench.corner_deck(at, "gmin=1e-20", {"iref": 2.4e-7, "vcm": 0.45, "vout_op": 0.9}, roles)
+    assert ".param vdd=1.62 iref=2.4e-07 cload=2e-12" in text.splitlines()
+    assert ".param vcm=0.45 vout_op=0.9" in text.splitlines()
+
+
+@pytest.mark.parametrize("line", [".param vcm=0.4 vout_op=0.85", ".PARAM vout_op = 0.85", ".param x=1 iref=1e-7"])
+def test_bench_that_sets_a_corner_parameter_itself_is_refused(line):
+    with pytest.raises(BenchError, match="which corner.spice sets per corner"):
+        otabench.check_bench_params(f"VCM CM GND dc {{vcm}}\n{line}\n.include corner.spice\n")
+
+
+def test_bench_that_only_uses_the_corner_parameters_passes():
+    otabench.check_bench_params("VCM CM GND dc {vcm}\nVOUTREF OREF GND dc {vout_op}\n.param vcmx=1\n")
+
+
+# ------------------------------------------------------------------------
 # Bench at tt
 # ------------------------------------------------------------------------
 
@@ -386,6 +470,14 @@ def tt_result(tmp_path_factory):
 def test_tt_bench_agrees_with_hand_check(tt_result):
     assert math.isfinite(tt_result["a_ol_db"])
     assert abs(tt_result["a_ol_db"] - tt_result["hand_a_ol_db"]) <= 1.5
+
+
+def test_tt_bench_records_its_conditions(tt_result):
+    loaded = sizes.load(ROOT / "design/sky130/sizes.toml")
+    iref, vcm = loaded.i_ref_at("tt"), loaded.vcm_at("tt")
+    assert (tt_result["iref"], tt_result["vcm"], tt_result["vout_op"]) == (iref, vcm, loaded.out_rest_v)
+    assert tt_result["i_bias"] == pytest.approx(iref, rel=1e-3)
+    assert abs(tt_result["v_out"] - 0.85) <= otabench.OUT_HELD_V
 
 
 def test_tt_noise_is_held_by_the_pair_and_by_ngspice(tt_result):

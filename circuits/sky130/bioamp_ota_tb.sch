@@ -47,7 +47,6 @@ C {capa.sym} 1000 -300 0 0 {name=CSERVO m=1 value=1}
 C {lab_pin.sym} 1000 -330 0 0 {name=l25 lab=INN}
 C {gnd.sym} 1000 -270 0 0 {name=l26 lab=GND}
 C {code_shown.sym} -200 -100 0 0 {name=BENCH only_toplevel=true value="
-.param vcm=0.4 vout_op=0.85
 .include corner.spice
 .include bioamp_ota.spice
 

@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import calculator, fit, netlist, ngspice, sizes
+from . import calculator, fit, netlist, ngspice, sizer, sizes
 from .kits import KitError, kit
 from .sources import NoiseError
 
@@ -83,6 +83,33 @@ def _gate(args):
             print(f"id_{args.role}_{name}_vgs{tag} = {drain:.4e}")
 
 
+def _size(args):
+    kit(args.kit)
+    root = ngspice.project(args.kit, args.project)
+    work = _project_path(args.work, root, f"build/{args.kit}/size")
+    sizes_out = _project_path(args.out, root, f"design/{args.kit}/sizes.toml")
+    fit_out = _project_path(args.fit_out, root, f"design/{args.kit}/fit.toml")
+    outcome, goal = sizer.size(args.kit, root, work, args.jobs)
+    found = sizer.write(args.kit, root, outcome, goal, sizes_out, fit_out)
+    low, high = sizer.vcm_range(outcome.results)
+    print(f"rounds = {outcome.rounds}")
+    print(f"i_ref_a = {outcome.design.i_ref_a:.4e}")
+    print(f"quarter_pair_noise_uvrms = {outcome.quarter:.4f}")
+    print(f"vcm_ratio_low = {low:.4f}")
+    print(f"vcm_ratio_high = {high:.4f}")
+    print(f"vcm_ratio = {outcome.design.vcm_ratio:.3f}")
+    for case, result in outcome.results.items():
+        print(f"vcm_{case}_v = {result['vcm_v']:.4f}  # window {result['window_low_v']:.4f} to {result['window_high_v']:.4f}")
+    for name in ("noise_core_uvrms", "noise_core_shot_uvrms", "i_with_dc_path_a", "gain_db"):
+        case, value = sizer.worst(outcome.results, name)
+        print(f"worst_{name} = {value:.6g}  # {case}")
+    for name in ("f_high_hz", "gain_db", "pair_flicker_share"):
+        case, value = sizer.worst(outcome.results, name, largest=False)
+        print(f"least_{name} = {value:.6g}  # {case}")
+    for text in found:
+        print(f"miss: {text}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="cesta-noise", description="Device sizing of biopotential front ends")
     commands = top.add_subparsers(dest="command", required=True)
@@ -117,6 +144,16 @@ def parser():
                          help="ngspice runs at once (default: half the cores, at least 1)")
     command.set_defaults(run=_gate)
 
+    command = commands.add_parser("size", help="size the block from the specification and the fitted constants")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--out")
+    command.add_argument("--fit-out")
+    command.add_argument("--work")
+    command.add_argument("--project", help="project folder (default: found up from the working folder)")
+    command.add_argument("--jobs", type=_jobs, default=fit.default_jobs(),
+                         help="ngspice runs at once (default: half the cores, at least 1)")
+    command.set_defaults(run=_size)
+
     command = commands.add_parser("noise", help="densities and band rms of a noise case file")
     command.add_argument("case")
     command.set_defaults(run=_noise)
@@ -127,7 +164,8 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (KitError, sizes.SizesError, NoiseError, ngspice.NgspiceError, fit.FitError, ValueError, OSError) as error:
+    except (KitError, sizes.SizesError, NoiseError, ngspice.NgspiceError, fit.FitError, sizer.SizerError,
+            ValueError, OSError) as error:
         print(f"cesta-noise: {error}", file=sys.stderr)
         return 2
     return 0

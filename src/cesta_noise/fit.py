@@ -27,6 +27,8 @@ SEARCH_STEPS   = 48
 SWEEP_HZ       = (1e-3, 1e8)
 WHITE_CEILING  = 1e7
 PLATEAU_TOLERANCE = 0.03
+CGG_HZ         = 10.0
+OUTPUT_STEP_V  = 0.01
 
 
 class FitError(RuntimeError):
@@ -37,13 +39,16 @@ class FitError(RuntimeError):
 # Operating points of the roles
 # ------------------------------------------------------------------------
 # Diode roles run with the drain on the gate; the others at a fixed |Vds| near the OTA's.
+# The mirror roles are also measured with the drain at OUT's rest level.
 
-ROLE_VDS = {"pair": 0.3, "tail": 0.25}
+ROLE_VDS     = {"pair": 0.3, "tail": 0.25}
+MIRROR_ROLES = ("nmirror", "pmirror")
 
 
-def role_current(loaded, role):
-    tail = loaded.i_bias_a * loaded.devices["tail"].parallel / loaded.devices["bias"].parallel
-    return {"pair": tail / 2, "nmirror": tail / 2, "pmirror": tail / 2, "tail": tail, "bias": loaded.i_bias_a}[role]
+def role_current(loaded, role, corner_name):
+    reference = loaded.i_ref_at(corner_name)
+    tail = reference * loaded.devices["tail"].parallel / loaded.devices["bias"].parallel
+    return {"pair": tail / 2, "nmirror": tail / 2, "pmirror": tail / 2, "tail": tail, "bias": reference}[role]
 
 
 def is_pmos(model):
@@ -186,8 +191,11 @@ def extreme_residuals(fits):
 # One role at one corner
 # ------------------------------------------------------------------------
 
-def deck(kit_name, device, current, vds, at):
-    """The body of the single-device run: bias search, operating point, noise."""
+def deck(kit_name, device, current, vds, at, out_level=None):
+    """The body of the single-device run: bias search, operating point, noise, Cgg.
+
+    With out_level, the drain is then moved to that level with the gate held, for gout.
+    """
     pmos = is_pmos(device.model)
     rail = at.vdd if pmos else 0.0
     sign = -1.0 if pmos else 1.0
@@ -227,19 +235,47 @@ def deck(kit_name, device, current, vds, at):
               "print id_a ig_a vgs_v vds_v",
               f"noise v(out) vg dec 20 {SWEEP_HZ[0]:g} {SWEEP_HZ[1]:g}",
               "setplot previous",
-              "wrdata spectrum.txt onoise_spectrum inoise_spectrum",
-              ".endc"]
+              "wrdata spectrum.txt onoise_spectrum inoise_spectrum"]
+
+    # gate capacitance, the drain, source and bulk AC-grounded
+    lines += [f"ac lin 1 {CGG_HZ:g} {CGG_HZ:g}",
+              f"let cgg_f = imag(-i(vg)) / (2 * pi * {CGG_HZ:g})",
+              "print cgg_f"]
+
+    # output conductance, three operating points around the output level
+    if out_level is not None:
+        half = OUTPUT_STEP_V / 2
+        lines += [f"dc vd {out_level - half:.6f} {out_level + half:.6f} {half:.6f}",
+                  "let out_points = length(i(vd))",
+                  "let id_out_a = abs(i(vd)[1])",
+                  "let vds_out_v = abs(v(d)[1] - v(s)[1])",
+                  "let gout_s = abs((i(vd)[2] - i(vd)[0]) / (v(d)[2] - v(d)[0]))",
+                  "print out_points id_out_a vds_out_v gout_s"]
+    lines.append(".endc")
     return "\n".join(lines)
 
 
 def fit_role(kit_name, loaded, role, at, folder, root=None):
     device = loaded.devices[role]
-    current = role_current(loaded, role)
-    log = ngspice.run(kit_name, at, deck(kit_name, device, current, ROLE_VDS.get(role), at), folder,
+    current = role_current(loaded, role, at.name)
+    out_level = loaded.out_rest_v if role in MIRROR_ROLES else None
+    if out_level is not None and not 0 < out_level < at.vdd:
+        raise FitError(f"{role} at {at.name}: the output level {out_level:g} V lies outside the {at.vdd:g} V supply")
+    log = ngspice.run(kit_name, at, deck(kit_name, device, current, ROLE_VDS.get(role), at, out_level), folder,
                       title=f"fit of {role}", root=root)
-    point = ngspice.values(log, ["id_a", "ig_a", "vgs_v", "vds_v"])
+    point = ngspice.values(log, ["id_a", "ig_a", "vgs_v", "vds_v", "cgg_f"])
     if abs(point["id_a"] / current - 1) > 1e-3:
         raise FitError(f"{role} at {at.name}: the bias search reached {point['id_a']:.4g} A, not {current:.4g} A")
+    if not point["cgg_f"] > 0:
+        raise FitError(f"{role} at {at.name}: the gate capacitance {point['cgg_f']:.4g} F is not positive")
+    output = {}
+    if out_level is not None:
+        output = ngspice.values(log, ["out_points", "id_out_a", "vds_out_v", "gout_s"])
+        if output.pop("out_points") != 3:
+            raise FitError(f"{role} at {at.name}: the output conductance run did not give three operating points")
+        if not (output["gout_s"] > 0 and output["id_out_a"] > 0):
+            raise FitError(f"{role} at {at.name}: the output point gives {output['id_out_a']:.4g} A "
+                           f"and {output['gout_s']:.4g} S, not both positive")
     data = ngspice.table(Path(folder, "spectrum.txt"), ["frequency", "onoise_spectrum", "inoise_spectrum"])
     frequency = np.array(data["frequency"])
     s_id = np.array(data["onoise_spectrum"]) ** 2
@@ -255,7 +291,8 @@ def fit_role(kit_name, loaded, role, at, folder, root=None):
             "ig_a": point["ig_a"], "gamma": spectrum.gamma, "k_v2f": spectrum.k, "alpha": spectrum.alpha,
             "white_a2_hz": spectrum.white, "flicker_corner_hz": spectrum.corner_hz,
             "residual": spectrum.residual, "white_decades": spectrum.decades, "cox_f_m2": oxide_of.cox, "cox_file": oxide_of.file,
-            "cox_parameter": oxide_of.parameter,
+            "cox_parameter": oxide_of.parameter, "i_ref_a": loaded.i_ref_at(at.name), "i_role_a": current,
+            "cgg_f": point["cgg_f"], **output,
             "frequency": frequency, "s_id": s_id, "amplitude": spectrum.k * gm ** 2 / (oxide_of.cox * area)}
 
 
@@ -270,7 +307,9 @@ def default_jobs():
 
 def fit_kit(kit_name, sizes_path, work, jobs=None, root=None):
     loaded = sizes.load(sizes_path, kit_name)
-    runs = [(role, at) for role in sizes.ROLES for at in ngspice.corners(kit_name, root)]
+    corners = ngspice.corners(kit_name, root)
+    loaded.check_corners([at.name for at in corners])
+    runs = [(role, at) for role in sizes.ROLES for at in corners]
     with ThreadPoolExecutor(max_workers=min(len(runs), jobs or default_jobs())) as pool:
         futures = [pool.submit(fit_role, kit_name, loaded, role, at, Path(work, f"{role}_{at.name}"), root)
                    for role, at in runs]
@@ -295,7 +334,8 @@ def _value(value):
 
 FIELDS = ("role", "corner", "model", "unit_w_um", "unit_l_um", "parallel", "series", "total_w_um", "total_l_um",
           "id_a", "vgs_v", "vds_v", "gm_s", "ig_a", "gamma", "k_v2f", "alpha", "white_a2_hz", "flicker_corner_hz",
-          "white_decades", "residual", "cox_f_m2", "cox_file", "cox_parameter")
+          "white_decades", "residual", "cox_f_m2", "cox_file", "cox_parameter", "i_ref_a", "i_role_a", "cgg_f")
+OUTPUT_FIELDS = ("vds_out_v", "id_out_a", "gout_s")
 
 
 def document(kit_name, sizes_name, fits):
@@ -316,7 +356,7 @@ def document(kit_name, sizes_name, fits):
               f"largest         = {max(entry['residual'] for entry in fits):.6e}"]
     for entry in fits:
         lines += ["", "[[fit]]"]
-        for name in FIELDS:
+        for name in FIELDS + (OUTPUT_FIELDS if entry["role"] in MIRROR_ROLES else ()):
             value = entry[name]
             if name == "cox_file":
                 value = value.replace(root, "$PDK_ROOT", 1)
@@ -430,13 +470,22 @@ def _rst_table(title, header, rows):
 def tables(kit_name, sizes_path, fits, gate=None):
     """reStructuredText tables of the fits, and of the pair's gate current where given."""
     lines = [f".. Generated by `cesta-noise fit --kit {kit_name} --report` from {sizes_path}; not edited.", ""]
-    header = ["Role", "Corner", "Id (nA)", "Vgs magnitude (V)", "gm (uS)", "gamma", "K (V²F)", "alpha",
+    header = ["Role", "Corner", "Id (nA)", "Vgs magnitude (V)", "gm (uS)", "Cgg (pF)", "gamma", "K (V²F)", "alpha",
               "Corner (Hz)", "Ig (pA)", "Residual (%)"]
     rows = [[entry["role"], entry["corner"], f"{entry['id_a'] * 1e9:.1f}", f"{entry['vgs_v']:.3f}",
-             f"{entry['gm_s'] * 1e6:.3f}", f"{entry['gamma']:.3f}", f"{entry['k_v2f']:.3e}", f"{entry['alpha']:.3f}",
+             f"{entry['gm_s'] * 1e6:.3f}", f"{entry['cgg_f'] * 1e12:.3f}", f"{entry['gamma']:.3f}",
+             f"{entry['k_v2f']:.3e}", f"{entry['alpha']:.3f}",
              f"{entry['flicker_corner_hz']:.3g}" + ("*" if entry["white_decades"] < WHITE_DECADES else ""),
              f"{entry['ig_a'] * 1e12:.3g}", f"{entry['residual'] * 100:.2f}"] for entry in fits]
     lines += _rst_table(f"Fitted constants on {kit_name}", header, rows)
+
+    # mirror outputs
+    header = ["Role", "Corner", "Vds magnitude (V)", "Id (nA)", "gout (nS)", "Id/gout (V)"]
+    rows = [[entry["role"], entry["corner"], f"{entry['vds_out_v']:.3f}", f"{entry['id_out_a'] * 1e9:.1f}",
+             f"{entry['gout_s'] * 1e9:.4g}", f"{entry['id_out_a'] / entry['gout_s']:.4g}"]
+            for entry in fits if entry["role"] in MIRROR_ROLES]
+    title = f"Output conductance of the mirrors on {kit_name}, gate at its diode voltage"
+    lines += [""] + _rst_table(title, header, rows)
     if gate:
         corners_of = list(gate)
         voltages = [point[0] for point in gate[corners_of[0]]]

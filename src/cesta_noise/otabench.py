@@ -13,6 +13,7 @@ from pathlib import Path
 
 from . import ngspice
 from . import sizes as sizes_file
+from .kits import KitError
 
 # ------------------------------------------------------------------------
 # Settings
@@ -20,7 +21,6 @@ from . import sizes as sizes_file
 
 GAIN_BUDGET_DB  = 62.0
 VCM_STEP_V      = 0.01
-VCM_NOMINAL_V   = 0.4
 OUT_HELD_V      = 0.01
 RUN_TIMEOUT_S   = 900
 MAX_JOBS        = 5
@@ -37,6 +37,7 @@ PHASE_SIGN_SLACK   = 30.0
 
 BENCH_NAME      = "bioamp_ota_tb"
 OTA_INSTANCE    = "xota"
+RUNNER_PARAMS   = ("vdd", "iref", "cload", "vcm", "vout_op")
 
 SCALAR_FIGURES = ("v_tail", "v_x1", "v_x2", "v_y", "v_out", "i_vdd", "gm_pair",
                   "i_tail", "i_branch_y", "i_branch_out", "i_bias", "a_ol_db", "ugf_hz")
@@ -165,7 +166,7 @@ def window_levels(vdd):
     return [round(step * VCM_STEP_V, 3) for step in range(count + 1)]
 
 
-def corner_deck(corner, options, iref, roles):
+def corner_deck(corner, options, condition, roles):
     """The runner's part of a corner's deck: kit, conditions and probe lists."""
     probes = {
         "pair_units":         [roles["xm2"].path(u) for u in roles["xm2"].units()],
@@ -180,7 +181,8 @@ def corner_deck(corner, options, iref, roles):
              *ngspice.model_lines("sky130", corner),
              f".temp {corner.temp:g}",
              f".option {options}",
-             f".param vdd={corner.vdd:g} iref={iref:g} cload={corner.params['cload']:g}",
+             f".param vdd={corner.vdd:g} iref={condition['iref']:.9g} cload={corner.params['cload']:g}",
+             f".param vcm={condition['vcm']:.9g} vout_op={condition['vout_op']:.9g}",
              ".control"]
     lines += [f"set {name} = ( {' '.join(values)} )" for name, values in probes.items()]
     lines += [".endc", ""]
@@ -486,7 +488,7 @@ def mirror_phase_point(p_x1, p_x2, p_y, target=-45.0):
 # Common-mode window
 # ------------------------------------------------------------------------
 
-def pick_window(points, out_level, nominal=VCM_NOMINAL_V, budget=GAIN_BUDGET_DB, held=OUT_HELD_V):
+def pick_window(points, out_level, nominal, budget=GAIN_BUDGET_DB, held=OUT_HELD_V):
     """Lowest and highest VCM of the run of passing sweep points around nominal.
 
     A point passes when its gain meets the budget and OUT sits within held of
@@ -568,16 +570,24 @@ def netlist_bench(root, out):
         raise BenchError("the bench netlist holds a .subckt: the OTA must come from its .include")
     if not re.search(rf"(?im)^{OTA_INSTANCE}\s.*\sbioamp_ota\s*$", text):
         raise BenchError(f"the bench netlist has no instance {OTA_INSTANCE.upper()} of bioamp_ota")
+    check_bench_params(text)
     return target
 
 
-def run_corner(corner, bench, ota, options, iref, roles, out):
+def check_bench_params(text):
+    """Refuse a bench that sets a parameter of its own that corner.spice sets per corner."""
+    for name in RUNNER_PARAMS:
+        if re.search(rf"(?im)^\.param\b.*\b{name}\s*=", text):
+            raise BenchError(f"the bench netlist sets .param {name}, which corner.spice sets per corner")
+
+
+def run_corner(corner, bench, ota, options, condition, roles, out):
     folder = out / corner.name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text("\n".join(ngspice.spiceinit("sky130")) + "\n")
-    (folder / "corner.spice").write_text(corner_deck(corner, options, iref, roles))
+    (folder / "corner.spice").write_text(corner_deck(corner, options, condition, roles))
     shutil.copyfile(ota, folder / "bioamp_ota.spice")
     shutil.copyfile(bench, folder / bench.name)
 
@@ -587,19 +597,19 @@ def run_corner(corner, bench, ota, options, iref, roles, out):
         raise BenchError(f"corner {corner.name}: {error}") from None
 
     try:
-        return corner_figures(corner, log, roles, bench)
+        return corner_figures(corner, log, roles, condition)
     except BenchError as error:
         raise BenchError(f"corner {corner.name}: {error}") from None
 
 
-def corner_figures(corner, log, roles, bench):
+def corner_figures(corner, log, roles, condition):
     levels = window_levels(corner.vdd)
     figures, units, sweep = parse_output(log, mirror_paths(roles), levels)
     result = {"process": corner.process, "temp": corner.temp, "vdd": corner.vdd}
+    result.update(condition)
     result.update(figures)
     result.update(hand_check(figures, units, roles))
-    out_level = float(_parameter(bench.read_text(), "vout_op"))
-    result["window_low_v"], result["window_high_v"] = pick_window(sweep, out_level)
+    result["window_low_v"], result["window_high_v"] = pick_window(sweep, condition["vout_op"], condition["vcm"])
     result["sweep_low_v"], result["sweep_high_v"] = levels[0], levels[-1]
 
     # noise
@@ -631,19 +641,12 @@ def _scalar(text, name):
     return found.group(1)
 
 
-def _parameter(text, name):
-    found = re.search(rf"(?im)^\.param\b.*\b{name}\s*=\s*(\S+)", text)
-    if not found:
-        raise BenchError(f"the bench netlist sets no .param {name}")
-    return found.group(1)
-
-
 # ------------------------------------------------------------------------
 # Configuration
 # ------------------------------------------------------------------------
 
-def load_setup(root):
-    """Corners, simulator options and reference current."""
+def load_setup(root, sizes_path=None):
+    """Corners, simulator options and sizes."""
     try:
         corners = ngspice.corners("sky130", root)
         options = ngspice.options("sky130", root)
@@ -655,10 +658,27 @@ def load_setup(root):
             raise BenchError(f"corner {corner.name}: no cload in its params")
 
     try:
-        sized = sizes_file.load(root / "design/sky130/sizes.toml")
+        sized = sizes_file.load(sizes_path or root / "design/sky130/sizes.toml", "sky130")
+    except (sizes_file.SizesError, KitError) as error:
+        raise BenchError(str(error)) from None
+    return corners, options.strip(), sized
+
+
+def corner_conditions(sized, corners):
+    """Reference current, VCM and OUT's rest level of each corner, from the sizes."""
+    try:
+        sized.check_corners([corner.name for corner in corners])
     except sizes_file.SizesError as error:
         raise BenchError(str(error)) from None
-    return corners, options.strip(), sized.i_bias_a
+    conditions = {}
+    for corner in corners:
+        condition = {"iref": sized.i_ref_at(corner.name), "vcm": sized.vcm_at(corner.name), "vout_op": sized.out_rest_v}
+        for name in ("vcm", "vout_op"):
+            if not condition[name] < corner.vdd:
+                raise BenchError(f"corner {corner.name}: {name} = {condition[name]:g} V is not below "
+                                 f"the {corner.vdd:g} V supply")
+        conditions[corner.name] = condition
+    return conditions
 
 
 # ------------------------------------------------------------------------
@@ -713,15 +733,16 @@ def noise_notes(results, budget=OTA_NOISE_UVRMS, pair_minimum=PAIR_FLICKER_MIN):
     return notes
 
 
-def run(root, out, names=None, jobs=MAX_JOBS):
+def run(root, out, names=None, jobs=MAX_JOBS, sizes_path=None):
     root, out = Path(root).resolve(), Path(out).resolve()
-    corners, options, iref = load_setup(root)
+    corners, options, sized = load_setup(root, sizes_path)
     if names:
         known = {corner.name: corner for corner in corners}
         unknown = [name for name in names if name not in known]
         if unknown:
             raise BenchError(f"unknown corners {', '.join(unknown)}")
         corners = [known[name] for name in names]
+    conditions = corner_conditions(sized, corners)
 
     ota = root / "build/sky130/bioamp_ota.spice"
     if not ota.exists():
@@ -731,7 +752,8 @@ def run(root, out, names=None, jobs=MAX_JOBS):
     bench = netlist_bench(root, out)
 
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
-        futures = {corner.name: pool.submit(run_corner, corner, bench, ota, options, iref, roles, out)
+        futures = {corner.name: pool.submit(run_corner, corner, bench, ota, options, conditions[corner.name],
+                                            roles, out)
                    for corner in corners}
     results, failures = {}, []
     for name, future in futures.items():
@@ -749,11 +771,12 @@ def main(argv=None):
     command = argparse.ArgumentParser(prog="otabench", description="open-loop bench of the OTA core")
     command.add_argument("--root", default=".")
     command.add_argument("--out", default="build/sky130/ota_bench")
+    command.add_argument("--sizes", help="sizes file (default: design/sky130/sizes.toml under the root)")
     command.add_argument("--corner", action="append", dest="corners")
     command.add_argument("--jobs", type=int, default=MAX_JOBS)
     args = command.parse_args(argv)
     try:
-        results = run(args.root, args.out, args.corners, args.jobs)
+        results = run(args.root, args.out, args.corners, args.jobs, args.sizes)
     except BenchError as error:
         print(f"otabench: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,9 @@ from .kits import kit
 
 ROLES = ("pair", "nmirror", "pmirror", "tail", "bias")
 
+VCM_LEVEL_V     = 0.4
+OUT_REST_SHARE  = 0.47
+
 
 class SizesError(ValueError):
     """A sizes file that is missing, garbled or incomplete."""
@@ -31,11 +34,34 @@ class Device:
 
 @dataclass(frozen=True)
 class Sizes:
-    kit:       str
-    origin:    str
-    i_bias_a:  float
-    devices:   dict
-    path:      Path
+    kit:          str
+    origin:       str
+    i_bias_a:     float
+    devices:      dict
+    path:         Path
+    corner_bias:  dict
+    out_rest_v:   float
+    vcm_v:        float
+    corner_vcm:   dict = None
+
+    def i_ref_at(self, corner_name):
+        """The bias cell's current at a corner, else the reference current at tt."""
+        return self.corner_bias.get(corner_name, self.i_bias_a)
+
+    def vcm_at(self, corner_name):
+        """The common-mode level at a corner, else the level at tt."""
+        return (self.corner_vcm or {}).get(corner_name, self.vcm_v)
+
+    def check_corners(self, names):
+        """Refuse a [bias.corner] table that gives no current for one of the named corners."""
+        if not self.corner_bias:
+            return
+        missing = [name for name in names if name not in self.corner_bias]
+        if missing:
+            raise SizesError(f"{self.path} [bias.corner]: no current for corner {', '.join(missing)}")
+        missing = [name for name in names if self.corner_vcm and name not in self.corner_vcm]
+        if missing:
+            raise SizesError(f"{self.path} [vcm.corner]: no level for corner {', '.join(missing)}")
 
 
 def _number(table, key, where, integer=False):
@@ -46,6 +72,17 @@ def _number(table, key, where, integer=False):
     if not math.isfinite(value) or value <= 0:
         raise SizesError(f"{where}: '{key}' must be positive and finite, not {value!r}")
     return value
+
+
+def _table(table, key, where):
+    value = table.get(key, {})
+    if not isinstance(value, dict):
+        raise SizesError(f"{where}: '{key}' must be a table, not {value!r}")
+    return value
+
+
+def _optional(table, key, where, default):
+    return default if key not in table else float(_number(table, key, where))
 
 
 def load(path, expected=None):
@@ -72,7 +109,18 @@ def load(path, expected=None):
     origin = table.get("origin")
     if origin not in ("hand-picked", "sizer"):
         raise SizesError(f"{path}: 'origin' must be 'hand-picked' or 'sizer', not {origin!r}")
-    i_bias = _number(table.get("bias", {}), "i_ref_a", f"{path} [bias]")
+    bias = _table(table, "bias", str(path))
+    i_bias = _number(bias, "i_ref_a", f"{path} [bias]")
+    corner_table = _table(bias, "corner", f"{path} [bias]")
+    corner_bias = {name: float(_number(corner_table, name, f"{path} [bias.corner]")) for name in corner_table}
+
+    # output rest level and input common mode
+    out_rest = _optional(_table(table, "output", str(path)), "rest_v", f"{path} [output]",
+                         round(OUT_REST_SHARE * kit(kit_name).vdd, 2))
+    vcm_table = _table(table, "vcm", str(path))
+    vcm = _optional(vcm_table, "level_v", f"{path} [vcm]", VCM_LEVEL_V)
+    levels = _table(vcm_table, "corner", f"{path} [vcm]")
+    corner_vcm = {name: float(_number(levels, name, f"{path} [vcm.corner]")) for name in levels}
 
     devices = {}
     tables = table.get("device", {})
@@ -89,4 +137,4 @@ def load(path, expected=None):
     unknown = sorted(set(tables) - set(ROLES))
     if unknown:
         raise SizesError(f"{path}: unknown device roles {', '.join(unknown)}")
-    return Sizes(kit_name, origin, i_bias, devices, path)
+    return Sizes(kit_name, origin, i_bias, devices, path, corner_bias, out_rest, vcm, corner_vcm)
