@@ -110,6 +110,12 @@ def _size(args):
         print(f"miss: {text}")
 
 
+def _run_options(command):
+    command.add_argument("--project", help="project folder (default: found up from the working folder)")
+    command.add_argument("--jobs", type=_jobs, default=fit.default_jobs(),
+                         help="ngspice runs at once (default: half the cores, at least 1)")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="cesta-noise", description="Device sizing of biopotential front ends")
     commands = top.add_subparsers(dest="command", required=True)
@@ -128,9 +134,7 @@ def parser():
     command.add_argument("--work")
     command.add_argument("--plots")
     command.add_argument("--report")
-    command.add_argument("--project", help="project folder (default: found up from the working folder)")
-    command.add_argument("--jobs", type=_jobs, default=fit.default_jobs(),
-                         help="ngspice runs at once (default: half the cores, at least 1)")
+    _run_options(command)
     command.set_defaults(run=_fit)
 
     command = commands.add_parser("gate", help="gate current of a role device against its gate-source voltage")
@@ -139,9 +143,7 @@ def parser():
     command.add_argument("--corner", action="append")
     command.add_argument("--sizes")
     command.add_argument("--work")
-    command.add_argument("--project", help="project folder (default: found up from the working folder)")
-    command.add_argument("--jobs", type=_jobs, default=fit.default_jobs(),
-                         help="ngspice runs at once (default: half the cores, at least 1)")
+    _run_options(command)
     command.set_defaults(run=_gate)
 
     command = commands.add_parser("size", help="size the block from the specification and the fitted constants")
@@ -149,9 +151,7 @@ def parser():
     command.add_argument("--out")
     command.add_argument("--fit-out")
     command.add_argument("--work")
-    command.add_argument("--project", help="project folder (default: found up from the working folder)")
-    command.add_argument("--jobs", type=_jobs, default=fit.default_jobs(),
-                         help="ngspice runs at once (default: half the cores, at least 1)")
+    _run_options(command)
     command.set_defaults(run=_size)
 
     command = commands.add_parser("noise", help="densities and band rms of a noise case file")

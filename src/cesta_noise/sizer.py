@@ -71,26 +71,23 @@ def targets(rows):
 # Inputs
 # ------------------------------------------------------------------------
 
-def specification(kit_name, root):
-    path = Path(root, ngspice.LIMITS.format(kit=kit_name))
+def _read(path, missing):
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise SizerError(f"{path}: no specification") from None
+        raise SizerError(f"{path}: {missing}") from None
     except tomllib.TOMLDecodeError as error:
         raise SizerError(f"{path}: not valid TOML: {error}") from None
+
+
+def specification(kit_name, root):
+    table = _read(Path(root, ngspice.LIMITS.format(kit=kit_name)), "no specification")
     return {row["name"]: row for row in table.get("spec", [])}
 
 
 def fit_table(path, kit_name, corner_names):
     """{(role, corner): entry} of a fit.toml, every role at every corner."""
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizerError(f"{path}: no fit file (run cesta-noise fit first)") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizerError(f"{path}: not valid TOML: {error}") from None
+    table = _read(path, "no fit file (run cesta-noise fit first)")
     if table.get("kit") != kit_name:
         raise SizerError(f"{path} is for kit {table.get('kit')!r}, not {kit_name}")
     return index_fits(table.get("fit", []), corner_names, str(path))

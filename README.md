@@ -8,9 +8,11 @@ SKY130 (sky130A) and IHP SG13G2, so that every prediction of the tool is held ag
 signed-off block.
 
 This release holds the noise models of the reference notes with a noise calculator, the
-kits' noise constants fitted per device role on both kits, and the OTA core of bioamp (`bioamp_ota`) on sky130: a drawn xschem schematic sized from
-`design/sky130/sizes.toml`, its open-loop testbench, and a layout of devices from
-Magic's generators placed and wired with klayout.db.
+kits' noise constants fitted per device role on both kits, the sizer of the sky130 OTA
+core, its constant-gm bias cell and C1/C2, and the OTA core of bioamp (`bioamp_ota`) on
+sky130: a drawn xschem schematic sized from `design/sky130/sizes.toml`, its open-loop
+testbench, and a layout of devices from Magic's generators placed and wired with
+klayout.db.
 
 ## Set-up
 
@@ -36,6 +38,17 @@ Two commands cover the work, both from the repository's root:
 | --- | --- |
 | `make signoff KIT=sky130` | builds the netlist and layout of the sky130 OTA core and runs `signoff run signoff/bioamp_sky130.toml` |
 | `make test` | runs the tests (`python3 -m pytest -q`) |
+
+Further targets renew the committed views and measure the tools.
+
+| Command | What it does |
+| --- | --- |
+| `make size KIT=sky130` | runs `cesta-noise size`, which writes `design/sky130/sizes.toml` and `design/sky130/fit.toml` |
+| `make fit KIT=<kit>` | renews `design/<kit>/fit.toml` and its plots from the sizes file |
+| `make ota-bench KIT=sky130` | runs the open-loop bench of the OTA core at every corner |
+| `make bench-size KIT=sky130` | times one sizing run against one OTA bench run at tt and prints the ratio and the rounds |
+
+Every target takes `JOBS=N`, the ngspice runs at once (half the cores by default).
 
 `.ci/run` installs what the check needs, builds the sky130 views and both kits' fits from
 source, runs `make test` and `signoff run` on both configurations, and prints
@@ -135,21 +148,30 @@ the fitted device can be rebuilt from the file alone.
 | `parallel`, `series` | parallel strings, and units in series in each string |
 | `total_w_um`, `total_l_um` | unit width times `parallel`, unit length times `series` |
 
+## Sizer
+
+`cesta-noise size --kit sky130` picks the sizes of the OTA core, the bias cell and C1/C2
+from the locked specification and the fitted constants, alternating with the fit until
+no size moves by more than 1%. It writes `design/sky130/sizes.toml` with its predictions
+at every corner (tables `[prediction.<case>]`, `[summary]` and `misses`) and the
+`fit.toml` of the chosen sizes, and prints the worst case of each figure and every
+target that it misses. Two runs give byte-identical files. The method, the targets and
+the predictions against ngspice are in `doc/sizer.rst`. The sizer sizes sky130 only.
+
 ## Repository
 
 The tree follows the flow from sizes to sign-off.
 
 | Path | Contents |
 | --- | --- |
-| `src/cesta_noise/` | the Python package: noise sources, spectrum and band integration, noise calculator, kits, sizes file, role netlist, ngspice runner, fits, OTA bench runner, command line |
+| `src/cesta_noise/` | the Python package: noise sources, spectrum and band integration, noise calculator, kits, sizes file, role netlist, ngspice runner, fits, amplifier model, bias cell deck, sizer, OTA bench runner, command line |
 | `design/<kit>/` | `sizes.toml`, the single source of sizes for schematic and layout, and the generated `fit.toml` |
 | `circuits/` | xschem schematics, symbols and testbenches |
 | `layout/` | Magic Tcl for devices and klayout.db placement and wiring |
 | `signoff/` | sign-off configuration, locked limits and `pending` |
-| `tests/` | pytest |
+| `tests/` | pytest; `tests/cases/` for inputs the project writes, `tests/faults/` for deliberate test bugs applied to copies |
 | `doc/` | reports and `design_review.rst` |
 
-The sizes of the first release are hand-picked against the budgets of the plan until
-the sizer replaces them. Each device role (input pair, NMOS mirror, PMOS mirror, tail,
+The sky130 sizes are the sizer's, and the sg13g2 sizes are still hand-picked. Each device role (input pair, NMOS mirror, PMOS mirror, tail,
 bias) is a number of parallel strings of series units, which the netlist step types out
 as `ota_<role>` subcircuits from the sizes file.
