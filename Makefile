@@ -73,13 +73,19 @@ $(BUILD)/fit.toml: $(FIT_SOURCES)
 # ------------------------------------------------------------------------
 # Sizer
 # ------------------------------------------------------------------------
-# `size` renews the committed sizes.toml and fit.toml; `bench-size` times one sizing
-# run against one OTA bench run at tt on this machine, and writes nothing committed.
+# `size` renews the committed sizes.toml and fit.toml; `size-build` makes the copy that
+# sign-off holds against the committed one; `bench-size` times one sizing run against
+# one OTA bench run at tt on this machine, and writes nothing committed.
 
-.PHONY: size bench-size
+.PHONY: size size-build bench-size
 
 size:
 	$(PACKAGE) size --kit $(KIT) --jobs $(JOBS) --work $(BUILD)/size
+
+size-build: $(BUILD)/sizes.toml
+
+$(BUILD)/sizes.toml: signoff/bioamp_$(KIT).toml signoff/bioamp_$(KIT).limits.toml $(wildcard src/cesta_noise/*.py)
+	$(PACKAGE) size --kit $(KIT) --jobs $(JOBS) --work $(BUILD)/size --out $@ --fit-out $(BUILD)/size_fit.toml
 
 BENCH := $(BUILD)/bench
 
