@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from cesta_noise import ngspice, otabench, sizes
+from cesta_noise import ngspice, otabench, sizer, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design/sky130/sizes.toml"
@@ -93,3 +93,22 @@ def test_closed_loop_gain_against_one_ngspice_run(tmp_path):
     # without the loop gain the prediction would be C1/C2, 0.5 dB higher, which the run refutes
     ideal = 20 * math.log10(predicted["c1_f"] / predicted["c2_f"])
     assert ideal - figures["gain_db"] > 0.3
+
+
+# ------------------------------------------------------------------------
+# Unit capacitor against the kit's model
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_unit_capacitor_against_the_kit_model(tmp_path, corner):
+    at = ngspice.corner("sky130", corner, ROOT)
+    body = "\n".join(["vdrive a 0 dc 0 ac 1",
+                      "xc a 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+                      ".control",
+                      "ac lin 1 1k 1k",
+                      "let c_f = imag(-i(vdrive)) / (2 * pi * 1000)",
+                      "print c_f",
+                      ".endc"])
+    log = ngspice.run("sky130", at, body, tmp_path, title="unit capacitor", root=ROOT)
+    simulated = ngspice.values(log, ["c_f"])["c_f"]
+    assert sizer.mim_capacitance(10.0, 10.0, at.cap) == pytest.approx(simulated, rel=0.01)

@@ -154,6 +154,7 @@ def with_count(device, parallel=None, series=None):
 # Capacitors
 # ------------------------------------------------------------------------
 
+# sw_cap_mim_ca and sw_cap_mim_dw of the kit's parameters_cap_nom, _high and _low files
 def mim_capacitance(w_um, l_um, corner_cap):
     """cap_mim_m3_1 of the kit: ca·(w + dw)·(l + dw), with ca and dw at the corner."""
     ca = {"typ": 2e-15, "high": 2e-15 + 2.3e-16, "low": 2e-15 - 2.2e-16}[corner_cap]
@@ -169,17 +170,17 @@ def mim_capacitance(w_um, l_um, corner_cap):
 class Point:
     """Role figures at a corner, scaled from the fitted point to a design and current."""
 
-    roles:    dict
-    vsg_pair: float
-    vgs_n:    float
-    vov_n:    float
-    vsg_p:    float
+    roles:      dict
+    vsg_pair:   float
+    vgs_n:      float
+    vov_n:      float
+    vsg_p:      float
     vdsat_tail: float
-    cin:      float
-    gout:     float
-    i_ref:    float
-    pole_n:   float
-    pole_p:   float
+    cin:        float
+    gout:       float
+    i_ref:      float
+    pole_n:     float
+    pole_p:     float
 
 
 def role_point(entry, device, fitted, current):
