@@ -10,7 +10,7 @@ BUILD   := build/$(KIT)
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile circuits/$(KIT)/xschemrc
 PACKAGE := PYTHONPATH=src $(PYTHON) -m cesta_noise.cli
 
-.PHONY: all netlist layout fit fit-build test signoff clean
+.PHONY: all netlist layout fit fit-build test signoff flow clean
 
 ifneq ($(words $(KIT)) $(filter $(KIT),$(KITS)),1 $(KIT))
 $(error unknown kit '$(KIT)': the known kits are $(KITS))
@@ -108,8 +108,16 @@ bench-size: $(BUILD)/bioamp_ota.spice
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: all
+# sign-off holds the rebuilt sizes against the committed ones where the kit is sized
+REBUILT := $(if $(filter sky130,$(KIT)),size-build)
+
+signoff: all $(REBUILT)
 	signoff run signoff/bioamp_$(KIT).toml
+
+# the whole flow of a kit: the sizer, then netlist, layout, fits and sign-off
+flow:
+	$(MAKE) size KIT=$(KIT)
+	$(MAKE) signoff KIT=$(KIT)
 
 clean:
 	rm -rf build

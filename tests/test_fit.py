@@ -202,9 +202,13 @@ def test_device_rebuilt_from_the_committed_fit_matches_the_sizes(kit_name):
 
 def test_sky130_mirror_stack_is_recorded_as_its_units():
     table = tomllib.loads((ROOT / "design/sky130/fit.toml").read_text())
-    entry = next(entry for entry in table["fit"] if entry["role"] == "nmirror")
-    assert (entry["unit_w_um"], entry["unit_l_um"], entry["parallel"], entry["series"]) == (4.0, 20.0, 1, 10)
-    assert (entry["total_w_um"], entry["total_l_um"]) == (4.0, 200.0)
+    device = sizes.load(ROOT / "design/sky130/sizes.toml").devices["nmirror"]
+    assert device.series > 1
+    for entry in (entry for entry in table["fit"] if entry["role"] == "nmirror"):
+        assert (entry["unit_w_um"], entry["unit_l_um"], entry["parallel"], entry["series"]) == \
+            (device.w_um, device.l_um, device.parallel, device.series)
+        assert (entry["total_w_um"], entry["total_l_um"]) == pytest.approx(
+            (device.w_um * device.parallel, device.l_um * device.series))
 
 
 # ------------------------------------------------------------------------
@@ -242,8 +246,9 @@ def test_fit_role_records_the_units_and_takes_the_device_area(tmp_path, monkeypa
     entry = fit.fit_role("sky130", loaded, "nmirror", at, tmp_path / "a", ROOT)
     assert calls == [ROOT]
     assert {name: entry[name] for name in BUILD_FIELDS} == {
-        "model": device.model, "unit_w_um": 4.0, "unit_l_um": 20.0, "parallel": 1, "series": 10,
-        "total_w_um": 4.0, "total_l_um": 200.0}
+        "model": device.model, "unit_w_um": device.w_um, "unit_l_um": device.l_um, "parallel": device.parallel,
+        "series": device.series, "total_w_um": device.w_um * device.parallel,
+        "total_l_um": device.l_um * device.series}
     assert entry["k_v2f"] == pytest.approx(amplitude / gm ** 2 * cox * device.area_um2 * 1e-12, rel=1e-3)
 
     monkeypatch.setattr(sizes.Device, "area_um2", property(lambda self: 1234.0))

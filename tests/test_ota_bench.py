@@ -477,7 +477,7 @@ def test_tt_bench_records_its_conditions(tt_result):
     iref, vcm = loaded.i_ref_at("tt"), loaded.vcm_at("tt")
     assert (tt_result["iref"], tt_result["vcm"], tt_result["vout_op"]) == (iref, vcm, loaded.out_rest_v)
     assert tt_result["i_bias"] == pytest.approx(iref, rel=1e-3)
-    assert abs(tt_result["v_out"] - 0.85) <= otabench.OUT_HELD_V
+    assert abs(tt_result["v_out"] - loaded.out_rest_v) <= otabench.OUT_HELD_V
 
 
 def test_tt_noise_is_held_by_the_pair_and_by_ngspice(tt_result):

@@ -41,7 +41,7 @@ GOAL = sizer.Targets(2.7e-6, 5.4, 4.786, 2200.0, 40.0, 0.7)
 def good_case(**changes):
     case = {"i_with_dc_path_a": 2.0e-6, "noise_core_uvrms": 4.5, "f_high_hz": 2500.0, "gain_db": 40.0,
             "pair_flicker_share": 0.7, "window_low_v": 0.40, "window_high_v": 0.50, "y_margin_v": 0.1,
-            "v_bias_resistor_v": 0.08, "vcm_v": 0.45}
+            "v_bias_resistor_v": 0.08, "vcm_v": 0.45, "a_ol_db": 64.0}
     case.update(changes)
     return case
 
@@ -54,6 +54,7 @@ def test_a_design_inside_every_target_has_no_miss():
     ({"i_with_dc_path_a": 2.701e-6}, 7.0, "current 2.701 uA at bad over 2.70 uA"),
     ({"noise_core_uvrms": 4.787}, 7.0, "core noise 4.787 uVrms at bad"),
     ({"f_high_hz": 2199.0}, 7.0, "f_high 2199 Hz at bad under 2200 Hz"),
+    ({"a_ol_db": 62.49}, 7.0, "A_OL 62.49 dB at bad under 62.5 dB"),
     ({"gain_db": 40.71}, 7.0, "gain 40.71 dB at bad outside 40 ± 0.7 dB"),
     ({"gain_db": 39.29}, 7.0, "gain 39.29 dB at bad outside 40 ± 0.7 dB"),
     ({"pair_flicker_share": 0.599}, 7.0, "pair flicker share 59.9% at bad"),
@@ -157,6 +158,7 @@ from cesta_noise import sizer
 
 print("module", sizer.__file__)
 sizer.settle_cell = lambda kit, design, work, jobs, root: (design, {})
+sizer.settle_dc = lambda kit, design, runs, work, jobs, root: {}
 sizer.fit_design = lambda kit, design, work, jobs, root: []
 sizer.index_fits = lambda entries, names, where="": {}
 try:

@@ -1,15 +1,17 @@
 # ========================================================================
 # sizer.py  sizes of the bioamp core from its noise budget
 # ========================================================================
+import itertools
 import math
 import shutil
 import tomllib
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field, fields, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import amplifier, biascell, fit, ngspice, sizes
+from . import amplifier, biascell, block, fit, levelshifter, ngspice, pseudoresistor, rstelement, sizes
 from .kits import kit as find_kit
 
 # ------------------------------------------------------------------------
@@ -24,10 +26,13 @@ DC_PATH_SHARE     = 1.0
 QUARTER_NOISE_UV  = 6.6
 PAIR_FLICKER_MIN  = 0.60
 VSD_PAIR_MIN_V    = 0.2
+# the plan's 62 dB and 0.5 dB for the predicted A_OL's error against the open-loop bench
+A_OL_MIN_DB       = 62.5
 F_LOW_HZ          = 1.7
 ROUNDS            = 10
 SETTLED           = 0.01
 CURRENT_STEP_A    = 1e-9
+CURRENT_SLACK     = 0.005
 
 # Pair counts are multiples of four, the only arrays whose INP and INN routing is an
 # exact image of each other, so that the input nets' capacitances match.
@@ -35,10 +40,36 @@ PAIR_COUNTS       = (4, 8, 12, 16)
 PAIR_WIDTHS_UM    = (10.0, 12.5, 15.0, 17.5, 20.0, 22.5, 25.0)
 NMIRROR_SERIES    = (4, 6, 8, 10, 12, 14, 16)
 PMIRROR_SERIES    = (3, 6, 12)
+MIRROR_PARALLEL   = (1, 2)
 TAIL_RATIOS       = (2, 3, 4, 6, 8)
 C1_UNITS          = tuple(range(90, 121))
 CAP_UNIT_UM       = 10.0
 NOISE_CORNERS_TC  = ("ss_cold", "sf_cold", "ff_hot", "fs_hot")
+
+# DC path, VCM and rest band
+SWING_V           = 0.5
+SWING_MARGIN_V    = 0.06
+# OUT's 1% THD edge lies this many thermal voltages below VDD − 2·Id/gm of the PMOS mirror
+PMOS_EDGE_UT      = 2.0
+DELTA_C_F         = 10e-15
+PR_SPREAD         = 0.1
+VCM_COPY_RATIO    = 0.5
+VCM_FILTER_UNITS  = 5
+LOWPASS_SIDES_UM  = tuple(2.0 + 0.25 * step for step in range(33))
+LOWPASS_PARALLEL  = (1, 2, 4)
+SIGNAL_HZ         = 10.0
+F_LOW_MAX_HZ      = 1.7
+VCM_FILTER_MAX_HZ = 1.0
+PEAK_MAX_DB       = 0.3
+SUPPLY_STEP_V     = 0.05
+SHIFT_BODY_MIN_UM = 2.0
+REST_CASE         = "tt"
+
+# RST element: a weak-inversion NMOS whose gate comes from a replica of repeated units
+RST_REPLICA_UNITS = (8, 16, 32, 64, 128, 256)
+RST_REPLICA_RATIO = 1 / 64
+RST_FEED_SERIES   = 8
+REST_STEP_V       = 0.005
 
 
 class SizerError(RuntimeError):
@@ -53,6 +84,8 @@ class Targets:
     f_high_hz:      float
     gain_db:        float
     gain_half_db:   float
+    cmrr_db:        float = math.inf
+    psrr_db:        float = math.inf
 
 
 def targets(rows):
@@ -62,9 +95,12 @@ def targets(rows):
         block = rows["noise"]["max"] * (1 - MARGIN)
         f_high = rows["bandwidth"]["min"] * (1 + MARGIN)
         gain = (rows["gain"]["min"] + rows["gain"]["max"]) / 2
+        cmrr = rows["cmrr"]["min"] * (1 + MARGIN)
+        psrr = rows["psrr"]["min"] * (1 + MARGIN)
     except (KeyError, TypeError) as error:
         raise SizerError(f"the specification lacks a row or limit the sizer needs: {error}") from None
-    return Targets(current, block, math.sqrt(block ** 2 - PSEUDO_NOISE_UV ** 2), f_high, gain, GAIN_HALF_DB)
+    return Targets(current, block, math.sqrt(block ** 2 - PSEUDO_NOISE_UV ** 2), f_high, gain, GAIN_HALF_DB,
+                   cmrr, psrr)
 
 
 # ------------------------------------------------------------------------
@@ -127,11 +163,19 @@ class Design:
     out_rest_v:  float
     corner_bias: dict = field(default_factory=dict)
     corner_vcm:  dict = field(default_factory=dict)
+    pseudo:      object = None
+    shifter:     object = None
+    lowpass_um:  float = 5.0
+    lowpass_parallel: int = 1
+    rst:         object = None
 
     def numbers(self):
         """Every size as a number, for the alternation's settling test."""
         found = {"i_ref_a": self.i_ref_a, "resistor_l_um": self.cell.resistor_l_um,
                  "c1_units": self.c1_units, "c2_units": self.c2_units}
+        if self.shifter is not None:
+            found["shifter.resistor_l_um"] = self.shifter.resistor_l_um
+            found["out_rest_v"] = self.out_rest_v
         for role, device in self.devices.items():
             for name in ("w_um", "l_um", "parallel", "series"):
                 found[f"{role}.{name}"] = getattr(device, name)
@@ -174,6 +218,7 @@ class Point:
     vsg_pair:   float
     vgs_n:      float
     vov_n:      float
+    vov_p:      float
     vsg_p:      float
     vdsat_tail: float
     cin:        float
@@ -220,7 +265,7 @@ def corner_point(design, fitted_devices, fits, at, i_ref):
         return entry["vgs_v"] - overdrive + new_overdrive, new_overdrive
 
     vgs_n, vov_n = strong("nmirror")
-    vsg_p, _ = strong("pmirror")
+    vsg_p, vov_p = strong("pmirror")
     ut = amplifier.thermal_voltage(at.temp + 273.15)
     vdsat_tail = 2 * tail / roles["tail"].gm + 2 * ut
 
@@ -246,7 +291,8 @@ def corner_point(design, fitted_devices, fits, at, i_ref):
         if not isinstance(value, (int, float)) or not value > 0:
             raise SizerError(f"the fit of {role} at {at.name} has no output conductance gout_s")
         gout += value * (currents[role] / entry["id_a"]) * (fitted_devices[role].series / devices[role].series)
-    return Point(roles, vsg_pair, vgs_n, vov_n, vsg_p, vdsat_tail, cin, gout, i_ref, poles["nmirror"], poles["pmirror"])
+    return Point(roles, vsg_pair, vgs_n, vov_n, vov_p, vsg_p, vdsat_tail, cin, gout, i_ref, poles["nmirror"],
+                 poles["pmirror"])
 
 
 def open_loop_gain(point, cload, f):
@@ -276,14 +322,62 @@ def unity_gain_frequency(point, cload):
 # Figures of a design at a corner
 # ------------------------------------------------------------------------
 
-def feedback(design, point, at):
+def feedback(design, point, at, g_dc=None):
+    """C1, C2, C_in and f_low, from the DC element's conductance where it is known."""
     unit = mim_capacitance(CAP_UNIT_UM, CAP_UNIT_UM, at.cap)
-    return amplifier.Feedback(design.c1_units * unit, design.c2_units * unit, point.cin, F_LOW_HZ)
+    c2 = design.c2_units * unit
+    f_low = F_LOW_HZ if g_dc is None else g_dc / (2 * math.pi * c2)
+    return amplifier.Feedback(design.c1_units * unit, c2, point.cin, f_low)
 
 
-def figures(design, point, at, vdd_min, startup_a=0.0, exact=True):
-    """The predicted figures of the core at one corner; exact integrals unless searching."""
-    loop = feedback(design, point, at)
+def slow_loop_peak_db(f_low, f_lowpass):
+    """The peak of the high-pass s/(s + ω_low/(1 + s/ω_lp)) that the low-passed DC feedback makes."""
+    f = np.logspace(math.log10(f_low) - 3, math.log10(f_low) + 3, 2001)
+    s = 1j * f
+    response = s / (s + f_low / (1 + s / f_lowpass))
+    return float(20 * np.log10(np.max(np.abs(response))))
+
+
+def dc_path_figures(design, point, at, loop, dc):
+    """f_low, the DC path's noise, CMRR, PSRR, OUT's rest and band, and the DC path's current."""
+    temp_k = at.temp + 273.15
+    g_pr = dc["g0_s"]
+    pr_noise = pseudoresistor.noise_uvrms(temp_k, loop.c2, loop.c1, loop.f_low)
+    lowpass_c = mim_capacitance(design.lowpass_um, design.lowpass_um, at.cap)
+    f_lowpass = block.filter_corner(design.lowpass_parallel * g_pr, lowpass_c)
+    filter_c = VCM_FILTER_UNITS * mim_capacitance(CAP_UNIT_UM, CAP_UNIT_UM, at.cap)
+    vcm = design.vcm_ratio * dc["v_bias_resistor_v"]
+    scale = ((design.shifter.resistor_l_um - levelshifter.RESISTOR_HEAD_UM)
+             / (dc["shifter_l_um"] - levelshifter.RESISTOR_HEAD_UM))
+    a_dm = loop.c1 / loop.c2
+    ut = amplifier.thermal_voltage(temp_k)
+    paths = {"mirror": block.psrr_mirror(a_dm, loop.beta, point.roles["pair"].gm, point.gout),
+             "vcm": block.psrr_vcm(a_dm, loop.f_low, max(dc["vcm_sensitivity"], 1e-9),
+                                   block.filter_corner(g_pr, filter_c))}
+    return {
+        "g_pseudo_resistor_s": g_pr,
+        "f_low_hz":            loop.f_low,
+        "f_lowpass_hz":        f_lowpass,
+        "peak_db":             slow_loop_peak_db(loop.f_low, f_lowpass),
+        "swing_at_dc_element_v": SWING_V * f_lowpass / math.hypot(f_lowpass, SIGNAL_HZ),
+        "f_vcm_filter_hz":     block.filter_corner(g_pr, filter_c),
+        "noise_pr_side_uvrms": pr_noise,
+        "noise_pr_uvrms":      math.sqrt(2) * pr_noise,
+        "cmrr_db":             block.db(block.cmrr(loop.total, DELTA_C_F, loop.f_low, PR_SPREAD, loop.total / loop.c2)),
+        "psrr_mirror_db":      block.db(paths["mirror"]),
+        "psrr_vcm_db":         block.db(paths["vcm"]),
+        "psrr_db":             block.db(block.psrr(*paths.values())),
+        "out_band_low_v":      point.vov_n + SWING_V,
+        "out_band_high_v":     at.vdd - point.vov_p - PMOS_EDGE_UT * ut - SWING_V,
+        "swing_margin_v":      at.vdd - point.vov_n - point.vov_p - PMOS_EDGE_UT * ut - 2 * SWING_V,
+        "out_rest_v":          vcm + dc["vgs_v"] + scale * dc["v_resistor_v"],
+        "i_dc_path_a":         (VCM_COPY_RATIO + dc["shifter_copy"] + RST_REPLICA_RATIO) * point.i_ref,
+    }
+
+
+def figures(design, point, at, vdd_min, startup_a=0.0, exact=True, dc=None):
+    """The predicted figures at one corner, with the DC path's where dc holds its runs."""
+    loop = feedback(design, point, at, None if dc is None else dc["g0_s"])
     temp_k = at.temp + 273.15
     gm1 = point.roles["pair"].gm
     a_ol = gm1 / point.gout
@@ -303,7 +397,7 @@ def figures(design, point, at, vdd_min, startup_a=0.0, exact=True):
         "i_tail_a":         tail,
         "i_core_a":         2 * point.i_ref + 2 * tail + startup_a,
         "i_ota_a":          point.i_ref + 2 * tail,
-        "i_with_dc_path_a": (2 + DC_PATH_SHARE) * point.i_ref + 2 * tail + startup_a,
+        "i_with_dc_path_a": (2 + dc_share(design)) * point.i_ref + 2 * tail + startup_a,
         "gm_pair_s":        gm1,
         "a_ol_db":          20 * math.log10(a_ol),
         "ugf_hz":           unity_gain_frequency(point, cload) if exact else math.nan,
@@ -325,7 +419,26 @@ def figures(design, point, at, vdd_min, startup_a=0.0, exact=True):
     }
     for group, power in powers.items():
         result[f"share_{group}"] = power / total
+    if dc is None:
+        return result
+
+    result.update(dc_path_figures(design, point, at, loop, dc))
+    pseudo = (result["noise_pr_uvrms"] * 1e-6) ** 2
+    result["noise_block_uvrms"] = math.sqrt(total + pseudo) * 1e6
+    result["noise_block_shot_uvrms"] = math.sqrt(shot + pseudo) * 1e6
+    for group, power in powers.items():
+        result[f"block_share_{group}"] = power / (total + pseudo)
+    result["block_share_pseudo_resistor"] = pseudo / (total + pseudo)
+    result["i_block_a"] = result["i_core_a"] + result["i_dc_path_a"]
     return result
+
+
+def dc_share(design):
+    """The DC path's current in reference currents: the VCM generator's copy, the shifter's sink and
+    the RST replica's feed, or DC_PATH_SHARE kept free while they are not sized."""
+    if design.shifter is None:
+        return DC_PATH_SHARE
+    return VCM_COPY_RATIO + levelshifter.copy_ratio(design.shifter, design.cell) + RST_REPLICA_RATIO
 
 
 def quarter_pair(design):
@@ -356,13 +469,13 @@ def case_currents(cell_runs, tc_factors, corners_of, scale=1.0):
     return cases
 
 
-def evaluate(design, fitted_devices, fits, cases, exact=True):
-    """{case: figures} of a design at every case of case_currents."""
+def evaluate(design, fitted_devices, fits, cases, exact=True, dc=None):
+    """{case: figures} of a design at every case of case_currents, with the DC path where dc is given."""
     vdd_min = min(case[0].vdd for case in cases.values())
     results = {}
     for name, (at, current, startup, v_resistor) in cases.items():
         point = corner_point(design, fitted_devices, fits, at, current)
-        results[name] = figures(design, point, at, vdd_min, startup, exact)
+        results[name] = figures(design, point, at, vdd_min, startup, exact, None if dc is None else dc[at.name])
         results[name]["v_bias_resistor_v"] = v_resistor
         results[name]["vcm_v"] = design.vcm_ratio * v_resistor
     return results
@@ -400,12 +513,16 @@ def misses(results, goal, quarter_uv=None):
     case, value = worst(results, "i_with_dc_path_a")
     if value > goal.current_a:
         found.append(f"current {value * 1e6:.3f} uA at {case} over {goal.current_a * 1e6:.2f} uA")
-    case, value = worst(results, "noise_core_uvrms")
-    if value > goal.noise_core_uv:
-        found.append(f"core noise {value:.3f} uVrms at {case} over {goal.noise_core_uv:.3f} uVrms")
+    noise, target, what = noise_figure(results, goal)
+    case, value = worst(results, noise)
+    if value > target:
+        found.append(f"{what} noise {value:.3f} uVrms at {case} over {target:.3f} uVrms")
     case, value = worst(results, "f_high_hz", largest=False)
     if value < goal.f_high_hz:
         found.append(f"f_high {value:.0f} Hz at {case} under {goal.f_high_hz:.0f} Hz")
+    case, value = worst(results, "a_ol_db", largest=False)
+    if value < A_OL_MIN_DB:
+        found.append(f"A_OL {value:.2f} dB at {case} under {A_OL_MIN_DB:g} dB")
     for largest in (True, False):
         case, value = worst(results, "gain_db", largest)
         if abs(value - goal.gain_db) > goal.gain_half_db:
@@ -425,7 +542,64 @@ def misses(results, goal, quarter_uv=None):
         found.append(f"the Y-side NMOS mirror leaves saturation at {case} by {-value:.3f} V")
     if quarter_uv is not None and quarter_uv < QUARTER_NOISE_UV:
         found.append(f"a quarter-area pair gives {quarter_uv:.3f} uVrms, under {QUARTER_NOISE_UV} uVrms")
+    if "swing_margin_v" in next(iter(results.values())):
+        found += dc_path_misses(results, goal)
     return found
+
+
+def dc_path_misses(results, goal):
+    found = []
+    case, value = worst(results, "swing_margin_v", largest=False)
+    if value < SWING_MARGIN_V:
+        found.append(f"OUT's swing margin {value:.3f} V at {case} under {SWING_MARGIN_V} V")
+    outside = [case for case, result in sorted(results.items())
+               if not result["out_band_low_v"] <= result["out_rest_v"] <= result["out_band_high_v"]]
+    if outside:
+        found.append(f"OUT rests outside its band at {', '.join(outside)}")
+    for name, target in (("cmrr_db", goal.cmrr_db), ("psrr_db", goal.psrr_db)):
+        case, value = worst(results, name, largest=False)
+        if value < target:
+            found.append(f"{name[:4].upper()} {value:.1f} dB at {case} under {target:.0f} dB")
+    case, value = worst(results, "f_low_hz")
+    if value > F_LOW_MAX_HZ:
+        found.append(f"f_low {value:.3f} Hz at {case} over {F_LOW_MAX_HZ} Hz")
+    case, value = worst(results, "f_vcm_filter_hz")
+    if value > VCM_FILTER_MAX_HZ:
+        found.append(f"the VCM filter's corner {value:.3f} Hz at {case} over {VCM_FILTER_MAX_HZ} Hz")
+    case, value = worst(results, "peak_db")
+    if value > PEAK_MAX_DB:
+        found.append(f"the slow loop peaks by {value:.2f} dB at {case}, over {PEAK_MAX_DB} dB")
+    if "rst_r_on_ohm" in next(iter(results.values())):
+        found += rst_misses(results)
+    return found
+
+
+def rst_misses(results):
+    found = []
+    low, high = rstelement.R_ON_OHM
+    for largest, (bound, sense) in ((False, (low, "under")), (True, (high, "over"))):
+        case, value = worst(results, "rst_r_on_ohm", largest=largest)
+        if (value > bound) if largest else (value < bound):
+            found.append(f"the RST element's resistance {value / 1e9:.3f} GOhm at {case} {sense} {bound / 1e9:g} GOhm")
+    case, value = max(((name, abs(result["rst_q_inject_c"])) for name, result in results.items()),
+                      key=lambda item: item[1])
+    if value > rstelement.Q_LIMIT_C:
+        found.append(f"the RST element injects {value * 1e15:.3f} fC at {case}, over {rstelement.Q_LIMIT_C * 1e15:g} fC")
+    off = {name: result for name, result in results.items() if name.startswith(rstelement.OFF_CORNER)}
+    if not off:
+        raise SizerError(f"no case of the RST element's off corner {rstelement.OFF_CORNER}")
+    case, value = worst(off, "rst_g_off_share")
+    if value > rstelement.OFF_SHARE:
+        found.append(f"the RST element held off conducts {value:.3f} of the pseudo-resistor at {case}, "
+                     f"over {rstelement.OFF_SHARE}")
+    return found
+
+
+def noise_figure(results, goal):
+    """The noise the targets hold: the whole block's where the DC path is predicted, else the core's."""
+    if "noise_block_uvrms" in next(iter(results.values())):
+        return "noise_block_uvrms", goal.noise_block_uv, "block"
+    return "noise_core_uvrms", goal.noise_core_uv, "core"
 
 
 # ------------------------------------------------------------------------
@@ -435,9 +609,11 @@ def misses(results, goal, quarter_uv=None):
 def current_bound(design, cell_runs, tc_factors, corners_of, goal):
     """The largest reference current at tt whose worst case meets the current target."""
     # the bias cell's two branches, the tail, the two mirror branches (half the tail each) and the DC path
-    share = 2 + 2 * design.devices["tail"].parallel / design.devices["bias"].parallel + DC_PATH_SHARE
+    share = 2 + 2 * design.devices["tail"].parallel / design.devices["bias"].parallel + dc_share(design)
     cases = case_currents(cell_runs, tc_factors, corners_of, scale=1 / cell_runs["tt"]["i_ref_a"])
-    bound = min((goal.current_a - startup) / (share * current) for _, current, startup, _ in cases.values())
+    # the corners' currents are scaled from the round's cell, whose resistor is solved anew for the bound
+    usable = goal.current_a * (1 - CURRENT_SLACK)
+    bound = min((usable - startup) / (share * current) for _, current, startup, _ in cases.values())
     return math.floor(bound / CURRENT_STEP_A) * CURRENT_STEP_A
 
 
@@ -449,9 +625,13 @@ def area_um2(design):
 def violations(results, goal, quarter_uv):
     """How many of the search's constraints a candidate breaks."""
     low, high = vcm_range(results)
+    noise, target, _ = noise_figure(results, goal)
+    swing = "swing_margin_v" in next(iter(results.values()))
     broken = [
-        worst(results, "noise_core_uvrms")[1] > goal.noise_core_uv,
+        worst(results, noise)[1] > target,
+        swing and worst(results, "swing_margin_v", largest=False)[1] < SWING_MARGIN_V,
         worst(results, "f_high_hz", largest=False)[1] < goal.f_high_hz,
+        worst(results, "a_ol_db", largest=False)[1] < A_OL_MIN_DB,
         low > high,
         worst(results, "y_margin_v", largest=False)[1] < 0,
         worst(results, "pair_flicker_share", largest=False)[1] < PAIR_FLICKER_MIN,
@@ -460,53 +640,125 @@ def violations(results, goal, quarter_uv):
     return sum(broken)
 
 
-def quarter_noise(design, fitted, fits, cases):
-    results = evaluate(quarter_pair(design), fitted, fits, cases, exact=False)
-    return worst(results, "noise_core_uvrms")[1]
+def short_of_psrr(results, goal):
+    """Whether a candidate misses the PSRR target: ranked after the other targets, because the
+    mirror path's figure is the budget's upper bound of the coupling and the rest band is not."""
+    return "psrr_db" in next(iter(results.values())) and worst(results, "psrr_db", largest=False)[1] < goal.psrr_db
 
 
-def centre_gain(design, fitted, fits, cases, goal):
+def quarter_noise(design, fitted, fits, cases, dc=None, exact=False):
+    results = evaluate(quarter_pair(design), fitted, fits, cases, exact=exact, dc=dc)
+    return worst(results, "noise_block_uvrms" if dc is not None else "noise_core_uvrms")[1]
+
+
+def centre_gain(design, fitted, fits, cases, goal, dc=None):
     """The C1 unit count that puts the spread of the gain in the middle of its window."""
     def spread(units):
-        results = evaluate(replace(design, c1_units=units), fitted, fits, cases, exact=False)
+        results = evaluate(replace(design, c1_units=units), fitted, fits, cases, exact=False, dc=dc)
         gains = [result["gain_db"] for result in results.values()]
         return max(abs(gain - goal.gain_db) for gain in gains), units
     return min(spread(units) for units in C1_UNITS)[1]
 
 
-def size_round(design, fitted, fits, cell_runs, tc_factors, corners_of, goal):
-    """The next design: current at its bound, then the least device area that meets the targets."""
+def rank_ratio(ratio, design, fitted, fits, cell_runs, tc_factors, corners_of, goal, dc):
+    """Every candidate of one tail ratio, each as a row that sorts better designs first."""
+    devices = dict(design.devices)
+    devices["tail"] = with_count(devices["tail"], parallel=ratio * devices["bias"].parallel)
+    base = replace(design, devices=devices)
+    i_ref = current_bound(base, cell_runs, tc_factors, corners_of, goal)
+    cases = case_currents(cell_runs, tc_factors, corners_of, scale=i_ref / cell_runs["tt"]["i_ref_a"])
+    base = replace(base, i_ref_a=i_ref)
     ranked = []
-    for ratio in TAIL_RATIOS:
-        devices = dict(design.devices)
-        devices["tail"] = with_count(devices["tail"], parallel=ratio * devices["bias"].parallel)
-        base = replace(design, devices=devices)
-        i_ref = current_bound(base, cell_runs, tc_factors, corners_of, goal)
-        cases = case_currents(cell_runs, tc_factors, corners_of, scale=i_ref / cell_runs["tt"]["i_ref_a"])
-        base = replace(base, i_ref_a=i_ref)
-        for width in PAIR_WIDTHS_UM:
-            for parallel in PAIR_COUNTS:
-                for n_series in NMIRROR_SERIES:
-                    for p_series in PMIRROR_SERIES:
-                        devices = dict(base.devices)
-                        devices["pair"] = replace(devices["pair"], w_um=width, parallel=parallel)
-                        devices["nmirror"] = with_count(devices["nmirror"], series=n_series)
-                        devices["pmirror"] = with_count(devices["pmirror"], series=p_series)
-                        candidate = replace(base, devices=devices)
-                        results = evaluate(candidate, fitted, fits, cases, exact=False)
-                        noise = worst(results, "noise_core_uvrms")[1]
-                        # the quarter-area pair matters only to a design that meets the noise target
-                        quarter = quarter_noise(candidate, fitted, fits, cases) if noise <= goal.noise_core_uv else math.inf
-                        broken = violations(results, goal, quarter)
-                        # a design that meets every target is ranked by area; one that does not, by noise
-                        order = (area_um2(candidate), noise) if broken == 0 else (noise, area_um2(candidate))
-                        ranked.append((broken, *order, ratio, width, parallel, n_series, p_series, cases, candidate))
-    best = min(ranked, key=lambda row: row[:8])
+    for width, parallel, n_series, n_parallel, p_series, p_parallel in itertools.product(
+            PAIR_WIDTHS_UM, PAIR_COUNTS, NMIRROR_SERIES, MIRROR_PARALLEL, PMIRROR_SERIES, MIRROR_PARALLEL):
+        devices = dict(base.devices)
+        devices["pair"] = replace(devices["pair"], w_um=width, parallel=parallel)
+        devices["nmirror"] = with_count(devices["nmirror"], parallel=n_parallel, series=n_series)
+        devices["pmirror"] = with_count(devices["pmirror"], parallel=p_parallel, series=p_series)
+        candidate = replace(base, devices=devices)
+        results = evaluate(candidate, fitted, fits, cases, exact=False, dc=dc)
+        name, target, _ = noise_figure(results, goal)
+        noise = worst(results, name)[1]
+        # the quarter-area pair matters only to a design that meets the noise target
+        quarter = quarter_noise(candidate, fitted, fits, cases, dc) if noise <= target else math.inf
+        broken = violations(results, goal, quarter)
+        # a design that meets every target is ranked by area; one that does not, by noise
+        order = (area_um2(candidate), noise) if broken == 0 else (noise, area_um2(candidate))
+        ranked.append((broken, short_of_psrr(results, goal), *order, ratio, width, parallel, n_series, n_parallel,
+                       p_series, p_parallel, cases, candidate))
+    return ranked
+
+
+def size_round(design, fitted, fits, cell_runs, tc_factors, corners_of, goal, dc=None, jobs=1):
+    """The next design: current at its bound, then the least device area that meets the targets.
+
+    The tail ratios are ranked in jobs processes.
+    """
+    arguments = (design, fitted, fits, cell_runs, tc_factors, corners_of, goal, dc)
+    if (jobs or 1) > 1:
+        with ProcessPoolExecutor(max_workers=min(jobs, len(TAIL_RATIOS))) as pool:
+            parts = list(pool.map(rank_ratio, TAIL_RATIOS, *([item] * len(TAIL_RATIOS) for item in arguments)))
+    else:
+        parts = [rank_ratio(ratio, *arguments) for ratio in TAIL_RATIOS]
+    ranked = [row for part in parts for row in part]
+    best = min(ranked, key=lambda row: row[:11])
     chosen, cases = best[-1], best[-2]
 
-    chosen = replace(chosen, c1_units=centre_gain(chosen, fitted, fits, cases, goal))
-    low, high = vcm_range(evaluate(chosen, fitted, fits, cases, exact=False))
-    return replace(chosen, vcm_ratio=round((low + high) / 2, 3))
+    chosen = replace(chosen, c1_units=centre_gain(chosen, fitted, fits, cases, goal, dc))
+    low, high = vcm_range(evaluate(chosen, fitted, fits, cases, exact=False, dc=dc))
+    chosen = replace(chosen, vcm_ratio=round((low + high) / 2, 3))
+    if dc is None:
+        return chosen
+    chosen = widest_lowpass(chosen, fitted, fits, cases, dc)
+    return rest_out(chosen, fitted, fits, cases, dc)
+
+
+def rest_out(design, fitted, fits, cases, dc):
+    """The design with its shift resistor centred and OUT's rest at the level it then takes at tt."""
+    design = replace(design, shifter=centre_rest(design, evaluate(design, fitted, fits, cases, exact=False, dc=dc),
+                                                 cases, dc))
+    rest = evaluate(design, fitted, fits, cases, exact=False, dc=dc)[REST_CASE]["out_rest_v"]
+    return replace(design, out_rest_v=round(rest / REST_STEP_V) * REST_STEP_V)
+
+
+def widest_lowpass(design, fitted, fits, cases, dc):
+    """The low-pass of the DC feedback with the lowest corner whose slow loop peaks by at most PEAK_MAX_DB.
+
+    The corner is the pseudo-resistors' parallel conductance over the capacitor, and the
+    peak depends only on it over f_low, so it does not depend on the corner. A lower corner
+    takes more of OUT's swing off the DC element.
+    """
+    options = []
+    for parallel, side in itertools.product(LOWPASS_PARALLEL, LOWPASS_SIDES_UM):
+        candidate = replace(design, lowpass_um=side, lowpass_parallel=parallel)
+        results = evaluate(candidate, fitted, fits, cases, exact=False, dc=dc)
+        peak = worst(results, "peak_db")[1]
+        corner = worst(results, "f_lowpass_hz")[1]
+        options.append((peak > PEAK_MAX_DB, corner if peak <= PEAK_MAX_DB else peak, parallel, side))
+    _, _, parallel, side = min(options)
+    return replace(design, lowpass_um=side, lowpass_parallel=parallel)
+
+
+def centre_rest(design, results, cases, dc):
+    """The shift resistor's length that puts OUT's rest in the middle of the range every band allows.
+
+    OUT rests at VCM + V_gs + the resistor's drop, and the drop grows with the resistor's
+    body at the drop per um that the run measured at its own length. Each case's band
+    gives a range of body lengths; the middle of the range all cases share is taken, and
+    no less than SHIFT_BODY_MIN_UM where that middle is shorter.
+    """
+    head = levelshifter.RESISTOR_HEAD_UM
+    lows, highs = [], []
+    for name, result in results.items():
+        entry = dc[cases[name][0].name]
+        per_um = entry["v_resistor_v"] / (entry["shifter_l_um"] - head)
+        if not (per_um > 0 and math.isfinite(per_um)):
+            raise SizerError(f"the level shifter's resistor carries no drop in its run at {name}")
+        fixed = result["vcm_v"] + entry["vgs_v"]
+        lows.append((result["out_band_low_v"] - fixed) / per_um)
+        highs.append((result["out_band_high_v"] - fixed) / per_um)
+    body = max((max(lows) + min(highs)) / 2, SHIFT_BODY_MIN_UM)
+    return replace(design.shifter, resistor_l_um=round(body + head, 2))
 
 
 # ------------------------------------------------------------------------
@@ -528,7 +780,12 @@ def first_guess(kit_name):
                              startup_pmos_model=model.pmos, startup_pmos_w_um=0.42, startup_pmos_l_um=20.0,
                              startup_pmos_series=4, startup_pull_w_um=1.0, startup_pull_l_um=1.0,
                              startup_off_w_um=2.0, startup_off_l_um=1.0)
-    return Design(kit_name, 0.25e-6, devices, cell, 105, 1, 5.0, 0.85)
+    pseudo = pseudoresistor.PseudoResistor(model=model.pmos, w_um=1.0, l_um=1.0, pairs=1)
+    shifter = levelshifter.LevelShifter(follower_model="sky130_fd_pr__nfet_01v8_lvt", follower_w_um=16.0,
+                                        follower_l_um=8.0, resistor_model="sky130_fd_pr__res_xhigh_po_0p35",
+                                        resistor_l_um=116.15, sink_model=model.nmos, sink_w_um=4.0, sink_l_um=8.0,
+                                        sink_units=1)
+    return Design(kit_name, 0.25e-6, devices, cell, 105, 1, 5.0, 0.85, pseudo=pseudo, shifter=shifter)
 
 
 @dataclass
@@ -541,6 +798,8 @@ class Outcome:
     quarter:   float
     cell_runs: dict
     tc:        dict
+    dc:        dict = None
+    cycle_from: int = 0
 
 
 def settle_cell(kit_name, design, work, jobs, root):
@@ -561,6 +820,69 @@ def fit_design(kit_name, design, work, jobs, root):
     return fits
 
 
+def supply_currents(kit_name, design, work, jobs, root):
+    """The bias cell's current at every corner with VDD raised by SUPPLY_STEP_V."""
+    body = biascell.deck(design.cell, design.devices["bias"])
+
+    def one(at):
+        raised = replace(at, vdd=at.vdd + SUPPLY_STEP_V)
+        log = ngspice.run(kit_name, raised, body, Path(work, at.name), title="bias cell at a raised supply", root=root)
+        return ngspice.values(log, ["i_ref_a"])["i_ref_a"]
+
+    corners_of = ngspice.corners(kit_name, root)
+    with ThreadPoolExecutor(max_workers=max(1, jobs or 1)) as pool:
+        futures = {at.name: pool.submit(one, at) for at in corners_of}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def settle_dc(kit_name, design, runs, work, jobs, root):
+    """The DC path's element runs at every corner: pseudo-resistor, level shifter and supply step."""
+    work = Path(work)
+    sizes_path = work / "sizes.toml"
+    sizes_path.parent.mkdir(parents=True, exist_ok=True)
+    sizes_path.write_text(document(design))
+    pseudo = pseudoresistor.run(kit_name, design.pseudo, design.corner_vcm, work / "pseudo", jobs or 1, root)
+    shifts = levelshifter.run(kit_name, design.shifter, work / "shifter", jobs or 1, root, v_in=design.out_rest_v,
+                              sizes_path=sizes_path)
+    raised = supply_currents(kit_name, design, work / "supply", jobs, root)
+    copy = levelshifter.copy_ratio(design.shifter, design.cell)
+    found = {}
+    for name, run in runs.items():
+        sensitivity = abs(raised[name] / run["i_ref_a"] - 1) / SUPPLY_STEP_V * design.corner_vcm[name]
+        found[name] = {"g0_s": pseudo[name]["g0_s"], "vgs_v": shifts[name]["vgs"],
+                       "v_resistor_v": shifts[name]["v_resistor"], "shifter_l_um": design.shifter.resistor_l_um,
+                       "shifter_copy": copy, "v_bias_resistor_v": run["v_ns"], "vcm_sensitivity": sensitivity}
+    return found
+
+
+def returning(held, following):
+    """The round from which the alternation repeats itself, where the next design is one it held before."""
+    for index, (design, *_) in enumerate(held[:-1]):
+        if largest_move(design, following)[0] <= SETTLED:
+            return index
+    return None
+
+
+def cycle_choice(cycle, goal, tc_factors, corners_of):
+    """The design of a cycle that breaks fewest targets under the worst of every fit of the cycle, then the smallest.
+
+    Two designs on either side of a target can each be favoured by the other's fit, so
+    each is held to all the fits that the cycle made.
+    """
+    ranked = []
+    for design, _, runs in cycle:
+        cases = case_currents(runs, tc_factors, corners_of)
+        broken, short = 0, False
+        for fitted, fits, dc in (context for _, context, _ in cycle):
+            results = evaluate(design, fitted, fits, cases, exact=False, dc=dc)
+            name, target, _ = noise_figure(results, goal)
+            quarter = quarter_noise(design, fitted, fits, cases, dc) if worst(results, name)[1] <= target else math.inf
+            broken = max(broken, violations(results, goal, quarter))
+            short = short or short_of_psrr(results, goal)
+        ranked.append((broken, short, area_um2(design), len(ranked), design))
+    return min(ranked)[-1]
+
+
 def size(kit_name, root, work, jobs=None, rounds=ROUNDS):
     """Alternate sizing and fitting until no size moves by more than 1%."""
     if find_kit(kit_name).name != "sky130":
@@ -571,29 +893,91 @@ def size(kit_name, root, work, jobs=None, rounds=ROUNDS):
     work = Path(work)
     shutil.rmtree(work, ignore_errors=True)
 
-    design, moves = first_guess(kit_name), []
+    design, moves, held, since = first_guess(kit_name), [], [], None
     for number in range(1, rounds + 1):
         folder = work / f"round{number}"
         design, runs = settle_cell(kit_name, design, folder, jobs, root)
+        dc = settle_dc(kit_name, design, runs, folder / "dc", jobs, root)
         entries = fit_design(kit_name, design, folder, jobs, root)
         fits = index_fits(entries, [at.name for at in corners_of])
-        following = size_round(design, design.devices, fits, runs, tc, corners_of, goal)
+        held.append((design, (design.devices, fits, dc), runs))
+        following = size_round(design, design.devices, fits, runs, tc, corners_of, goal, dc, jobs=jobs)
         move, name = largest_move(design, following)
         moves.append((move, name))
-        design = following
         if move <= SETTLED:
+            design = following
             break
+        since = returning(held, following)
+        if since is not None:
+            design = cycle_choice(held[since:], goal, tc, corners_of)
+            break
+        design = following
     else:
         raise SizerError(f"the sizes did not settle in {rounds} rounds: the last round moved {name} by {move:.1%}")
 
     folder = work / "final"
     design, runs = settle_cell(kit_name, design, folder, jobs, root)
+    dc = settle_dc(kit_name, design, runs, folder / "dc", jobs, root)
     entries = fit_design(kit_name, design, folder, jobs, root)
     fits = index_fits(entries, [at.name for at in corners_of])
     cases = case_currents(runs, tc, corners_of)
-    results = evaluate(design, design.devices, fits, cases)
-    quarter = worst(evaluate(quarter_pair(design), design.devices, fits, cases), "noise_core_uvrms")[1]
-    return Outcome(design, results, entries, number, moves, quarter, runs, tc), goal
+    # the shift resistor is centred once more on the final design's own runs; its drop scales with its body
+    design = replace(design, shifter=centre_rest(design, evaluate(design, design.devices, fits, cases, exact=False,
+                                                                  dc=dc), cases, dc))
+    design = replace(design, rst=rst_element(design, corners_of))
+    rst = rstelement.run(kit_name, design.rst, folder / "rst", jobs or 1, root)
+    results = evaluate(design, design.devices, fits, cases, dc=dc)
+    rst_figures(design.rst, results, cases, rst)
+    quarter = quarter_noise(design, design.devices, fits, cases, dc, exact=True)
+    cycle = 0 if since is None else since + 1
+    return Outcome(design, results, entries, number, moves, quarter, runs, tc, dc, cycle), goal
+
+
+# ------------------------------------------------------------------------
+# RST element
+# ------------------------------------------------------------------------
+
+def rst_replica_units(corner_ref, temps, ratio=RST_REPLICA_RATIO, units=RST_REPLICA_UNITS):
+    """The replica unit count whose U_T/I_F spread over the corners sits geometrically centred in R_ON_OHM."""
+    low, high = rstelement.R_ON_OHM
+    centre = math.sqrt(low * high)
+
+    def off_centre(count):
+        spread = [math.log(rstelement.thermal_voltage(temps[name]) * count / (ratio * current) / centre)
+                  for name, current in corner_ref.items()]
+        return max(abs(max(spread)), abs(min(spread))), count
+    if not corner_ref:
+        raise SizerError("the RST element needs the reference current of at least one corner")
+    return min(off_centre(count) for count in units)[1]
+
+
+def rst_element(design, corners_of):
+    """The RST element of a design: its replica sized to the bias cell's corner currents."""
+    temps = {at.name: at.temp for at in corners_of}
+    count = rst_replica_units(design.corner_bias, temps)
+    return rstelement.RstElement(model=find_kit(design.kit).nmos, w_um=0.42, l_um=8.0, replica_parallel=count,
+                                 replica_ratio=RST_REPLICA_RATIO, pass_n_w_um=0.42, pass_n_l_um=0.5,
+                                 pass_p_w_um=0.42, pass_p_l_um=0.5, pull_w_um=0.42, pull_l_um=1.0,
+                                 corner_ref_a=dict(design.corner_bias), corner_vcm_v=dict(design.corner_vcm))
+
+
+def rst_feed(design):
+    """The NMOS copy that feeds the replica: a series string of the bias NMOS's width over RST_FEED_SERIES."""
+    cell = design.cell
+    width = cell.nmos_w_um * RST_REPLICA_RATIO * RST_FEED_SERIES
+    return {"model": cell.nmos_model, "w_um": round(width, 4), "l_um": cell.nmos_l_um, "series": RST_FEED_SERIES,
+            "ratio": (width / (cell.nmos_l_um * RST_FEED_SERIES)) / (cell.nmos_w_um / cell.nmos_l_um)}
+
+
+def rst_figures(element, results, cases, figures):
+    """The RST element's ngspice figures, and its U_T/I_F, beside each case's other predictions."""
+    for name, result in results.items():
+        found = figures[cases[name][0].name]
+        result["rst_r_on_hand_ohm"] = rstelement.predicted_r_ohm(element, found["i_replica_a"], found["temp_c"])
+        result["rst_r_on_ohm"] = found["r_on_ohm"]
+        result["rst_q_inject_c"] = found["q_inject_c"]
+        result["rst_g_off_s"] = found["g_off_s"]
+        result["rst_g_off_share"] = found["g_off_s"] / result["g_pseudo_resistor_s"]
 
 
 # ------------------------------------------------------------------------
@@ -640,6 +1024,23 @@ def document(design, outcome=None, goal=None, command=None):
     lines += _table("vcm", vcm if design.corner_vcm else vcm[1:])
     if design.corner_vcm:
         lines += _table("vcm.corner", list(design.corner_vcm.items()))
+    if design.pseudo is not None:
+        lines += _rule("DC path")
+        lines += _table("pseudo_resistor", [(item.name, getattr(design.pseudo, item.name)) for item in fields(design.pseudo)])
+        lines += _table("vcm_generator", [("copy_ratio", VCM_COPY_RATIO), ("resistor_model", design.cell.resistor_model),
+                                          ("resistor_l_um", round(block.vcm_resistor_length(
+                                              design.vcm_ratio, design.cell.resistor_l_um, VCM_COPY_RATIO), 2)),
+                                          ("filter_c_units", VCM_FILTER_UNITS)])
+        lines += _table("lowpass", [("c_w_um", design.lowpass_um), ("c_l_um", design.lowpass_um),
+                                    ("pseudo_resistors", design.lowpass_parallel)])
+        lines += _table("level_shifter", [(item.name, getattr(design.shifter, item.name))
+                                          for item in fields(design.shifter)])
+    if design.rst is not None:
+        lines += _rule("RST elements")
+        lines += _table("rst_element", [(name, getattr(design.rst, name)) for name in rstelement.SIZED])
+        lines += _table("rst_feed", list(rst_feed(design).items()))
+        lines += _table("rst_switch", [("model", design.rst.model), ("w_um", design.rst.w_um),
+                                       ("l_um", design.rst.l_um), ("count", 2)])
     lines += _rule("Capacitors")
     lines += _table("capacitors", [("model", find_kit(design.kit).mim), ("unit_w_um", CAP_UNIT_UM),
                                    ("unit_l_um", CAP_UNIT_UM), ("c1_units", design.c1_units),
@@ -662,11 +1063,19 @@ def predictions(outcome, goal):
     lines += _table("targets", [("current_a", goal.current_a), ("noise_core_uvrms", goal.noise_core_uv),
                                 ("noise_block_uvrms", goal.noise_block_uv), ("f_high_hz", goal.f_high_hz),
                                 ("gain_db", goal.gain_db), ("gain_half_db", goal.gain_half_db),
-                                ("f_low_hz", F_LOW_HZ), ("dc_path_share", DC_PATH_SHARE)])
+                                ("a_ol_min_db", A_OL_MIN_DB),
+                                ("cmrr_db", goal.cmrr_db), ("psrr_db", goal.psrr_db),
+                                ("f_low_max_hz", F_LOW_MAX_HZ), ("vcm_filter_max_hz", VCM_FILTER_MAX_HZ),
+                                ("swing_v", SWING_V),
+                                ("swing_margin_v", SWING_MARGIN_V), ("pmos_edge_ut", PMOS_EDGE_UT),
+                                ("delta_c_f", DELTA_C_F),
+                                ("pseudo_resistor_spread", PR_SPREAD), ("peak_max_db", PEAK_MAX_DB),
+                                ("dc_path_share", dc_share(outcome.design))])
     summary = [("rounds", outcome.rounds), ("area_um2", area_um2(outcome.design)),
                ("quarter_pair_noise_uvrms", outcome.quarter), ("vcm_ratio_low", ratio_low),
                ("vcm_ratio_high", ratio_high), ("fixed_window_low_v", low), ("fixed_window_high_v", high)]
     summary += [(f"move_round{number}", move) for number, (move, _) in enumerate(outcome.moves, 1)]
+    summary += [("cycle_from_round", outcome.cycle_from)]
     lines += _table("summary", summary)
     lines += ["misses = [" + ", ".join(f'"{text}"' for text in found) + "]", ""]
     for case, result in outcome.results.items():
