@@ -15,24 +15,44 @@ R2-1 to R2-5. The tables record, for each finding, the failing case, the fix tak
 project or the reason for none, and the test or run that covers it. A finding whose part
 is not built yet says so and names its row in ``signoff/pending``.
 
-On sky130 the OTA core, its bias cell, C1 and C2 are sized by ``cesta-noise size --kit
-sky130`` (method in ``doc/sizer.rst``), which writes ``design/sky130/sizes.toml`` and
-``design/sky130/fit.toml``. The sizer and the fit alternate until no size moves by more
-than 1%, which took two rounds. Its targets keep a margin of 10% on the specification's
-rows, and the last two come from the noise budget of the plan. They are the following:
+On sky130 every size of the block comes from ``cesta-noise size --kit sky130`` (method
+in "Sizer of bioamp on sky130", section 2): the OTA core, its bias cell, C1 and C2, the
+pseudo-resistors, the VCM generator and its filter, the level shifter with the low-pass
+of the DC feedback, and the RST elements. The sizer writes ``design/sky130/sizes.toml``
+and ``design/sky130/fit.toml``. The sizer and the fit alternate until no size moves by
+more than 1%. The run of ``make size KIT=sky130`` that made the present sizes took three
+rounds, the last of which moved no size by more than 0.62%, and no round returned to an
+earlier design. The targets of that run keep a margin of 10% on the specification's
+rows. They are the following:
 
-* at most 2.7 uA of supply current, with one reference current kept free for the DC path,
-* at most 4.786 uVrms of core noise (√(5.4² − 2.5²), which leaves 2.5 uVrms of the
-  block's 5.4 uVrms to the pseudo-resistors),
+* at most 2.7 uA for the whole block, the DC path's copies of the reference current
+  included,
+* at most 5.4 uVrms of the block's input noise, the pseudo-resistors' noise included,
 * f_high of at least 2.2 kHz and a gain of 40 ± 0.7 dB,
+* an A_OL of at least 62.5 dB, the plan's 62 dB plus 0.5 dB for the predicted A_OL's
+  error against the open-loop bench,
 * at least 60% of the flicker power in the input pair, and at least 6.6 uVrms for a
-  quarter-area pair.
+  quarter-area pair,
+* CMRR and PSRR at 50 Hz of at least 66 dB,
+* f_low of at most 1.7 Hz, a VCM filter corner of at most 1 Hz and at most 0.3 dB of
+  peaking in the slow loop,
+* OUT resting inside its band at every corner with at least 0.06 V of swing margin,
+* an RST element of 0.5 to 3 GOhm that injects at most 1.7 fC and, held off at ff_hot,
+  conducts at most 0.1 of the pseudo-resistor's conductance.
+
+Every target is met except PSRR, which is 62.5 dB at sf_cold, under the target of 66 dB
+but above the specification's row of 60 dB (finding DR12). The search ranks PSRR after
+the other targets.
 
 A figure called predicted below is the sizer's, from ``design/sky130/sizes.toml``. The
 sizer predicts each figure at the five corners with the bias cell's current at that
 corner, and at the cold and hot corners also with the bias resistor scaled by its tc1
 and tc2 (the TC cases). The sized core is rebuilt from ``sizes.toml`` in CI (netlist and
-layout), and sign-off's drc, lvs and pex pass for ``bioamp_ota``.
+layout). The OTA core of the present sizes was laid out again, and its layout measures
+376.88 × 118.07 um (44,498 um², place and route of the rebuilt core). In the sign-off
+run of these sizes (``signoff run signoff/bioamp_sky130.toml``) drc, lvs, pex, lock and
+rebuilt pass for ``bioamp_ota``. The spec item stays open, because its benches need the
+whole block, so the run ends SIGNOFF OPEN.
 
 Findings of the first review
 ----------------------------
@@ -52,17 +72,22 @@ The first table holds DR1 to DR9 with their severity as the review gave it.
      - high
      - No budget held the open-loop gain. With A_OL = 57.8 dB and C_in = 3.4 pF the
        closed-loop gain falls to 38.8 dB at tt and 37.5 dB at sf_cold.
-     - A_OL of at least 62 dB at every corner is a budget of the OTA core, and the sizer
-       predicts the closed-loop gain with the loop gain. The output devices are long
-       series stacks (NMOS mirror nfet_01v8 10 × 4/20 um, PMOS mirror pfet_01v8_lvt
-       3 × 8/20 um), and OUT rests at 0.85 V so that both stay saturated. C1 = 106 and
-       C2 = 1 units of a 10 × 10 um cap_mim_m3_1 (about 21.9 pF and 0.206 pF at typical)
-       put the predicted gain at 39.86 to 40.06 dB over the corners, with A_OL of 63.4 to
-       67.0 dB.
-     - Partly. ``tests/test_sizer_ngspice.py`` holds the predicted A_OL within 10% of
-       the open-loop bench (``make ota-bench KIT=sky130`` on the sized core) at every
-       corner. The same file holds the predicted closed-loop gain at tt, 39.98 dB,
-       against 39.97 dB in one ngspice run, where C1/C2 alone would give 40.51 dB.
+     - The sizer predicts the closed-loop gain with the loop gain and holds it at
+       40 ± 0.7 dB, and it holds A_OL at 62.5 dB or more, the plan's budget of 62 dB
+       plus 0.5 dB for the predicted A_OL's error against the open-loop bench. The output
+       devices are long series stacks (NMOS mirror nfet_01v8 two parallel stacks of
+       8 × 4/20 um in series, PMOS mirror pfet_01v8_lvt two parallel stacks of
+       6 × 8/20 um in series), and OUT rests at 0.741 to 0.924 V over the corners so that
+       both stay saturated. C1 = 107 and C2 = 1 units of a 10 × 10 um cap_mim_m3_1 (about
+       22.0 pF and 0.206 pF at tt) put the predicted gain at 39.91 to 40.13 dB over the
+       corners. The predicted A_OL is 63.03 dB (sf_cold) to 66.53 dB (fs_hot).
+     - Partly. ``tests/test_sizer_ngspice.py`` compares the predicted A_OL with the
+       open-loop bench (``make ota-bench KIT=sky130`` on the rebuilt core) within 10% at
+       every corner. In the bench run of the present sizes the core gave 62.73 dB
+       (sf_cold) to 66.46 dB (fs_hot), and the prediction lay 0.06 to 0.30 dB above it.
+       The same file holds the predicted closed-loop gain at tt (40.03 dB) within
+       0.15 dB of one ngspice run of the sized core with ideal C1 and C2, and at least
+       0.3 dB under the 40.59 dB that C1/C2 alone would give.
        ``tests/test_ota_bench.py`` holds the bench's A_OL against the hand check
        gm1/(gds6 + gds8) at tt. The ac bench of the whole block is not built yet
        (``bioamp_sky130:spec:gain``).
@@ -70,8 +95,11 @@ The first table holds DR1 to DR9 with their severity as the review gave it.
      - high
      - With the non-inverting C2 returned to VCM, which follows VDD, PSRR at 50 Hz is
        38.4 dB.
-     - C2 of the non-inverting side returns to VSS and VCM is filtered to VSS below
-       1 Hz. Neither the feedback network nor the VCM generator is drawn yet.
+     - C2 of the non-inverting side returns to VSS, and VCM is filtered to VSS by a
+       pseudo-resistor and 5 unit MiM capacitors (corner 0.022 to 0.036 Hz). The sizer
+       predicts PSRR at 50 Hz through every path, and its figure misses the target
+       (finding DR12). The feedback network and the VCM generator are sized but not
+       drawn yet.
      - Not covered yet. The psrr bench of the whole block will cover it
        (``bioamp_sky130:spec:psrr``, ``cesta:block:bioamp_sky130``).
    * - DR3
@@ -79,16 +107,19 @@ The first table holds DR1 to DR9 with their severity as the review gave it.
      - Small NMOS mirrors gave 18.8 uVrms, plain L = 20 um mirrors 6.8 uVrms, and a
        quarter-area pair was not caught.
      - The mirrors are series stacks, whose flicker current falls as 1/L². With an input
-       pair of pfet_01v8 16 × 10/4 um a side, the predicted core noise is at most
-       4.772 uVrms (sf_cold, TC case), referred to the input by \|NG(f)/A_dm(f)\|² at
-       each frequency. At least 70.7% of the flicker power is in the pair, and a
-       quarter-area pair predicts 6.72 uVrms.
-     - Partly. ``tests/test_sizer_ngspice.py`` holds the predicted input noise of the OTA
-       core within 10% of the open-loop bench at every corner. The bench's shares per
-       device group are in ``doc/bioamp_ota_sky130.rst``, and
-       ``tests/test_ota_bench.py`` asserts the 60% pair share in the bench at tt. The
-       noise bench of the whole block, the agreement groups and the pair_area_quarter
-       fault are not built yet (``bioamp_sky130:spec:noise``,
+       pair of pfet_01v8 12 × 10/4 um a side, the predicted core noise is at most
+       5.23 uVrms (sf_cold, TC case), referred to the input by \|NG(f)/A_dm(f)\|² at
+       each frequency. With the pseudo-resistors the block's noise is at most
+       5.243 uVrms (finding DR10). At least 73.3% of the flicker power is in the pair, and
+       a quarter-area pair predicts 7.67 uVrms for the block.
+     - Partly. ``tests/test_sizer_ngspice.py`` compares the predicted input noise of the
+       OTA core with the open-loop bench within 10% at every corner. In the bench run of
+       the present sizes the prediction lay within 3.1% of the bench, which gave 4.49 to
+       4.76 uVrms. The bench's shares per device group are in "bioamp_ota on SKY130:
+       open-loop characterisation", section 5, where the pair holds 77.7 to 86.0% of the
+       flicker power, and ``tests/test_ota_bench.py`` asserts the 60% pair share in
+       the bench at tt. The noise bench of the whole block, the agreement groups and the
+       pair_area_quarter fault are not built yet (``bioamp_sky130:spec:noise``,
        ``cesta:fault:pair_area_quarter``).
    * - DR4
      - high
@@ -96,10 +127,11 @@ The first table holds DR1 to DR9 with their severity as the review gave it.
        pfet gamma 0.55 to 0.94).
      - K, alpha and gamma are fitted per device role and corner at the sized operating
        point, with the bias cell's current at that corner (``cesta-noise fit``,
-       ``design/<kit>/fit.toml``, method in ``doc/fit.rst``). The fit also records each
-       role's gate capacitance and the mirrors' output conductance. On sky130 the fit and
-       the sizer alternate until no size moves by more than 1%. The NMOS mirror stack
-       fits alpha = 0.84 and the pair alpha = 1.00.
+       ``design/<kit>/fit.toml``, method in "Fitted noise constants on sky130 and
+       sg13g2", section 1). The fit also records each role's gate capacitance and the
+       mirrors' output conductance. On sky130 the fit and the sizer alternate until no
+       size moves by more than 1%. The NMOS mirror stack fits alpha = 0.84 and the pair
+       alpha = 1.00.
      - ``tests/test_fit.py`` (the residual limit of 5%, garbled ngspice output, a second
        simulation of the sky130 bias device at twice the area within 10%, and second
        figures of the pair's gate capacitance and the NMOS mirror's output conductance
@@ -134,11 +166,11 @@ The first table holds DR1 to DR9 with their severity as the review gave it.
      - high
      - The sg13_lv_pmos gate current of a flicker-sized pair (41 to 161 pA) shifts the
        OTA inputs, raises f_low and adds 39 uVrms of shot noise.
-     - The first sg13g2 sizes (``doc/sizes_sg13g2.rst``) use 10 um wide units at a low
-       Vsg, and the fit records the gate current of every role at every corner, with the
-       pair's gate current against Vsg (``doc/fit.rst``). The specified device stays.
-       The sizer must still model the gate current, its shot noise and the
-       pseudo-resistor drop.
+     - The first sg13g2 sizes ("bioamp_ota on SG13G2: first sizes") use 10 um wide
+       units at a low Vsg, and the fit records the gate current of every role at every
+       corner, with the pair's gate current against Vsg ("Fitted noise constants on
+       sky130 and sg13g2", section 3). The specified device stays. The sizer must
+       still model the gate current, its shot noise and the pseudo-resistor drop.
      - Partly. The gate current is in ``design/sg13g2/fit.toml``. The sizer and the
        sg13g2 benches will cover the rest (``cesta:sizer:sg13g2``,
        ``bioamp_sg13g2:spec:*`` rows).
@@ -146,18 +178,20 @@ The first table holds DR1 to DR9 with their severity as the review gave it.
      - high
      - The constant-gm current on sg13g2 is 1.9 to 2.0 times its tt value at ff_hot.
      - At most 1.5 uA at tt on sg13g2 and 1.8 uA on sky130. The sky130 bias cell is a
-       constant-gm cell (NMOS ratio 8 of 4/8 um units, res_xhigh_po_0p35 of 116.15 um)
+       constant-gm cell (NMOS ratio 8 of 4/8 um units, res_xhigh_po_0p35 of 118.88 um)
        with a start-up of a weak PMOS stack (4 × 0.42/20 um, gate on VBN) and two small
-       NMOS. Its reference current is 84.2 nA at tt, 56.9 nA cold and 119.5 nA hot in
-       ngspice, and 48.2 nA cold and 137.2 nA hot with the resistor scaled by tc1 and
-       tc2. The tail (8 × 8/8 um) is eight times the bias diode. The predicted current,
-       with one reference current kept for the DC path, is 1.62 uA at tt and at most
-       2.68 uA (ff_hot, TC case).
-     - Partly. ``tests/test_sizer_ngspice.py`` holds the predicted OTA core current
-       within 10% of the open-loop bench at every corner, and ``tests/test_biascell.py``
-       runs the bias cell at every corner. The op bench of the whole block is not built
-       yet (``bioamp_sky130:spec:supply_current``), nor is the sg13g2 sizer
-       (``cesta:sizer:sg13g2``).
+       NMOS. Its reference current is 82.2 nA at tt, 55.5 to 55.6 nA cold and 116.6 nA
+       hot in ngspice, and 47.0 nA cold and 133.9 to 134.0 nA hot with the resistor
+       scaled by tc1 and tc2. The tail (8 × 8/8 um) is eight times the bias diode. The
+       predicted current of the whole block, with the DC path's copies of the reference
+       current, is 1.63 uA at tt and at most 2.69 uA (ff_hot, TC case).
+     - Partly. ``tests/test_sizer_ngspice.py`` compares the predicted OTA core current
+       with the open-loop bench within 10% at every corner. In the bench run of the
+       present sizes the prediction lay within 8.2% of the bench, the widest gap at the
+       cold corners, where the tail gives less than eight times the reference.
+       ``tests/test_biascell.py`` runs the bias cell at every corner. The op bench of
+       the whole block is not built yet (``bioamp_sky130:spec:supply_current``), nor is
+       the sg13g2 sizer (``cesta:sizer:sg13g2``).
    * - DR9
      - medium
      - ngspice keeps res_xhigh_po flat over temperature, so the simulated bias spread
@@ -197,8 +231,10 @@ that was made for it and where it stands.
        1e-20 S gave 1.4e-13 S at 1 mV and 10 mV, so C2 = 170 fF settles in about 1.2 s
        and C1 + C2 in about 2.4 minutes. The channel conductance of 5.9e-18 S of the plan
        gives 8 hours. The case holds for the sizes that the plan names.
-     - Not built yet. The pseudo-resistor must settle within a stated longest time,
-       benched in transient at every corner (``cesta:case:settling``).
+     - Partly. The fast-settle RST element and the plain RST switches are sized
+       (findings DR13 and DR14). The pseudo-resistor must settle within a stated longest
+       time, benched in transient at every corner, and that bench is not built yet
+       (``cesta:case:settling``).
    * - R2-2
      - The noise bench divides by the peak gain, so a high f_low hides input-referred
        noise (3.6 instead of 39 uVrms at f_low = 165 Hz).
@@ -217,8 +253,8 @@ that was made for it and where it stands.
      - Not simulated, because the VCM generator is not drawn yet. The sizer computes the
        input common-mode window of every corner with the tail saturated at 1.62 V.
      - Partly. The sizer's VCM is made from the bias current and does not move with VDD
-       (finding DR26). The VCM generator and a bench that steps VDD are not built yet
-       (``cesta:case:supply_step``).
+       (finding DR26), and the VCM generator is sized. The VCM generator is not drawn,
+       and a bench that steps VDD is not built yet (``cesta:case:supply_step``).
    * - R2-4
      - The flat resistor model is corrected for the current limit only, not for
        bandwidth, noise and gain at the cold corners.
@@ -230,18 +266,21 @@ that was made for it and where it stands.
    * - R2-5
      - OUT rests at VCM on sky130, so ordinary ECG signals clip and no bench measures
        the swing.
-     - The OTA core was run with OUT held at 0.40, 0.60 and 0.85 V and VCM 0.4 V. Its
-       open-loop gain was 59.3, 66.8 and 67.2 dB at tt and 63.8, 66.2 and 66.2 dB at
-       sf_cold, so an OUT resting at VCM also fails the gain budget at tt.
-     - Partly fixed. The OTA core is sized for OUT resting at 0.85 V with a
-       level-shifted DC feedback. The level shifter and a transient swing bench at every
-       corner are not built yet (``cesta:case:ecg_swing``).
+     - The landed OTA core was run with OUT held at 0.40, 0.60 and 0.85 V and VCM
+       0.4 V. Its open-loop gain was 59.3, 66.8 and 67.2 dB at tt and 63.8, 66.2 and
+       66.2 dB at sf_cold, so an OUT resting at VCM also fails the gain budget at tt.
+     - Partly fixed. The level shifter is sized so that OUT rests inside each corner's
+       predicted band (finding DR11), where the rest-band transient of the sized core
+       gives 0.22 to 0.50% THD. The transient swing bench of the whole block at every
+       corner is not built yet (``cesta:case:ecg_swing``).
 
 Findings after the OTA core
 ---------------------------
 
 The third table holds DR10 to DR18 of "Review of the change after the OTA core", whose
 cases were worked through the landed core in a closed loop and through the changed plan.
+The failing cases restate the review's figures, which belong to the landed core. The
+other two columns describe the present sizes.
 
 .. list-table::
    :header-rows: 1
@@ -257,41 +296,91 @@ cases were worked through the landed core in a closed loop and through the chang
      - Referred by \|A_dm(f)\|², each pseudo-resistor adds (2/π)·kT·C2·f_low/C1² per
        side. At 85 °C with C2 = 170 fF, C1 = 17 pF and f_low = 5 Hz the two sides give
        4.3 uVrms, which brings the block to 6.09 uVrms with the core's 4.32 uVrms.
-     - The sizer keeps 2.5 uVrms of the block's 5.4 uVrms target for the
-       pseudo-resistors and models the loop with f_low = 1.7 Hz. The pseudo-resistors are
-       not drawn, and the sizer does not yet compute their noise by the formula.
-     - Not covered yet. The noise bench at ff_hot and a test of the formula against one
-       ngspice run wait for the block (``bioamp_sky130:spec:noise``,
-       ``cesta:block:bioamp_sky130``).
+     - The sizer computes each pseudo-resistor's noise by the formula per side, with
+       f_low = g0/(2π·C2) and g0 from the pseudo-resistor's own ngspice run at each
+       corner (1.42e-13 S at tt, 1.50e-13 S at ff_hot and 2.06e-13 S at fs_hot), which
+       puts f_low at 0.110 to 0.182 Hz. The pseudo-resistor is two diode-connected
+       pfet_01v8 of 1/1 um back to back. Both sides give 0.43 to 0.75 uVrms, 0.7 to 2.5%
+       of the block's noise power. The sizer holds the block's noise, pseudo-resistors
+       included, at its target of 5.4 uVrms, and the worst case is 5.243 uVrms
+       (sf_cold, TC case) against the specification's 6.0 uVrms.
+     - Partly. ``tests/test_pseudoresistor.py`` holds the formula within 10% of one
+       ngspice .noise run at tt of a capacitive-feedback stage around an ideal op-amp,
+       with a linear resistor of 1/g0 across C2
+       (``test_bench_with_a_resistor_meets_the_formula``). The same file shows that
+       ngspice gives the element itself almost no noise, because BSIM4 gives the
+       junctions that set g0 no noise source. The element's current noise at 10 Hz is
+       under a millionth of 4kT·g0, and the stage with the element gives under 1% of the
+       formula, so the formula alone carries this noise. The noise bench of the whole
+       block at ff_hot is not built yet (``bioamp_sky130:spec:noise``).
    * - DR11
      - high
      - An NMOS follower as level shifter rests OUT at 0.925 V at ss and 0.775 V at ff,
        against about 0.80 V cold and 0.88 V hot for a 5 mV input under 1% THD. THD was
        4.0% at ss_cold and 3.3% at ff_hot.
-     - None yet. The core is sized for OUT resting at 0.85 V at every corner. The level
-       shifter and a rest band per corner are not built.
-     - Not covered yet (``cesta:case:ecg_swing``, ``cesta:block:bioamp_sky130``).
+     - The level shifter is an nfet_01v8_lvt source follower of 16/8 um with its bulk on
+       its source, followed by 186.23 um of res_xhigh_po_0p35 fed by a sink that copies
+       the bias cell's NMOS (one 4/8 um unit), so OUT rests at VCM + V_gs + I·R. The
+       sizer models each corner's rest band as vov_n + 0.5 V to
+       VDD − vov_p − 2·U_T − 0.5 V, with vov = 2·Id/gm of the mirror stacks. The 2·U_T
+       was calibrated against rest-band transient runs, because without it an earlier
+       core's high edge lay 0.03 to 0.07 V above the measured 1% edge. The sizer requires
+       at least 0.06 V of swing margin (least 0.075 V at fs_hot, TC case) and centres
+       the resistor in the range of lengths that every corner's band allows. The
+       predicted rests and bands are in the table at the end of this section.
+     - Partly. ``tests/test_sizer_dc_ngspice.py`` holds the sized shifter's rest of OUT
+       within 10 mV of ngspice and inside the predicted band at every corner. The
+       rest-band transient (``cesta_noise.restband``) runs the sized core in a closed
+       loop with a 5 mV peak tone at 10 Hz, ideal C1 and C2, linear DC resistors and an
+       ideal shift. In one run of it on the present core at every corner, the predicted
+       rests gave 0.28% THD at tt, 0.22% at ss_cold, 0.29% at sf_cold, 0.50% at ff_hot
+       and 0.36% at fs_hot. The predicted low edges gave 1.11 to 1.19% and the predicted
+       high edges 0.62 to 0.66%, so both measured 1% edges lie a little above the
+       predicted ones. ``tests/test_block_ngspice.py`` holds the rest at fs_hot under
+       1%, and the band's upper edge there with a level 0.04 V inside it under 1% and a
+       level 0.06 V outside it over 1%, where the run above gave 0.38% at 0.933 V and
+       1.57% at 1.033 V. ``tests/test_restband.py`` holds the band that the transient
+       picks at ss_cold, over 1% at 0.62 and 0.94 V and under it at 0.80 V. The swing
+       bench of the whole block at every corner is not built yet
+       (``cesta:case:ecg_swing``).
    * - DR12
      - medium
      - After a VDD step from 1.98 to 1.62 V at ss_cold, OUT was still 17.9 mV from its
        new rest 10 ms later with 65.8 dB of PSRR. A limit of 10 mV would need 71 dB.
-     - The sizer's VCM is referenced to VSS and does not move with VDD (finding DR26).
-       The supply-step row, the VCM generator and the bench that steps VDD are not built.
-     - Not covered yet (``cesta:case:supply_step``).
+     - VCM is referred to VSS and does not move with VDD (finding DR26). From the bias
+       cell's current change for a 50 mV step of VDD the sizer predicts more than 180 dB
+       of PSRR through the VCM path. Through the mirror path it predicts 62.5 dB
+       (sf_cold) to 65.8 dB (fs_hot), above the specification's 60 dB but under the
+       target of 66 dB. This is the sizing run's one miss, listed as
+       ``cesta:miss:psrr_target``, and the search ranks PSRR after the other targets.
+     - Not covered yet. The supply-step row and the bench that steps VDD are not built
+       (``cesta:case:supply_step``), nor is the psrr bench of the whole block
+       (``bioamp_sky130:spec:psrr``).
    * - DR13
      - high
      - A 1 GOhm RST switch gated from VDD-level logic needs about 80 mm of nfet_01v8
        (5 kOhm a square) and injects about 170 pC. A fast-settle resistance of 0.1 GOhm
        raised the gain peak from 97 to 251 at ff_hot.
-     - None yet. The RST input and its fast-settle element are not built.
-     - Not covered yet (``cesta:case:settling``, ``cesta:block:bioamp_sky130``).
+     - The fast-settle element is a weak-inversion nfet_01v8 of 0.42/8 um whose gate is
+       switched by RST. Its gate is biased from a replica of 64 repeated units, fed by
+       I_ref/64 through an NMOS copy of 8 series units of 0.5/8 um. This deviates from
+       the plan's weak-inversion PMOS, because in an earlier probe a PMOS element fed
+       from the same current did not reach 0.5 GOhm at ss_cold. The element's ngspice
+       runs at every corner predict 1.04 to 1.62 GOhm (U_T/I_F gives 1.09 to 1.48 GOhm
+       by hand), an injected charge of −0.44 to −0.62 fC against the limit of 1.7 fC,
+       and a conductance held off of at most 4.3e-17 S at ff_hot, 0.03% of the
+       pseudo-resistor's.
+     - Partly. ``tests/test_sizer_dc_ngspice.py`` holds the sized element's resistance
+       at ss_cold and ff_hot within 15% of U_T/I_F and against the sized figure, and its
+       injected charge at both corners against the sized figure and the limit. The settle
+       bench at every corner is not built yet (``cesta:case:settling``).
    * - DR14
      - medium
      - The non-inverting input lies outside the loop. After a 5 ms RST pulse it sat at
        0.069 V instead of 0.3 V while OUT passed (0.8096 V against 0.81 V), and it
        drifts for days.
-     - None yet. The RST switches on the non-inverting input and the VCM filter are not
-       built.
+     - The two plain switches, which short the non-inverting input and the VCM filter to
+       VCM, are nfet_01v8 of 0.42/8 um gated by RST.
      - Not covered yet. The settle bench and its figure ``input_offset_mv`` are not
        built (``cesta:case:settling``).
    * - DR15
@@ -299,12 +388,14 @@ cases were worked through the landed core in a closed loop and through the chang
      - At half the tt bias current, which the plan allowed at ss_cold, f_high was
        1.99 kHz at ss_cold and 1.97 kHz at sf_cold.
      - The sizer predicts f_high at the bias cell's current at each corner, also in the
-       TC cases, against its target of 2.2 kHz. The least is 2516 Hz at ss_cold in the
-       TC case, where the reference current is 48.2 nA against 84.2 nA at tt.
-     - Partly. ``tests/test_sizer_ngspice.py`` holds the predicted UGF within 10% of the
-       open-loop bench at every corner, at the flat resistor's current. The ac bench of
-       the whole block, also with the scaled resistor, is not built yet
-       (``bioamp_sky130:spec:bandwidth``, ``cesta:case:cold_resistor_tc``).
+       TC cases, against its target of 2.2 kHz. The least is 2485 Hz at ss_cold in the
+       TC case, where the reference current is 47.0 nA against 82.2 nA at tt.
+     - Partly. ``tests/test_sizer_ngspice.py`` compares the predicted UGF with the
+       open-loop bench within 10% at every corner, at the flat resistor's current. In the
+       bench run of the present sizes the prediction lay within 5.2% of the bench, which
+       gave 70.2 kHz (ss_cold) to 96.7 kHz (ff_hot). The ac bench of the whole block,
+       also with the scaled resistor, is not built yet (``bioamp_sky130:spec:bandwidth``,
+       ``cesta:case:cold_resistor_tc``).
    * - DR16
      - critical
      - The first sg13g2 sizes draw 9 to 37 pA of gate current, while a pseudo-resistor
@@ -320,23 +411,109 @@ cases were worked through the landed core in a closed loop and through the chang
      - In the sky130 models flat drain-junction leakage, not the channel, sets the
        pseudo-resistance (1.4e-13 S at tt, 1.5e-13 S at ff_hot). f_low is then 0.1 to
        0.17 Hz at every corner, and the rise of leakage at 85 °C never shows.
-     - None yet. The pseudo-resistors are not drawn, and the study that sweeps their
-       conductance from 1e-13 to 1e-10 S is not built. The flat junction has no listed
-       miss of its own yet.
-     - Not covered yet. The study is part of the block's row for now
+     - None in the design. The sizer takes g0 from the pseudo-resistor's own ngspice run,
+       which gives the flat junction leakage, and its f_low (0.110 to 0.182 Hz) inherits
+       the model's flatness. The flat junction is listed as
+       ``cesta:miss:pseudo_resistor_junction``. The study that sweeps the conductance from
+       1e-13 to 1e-10 S is not built.
+     - Partly. ``tests/test_pseudoresistor.py`` holds g0 at tt and ff_hot against
+       1.4e-13 and 1.5e-13 S, and the junction part of g0 at every corner against the
+       kit's junction of zero area. The study is part of the block's row for now
        (``cesta:block:bioamp_sky130``).
    * - DR18
      - high
      - With the non-inverting C2 at VSS, CMRR is about C_T/ΔC. 20 fF more on one OTA
        input gave 59.1 dB at ff_hot.
-     - The OTA core's layout routes INP and INN as exact images of each other, and the
-       pair counts are kept to multiples of four for that reason. The sized core's
-       layout (31,649 um²) passes sign-off's drc, lvs and pex. The whole block's layout,
-       with the C1 and C2 arrays, is not built.
-     - Partly. The layout build refuses INN and INP routes that are not images of each
-       other (``tests/test_layout_checks.py``). The test of the extracted ΔC and the
-       cmrr Monte Carlo on the extracted netlist are not built yet
+     - The sizer predicts CMRR at 50 Hz as C_T/ΔC (ΔC = 10 fF), combined in quadrature
+       with the pseudo-resistor term (f/(f_low·spread))·C_T/C2 at a spread of 10%. The
+       prediction is 66.4 dB at the hot corners to 68.5 dB at the cold ones. The plan's
+       term "f_low/50 Hz times its spread" leaves out the factor C_T/C2 (about 41 dB),
+       which the closed-loop ngspice bench (``src/cesta_noise/blockbench.py``) and the
+       derivation found. The OTA core's layout routes INP and INN as exact images of
+       each other, and the pair counts are kept to multiples of four for that reason. The
+       whole block's layout, with the C1 and C2 arrays, is not built.
+     - Partly. ``tests/test_block_ngspice.py`` runs the closed loop at fs_hot with the
+       sized core, C1 and C2 of kit MiM units, the sized pseudo-resistors and an ideal
+       low-passed shift. In one run of the cases of that file the sized VCM (0.452 V)
+       gave 65.9 dB and VCM = 0.30 V gave 65.4 dB, against the predicted 66.4 dB, and the
+       test holds both within 2 dB. ΔC alone gave 65.9 dB and a doubled ΔC 59.8 dB,
+       6.1 dB less. A spread of 10·g0 without ΔC gave 69.0 dB against 70.0 dB by
+       (f/(f_low·spread))·C_T/C2. Without mismatch the bench gave 93.9 dB at the sized
+       VCM and 90.0 dB at 0.30 V, the OTA's own rejection, far above the prediction.
+       The layout build refuses INN and INP routes that are not images of each other
+       (``tests/test_layout_checks.py``). The whole block's layout, the test of the
+       extracted ΔC and the cmrr Monte Carlo on the extracted netlist are not built yet
        (``cesta:block:bioamp_sky130``, ``bioamp_sky130:spec:cmrr``).
+
+The predictions of the DC path at the five corners with the flat bias resistor are the
+following (``design/sky130/sizes.toml`` of the three-round run of ``make size
+KIT=sky130``). The TC cases give the same figures except the rest band, whose edges move
+with the reference current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 8 14 8 10 10 8 8 10
+
+   * - Corner
+     - VCM (V)
+     - OUT rest (V)
+     - Rest band (V)
+     - f_low (Hz)
+     - Low-pass corner (Hz)
+     - Pseudo-resistor noise (uVrms)
+     - CMRR (dB)
+     - PSRR (dB)
+     - RST element (GOhm)
+   * - tt
+     - 0.375
+     - 0.830
+     - 0.752 to 0.922
+     - 0.110
+     - 2.62
+     - 0.49
+     - 67.5
+     - 64.1
+     - 1.29
+   * - ss_cold
+     - 0.291
+     - 0.785
+     - 0.677 to 0.854
+     - 0.123
+     - 2.87
+     - 0.43
+     - 68.5
+     - 62.6
+     - 1.62
+   * - sf_cold
+     - 0.292
+     - 0.741
+     - 0.676 to 0.860
+     - 0.124
+     - 2.88
+     - 0.43
+     - 68.5
+     - 62.5
+     - 1.58
+   * - ff_hot
+     - 0.452
+     - 0.880
+     - 0.838 to 0.987
+     - 0.133
+     - 3.26
+     - 0.64
+     - 66.4
+     - 65.7
+     - 1.04
+   * - fs_hot
+     - 0.452
+     - 0.924
+     - 0.842 to 0.973
+     - 0.182
+     - 4.49
+     - 0.75
+     - 66.4
+     - 65.8
+     - 1.06
 
 Findings on the sg13g2 change
 -----------------------------
@@ -414,7 +591,7 @@ Findings on the input common-mode window
 
 The fifth table holds DR25 to DR29 of "Review of the input common-mode window", whose
 cases were worked through the landed sky130 core in a closed loop at the bias cell's
-current spread.
+current spread. The failing cases restate the review's figures for the landed core.
 
 .. list-table::
    :header-rows: 1
@@ -431,20 +608,28 @@ current spread.
        OUT's rest follows it, while the cold band under 1% THD at 1.62 V is only about
        0.73 to 0.835 V. With c = 0.32 OUT rests at 0.771 V at ss_cold (0.50% THD) and
        0.635 V at sf_cold (4.83%).
-     - The sizer's VCM is the bias current through a resistor of the bias resistor's
-       type, 6.668 times the bias resistor's voltage n·U_T·ln(8). It is 0.374 V at both
-       cold corners, 0.481 V at tt and 0.580 V at the hot corners. The VCM generator is
-       not drawn yet.
-     - Not covered yet. The swing bench at ss_cold and sf_cold waits for the block
-       (``cesta:case:ecg_swing``, ``cesta:block:bioamp_sky130``).
+     - VCM is referred to VSS. The VCM generator passes a copy of 0.5·I_ref through
+       1237.22 um of res_xhigh_po_0p35. VCM is then 5.206 times the bias resistor's
+       voltage n·U_T·ln(8), the middle of the range of ratios (3.45 to 6.96) that fits
+       every corner's window. A pseudo-resistor and 5 unit MiM capacitors filter it to
+       VSS (corner 0.022 to 0.036 Hz). VCM is 0.291 V at ss_cold, 0.292 V at sf_cold,
+       0.375 V at tt and 0.452 V at the hot corners, and the cold rests of OUT lie inside
+       their predicted bands (table at the end of "Findings after the OTA core").
+     - Partly. The rest-band transient with ideal C1, C2 and shift gave 0.22% THD at the
+       ss_cold rest and 0.29% at the sf_cold rest (finding DR11), and
+       ``tests/test_restband.py`` holds its band at ss_cold. The swing bench at ss_cold
+       and sf_cold waits for the block (``cesta:case:ecg_swing``,
+       ``cesta:block:bioamp_sky130``).
    * - DR26
      - serious
      - A VCM at the window's middle moves by ΔVDD/2, 0.18 V for a step from 1.98 to
        1.62 V, and the non-inverting input follows only through its pseudo-resistor
        (about 124 s). OUT then stays about 0.18 V from its rest for minutes, against
        46 mV allowed after 10 ms.
-     - The sizer's VCM does not move with VDD, and the window's upper edge is computed
-       at the lowest VDD (1.62 V) as a margin. The VCM generator is not drawn yet.
+     - VCM never follows VDD, because it is the bias current through a resistor, filtered
+       to VSS (finding DR25). The sizer predicts more than 180 dB of PSRR through the VCM
+       path (finding DR12), and the window's upper edge is computed at the lowest VDD
+       (1.62 V) as a margin. The VCM generator is sized but not drawn yet.
      - Not covered yet (``cesta:case:supply_step``).
    * - DR27
      - serious
@@ -455,30 +640,49 @@ current spread.
      - The sizer computes each corner's window at the bias cell's current, with the flat
        and with the TC-scaled resistor. The lower edge keeps 0.2 V of source-drain
        voltage on the pair above the NMOS mirror diode, and the upper edge keeps the tail
-       saturated at 1.62 V. With the sized mirrors no VCM that is constant over
-       temperature fits every window (the common window would be 0.539 to 0.431 V),
-       unlike the 0.45 to 0.50 V found for the landed core. The sizer's VCM lies inside
-       every corner's window.
+       saturated at 1.62 V. The windows run from 0.072 to 0.546 V at tt, −0.147 to
+       0.419 V at sf_cold and 0.284 to 0.650 V at fs_hot. With the present sizes a VCM
+       that is constant over temperature would fit every window between 0.300 and
+       0.419 V, so the earlier finding that no fixed level fits no longer holds. The
+       sizer still keeps the VSS-referred level that follows the bias resistor's voltage,
+       as the plan asks, and it lies inside every corner's window.
      - Partly. ``tests/test_sizer_ngspice.py`` runs the open-loop bench at the sizer's
-       VCM at every corner. Gain, CMRR and PSRR at the window's edges wait for the
-       benches of the whole block (``bioamp_sky130:spec:gain``,
-       ``bioamp_sky130:spec:cmrr_corners``, ``bioamp_sky130:spec:psrr``). The empty
-       fixed-level window is listed as ``cesta:case:vcm_fixed_level``.
+       VCM at every corner. In the bench run of the present sizes each corner's window
+       at 62 dB holds its VCM, at least 0.23 V from the nearer edge (sf_cold, upper
+       edge). ``tests/test_block_ngspice.py`` also runs the closed loop at fs_hot with
+       VCM = 0.30 V, which lies inside this core's window there. In one run of the cases
+       of that file it gave 65.4 dB of CMRR with the mismatch and 90.0 dB without it,
+       against the predicted 66.4 dB, and the test holds the first within 2 dB of the
+       prediction and the second at least 20 dB above it. Gain, CMRR and PSRR at the
+       window's edges wait for the benches of the whole block
+       (``bioamp_sky130:spec:gain``, ``bioamp_sky130:spec:cmrr_corners``,
+       ``bioamp_sky130:spec:psrr``).
    * - DR28
      - serious
      - Where the pair's source-drain voltage is small, mismatch costs 7 to 8 dB of CMRR
        (30 seeds at fs_hot with MOS mismatch only gave at least 53.4 dB at 0.098 V and
        68.6 dB at 0.148 V). The specification's Monte Carlo corners leave fs_hot out.
      - The sizer's lower window edge keeps 0.2 V of source-drain voltage on the pair
-       above the NMOS mirror diode at each corner. The project's Monte Carlo CMRR row at
-       fs_hot is not written yet.
+       above the NMOS mirror diode at each corner, more than the 0.15 V that the review
+       asks for. The project's Monte Carlo CMRR row at fs_hot is not written yet.
      - Not covered yet. The cmrr bench and its Monte Carlo run wait for the block
-       (``bioamp_sky130:spec:cmrr``, ``cesta:block:bioamp_sky130``).
+       (``cesta:case:cmrr_mc_fs_hot``, ``bioamp_sky130:spec:cmrr``,
+       ``cesta:block:bioamp_sky130``).
    * - DR29
      - serious
      - The inverting pseudo-resistor carries the follower's copy of OUT's 0.5 V swing,
        and its exponential conduction distorts it. A real nfet 4/4 follower gave 1.55 to
        3.07% THD at fs_hot and 1.00 to 1.03% at ff_hot, and with an ideal shift the
        pseudo-resistor gave 3.80% where a linear 7e12 Ohm gave 0.75%.
-     - None yet. The level shifter, its low-pass and the pseudo-resistors are not built.
-     - Not covered yet (``cesta:case:ecg_swing``, ``cesta:block:bioamp_sky130``).
+     - The DC feedback takes a low-passed copy of OUT. The shifter's output goes through
+       4 pseudo-resistors in parallel into a MiM capacitor of 4 × 4 um, whose corner of
+       2.6 to 4.5 Hz lies 23 to 25 times above f_low. Of OUT's 0.5 V swing at 10 Hz,
+       0.13 to 0.20 V then reaches the inverting pseudo-resistor. The sizer computes the
+       slow loop's peaking from the high-pass s/(s + ω_low/(1 + s/ω_lp)), at most
+       0.288 dB against its target of 0.3 dB at every corner.
+     - Partly. ``tests/test_sizer_dc.py`` holds the sizer's peaking against the closed
+       form of the squared magnitude. The rest-band transient of
+       ``tests/test_block_ngspice.py`` uses linear DC resistors and an ideal shift. It
+       therefore cannot show the pseudo-resistor's own distortion, and its THD at fs_hot
+       is in finding DR11. The swing bench with the sized DC path at fs_hot and ff_hot is
+       not built yet (``cesta:case:ecg_swing``, ``cesta:block:bioamp_sky130``).

@@ -634,8 +634,10 @@ inside this core's window at fs_hot (0.284 to 0.650 V).
 -----------
 
 ``make bench-size KIT=sky130`` timed one sizing run against one run of the open-loop
-bench at tt on the same machine (8 cores, ``JOBS=4``): 51.5 s for the sizer in 2 rounds
-against 25.6 s for the bench, a ratio of 2.01.
+bench at tt on the same machine (8 cores, ``JOBS=4``, no other run at the time): 252.3 s
+for the sizer in 3 rounds against 82.8 s for the bench, a ratio of 3.05. The sizer ranks
+its candidates in four processes and makes every corner's element runs at once, so most
+of its time is the search.
 
 7. Limits of the model
 ----------------------

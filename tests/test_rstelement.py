@@ -82,7 +82,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_sg13g2_file_fails(tmp_path):
-    with pytest.raises(RstElementError, match="drawn for sky130 only, not sg13g2"):
+    with pytest.raises(RstElementError, match="is for kit sg13g2: the RST element is drawn for sky130 only"):
         rstelement.load(edited(tmp_path, 'kit    = "sky130"', 'kit    = "sg13g2"'))
 
 

@@ -5,7 +5,6 @@ import ast
 import math
 import re
 import tempfile
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
@@ -84,50 +83,19 @@ def _entry(table, key, where):
         return value
 
     if key in WHOLE:
-        if isinstance(value, bool) or not isinstance(value, int) or value < WHOLE[key]:
-            raise BiasCellError(f"{where}: '{key}' must be a whole number of at least {WHOLE[key]}, "
-                                f"not {value!r}")
-        return value
-
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise BiasCellError(f"{where}: '{key}' must be a number, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise BiasCellError(f"{where}: '{key}' must be positive and finite, not {value!r}")
-    return float(value)
+        return sizes_file.whole(value, key, WHOLE[key], where, BiasCellError)
+    return sizes_file.positive(value, key, where, BiasCellError)
 
 
 def load(path):
     """The bias cell and the bias device of a sizes file, or a BiasCellError."""
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BiasCellError(f"{path}: no sizes file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BiasCellError(f"{path}: not valid TOML: {error}") from None
-
-    kit_name = table.get("kit")
-    if not isinstance(kit_name, str):
-        raise BiasCellError(f"{path}: 'kit' must name the kit")
-    try:
-        find_kit(kit_name)
-    except KitError as error:
-        raise BiasCellError(f"{path}: {error}") from None
-    if kit_name != KIT:
-        raise BiasCellError(f"{path} is for kit {kit_name}: the bias cell is drawn for {KIT} only")
+    _, entry, where = sizes_file.part_table(path, TABLE, KIT, "the bias cell", BiasCellError)
     try:
         bias_device = sizes_file.load(path).devices["bias"]
     except (sizes_file.SizesError, KitError) as error:
         raise BiasCellError(str(error)) from None
-
-    where = f"{path} [{TABLE}]"
-    entry = table.get(TABLE)
-    if not isinstance(entry, dict):
-        raise BiasCellError(f"{where}: missing")
     names = [item.name for item in fields(BiasCell)]
-    unknown = sorted(set(entry) - set(names))
-    if unknown:
-        raise BiasCellError(f"{where}: unknown keys {', '.join(unknown)}")
+    sizes_file.known_keys(entry, names, where, BiasCellError)
     cell = BiasCell(**{name: _entry(entry, name, where) for name in names})
     return cell, bias_device
 

@@ -71,46 +71,15 @@ def _entry(table, key, where):
         return value
 
     if key in WHOLE:
-        if isinstance(value, bool) or not isinstance(value, int) or value < WHOLE[key]:
-            raise LevelShifterError(f"{where}: '{key}' must be a whole number of at least {WHOLE[key]}, "
-                                    f"not {value!r}")
-        return value
-
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise LevelShifterError(f"{where}: '{key}' must be a number, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise LevelShifterError(f"{where}: '{key}' must be positive and finite, not {value!r}")
-    return float(value)
+        return sizes_file.whole(value, key, WHOLE[key], where, LevelShifterError)
+    return sizes_file.positive(value, key, where, LevelShifterError)
 
 
 def load(path):
     """The level shifter of a sizes file, or a LevelShifterError."""
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise LevelShifterError(f"{path}: no sizes file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LevelShifterError(f"{path}: not valid TOML: {error}") from None
-
-    kit_name = table.get("kit")
-    if not isinstance(kit_name, str):
-        raise LevelShifterError(f"{path}: 'kit' must name the kit")
-    try:
-        find_kit(kit_name)
-    except KitError as error:
-        raise LevelShifterError(f"{path}: {error}") from None
-    if kit_name != KIT:
-        raise LevelShifterError(f"{path} is for kit {kit_name}: the level shifter is drawn for {KIT} only")
-
-    where = f"{path} [{TABLE}]"
-    entry = table.get(TABLE)
-    if not isinstance(entry, dict):
-        raise LevelShifterError(f"{where}: missing")
+    _, entry, where = sizes_file.part_table(path, TABLE, KIT, "the level shifter", LevelShifterError)
     names = [item.name for item in fields(LevelShifter)]
-    unknown = sorted(set(entry) - set(names))
-    if unknown:
-        raise LevelShifterError(f"{where}: unknown keys {', '.join(unknown)}")
+    sizes_file.known_keys(entry, names, where, LevelShifterError)
     return LevelShifter(**{name: _entry(entry, name, where) for name in names})
 
 

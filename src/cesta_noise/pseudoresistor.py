@@ -3,12 +3,12 @@
 # ========================================================================
 import math
 import re
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields
 from pathlib import Path
 
 from . import ngspice
+from . import sizes as sizes_file
 from .kits import KitError, kit as find_kit
 
 KIT           = "sky130"
@@ -71,45 +71,15 @@ def _entry(table, key, where):
         return value
 
     if key == "pairs":
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise PseudoResistorError(f"{where}: 'pairs' must be a whole number of at least 1, not {value!r}")
-        return value
-
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise PseudoResistorError(f"{where}: '{key}' must be a number, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise PseudoResistorError(f"{where}: '{key}' must be positive and finite, not {value!r}")
-    return float(value)
+        return sizes_file.whole(value, key, 1, where, PseudoResistorError)
+    return sizes_file.positive(value, key, where, PseudoResistorError)
 
 
 def load(path):
     """The pseudo-resistor of a sizes file, or a PseudoResistorError."""
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise PseudoResistorError(f"{path}: no sizes file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PseudoResistorError(f"{path}: not valid TOML: {error}") from None
-
-    kit_name = table.get("kit")
-    if not isinstance(kit_name, str):
-        raise PseudoResistorError(f"{path}: 'kit' must name the kit")
-    try:
-        find_kit(kit_name)
-    except KitError as error:
-        raise PseudoResistorError(f"{path}: {error}") from None
-    if kit_name != KIT:
-        raise PseudoResistorError(f"{path} is for kit {kit_name}: the pseudo-resistor is drawn for {KIT} only")
-
-    where = f"{path} [{TABLE}]"
-    entry = table.get(TABLE)
-    if not isinstance(entry, dict):
-        raise PseudoResistorError(f"{where}: missing")
+    _, entry, where = sizes_file.part_table(path, TABLE, KIT, "the pseudo-resistor", PseudoResistorError)
     names = [item.name for item in fields(PseudoResistor)]
-    unknown = sorted(set(entry) - set(names))
-    if unknown:
-        raise PseudoResistorError(f"{where}: unknown keys {', '.join(unknown)}")
+    sizes_file.known_keys(entry, names, where, PseudoResistorError)
     return PseudoResistor(**{name: _entry(entry, name, where) for name in names})
 
 

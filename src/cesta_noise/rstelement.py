@@ -2,7 +2,6 @@
 # rstelement.py  RST fast-settle element of the inverting side
 # ========================================================================
 import math
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields
 from pathlib import Path
@@ -86,14 +85,9 @@ def _entry(table, key, where):
         return value
 
     if key in WHOLE:
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise RstElementError(f"{where}: '{key}' must be a whole number of at least 1, not {value!r}")
-        return value
+        return sizes_file.whole(value, key, 1, where, RstElementError)
 
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise RstElementError(f"{where}: '{key}' must be a number, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise RstElementError(f"{where}: '{key}' must be positive and finite, not {value!r}")
+    value = sizes_file.positive(value, key, where, RstElementError)
     if key == "replica_ratio" and value > 1:
         raise RstElementError(f"{where}: 'replica_ratio' is a share of the reference current, "
                               f"at most 1, not {value!r}")
@@ -102,18 +96,7 @@ def _entry(table, key, where):
 
 def load(path):
     """The RST element of a sizes file with its corner currents and levels, or an RstElementError."""
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise RstElementError(f"{path}: no sizes file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RstElementError(f"{path}: not valid TOML: {error}") from None
-
-    kit_name = table.get("kit")
-    if not isinstance(kit_name, str):
-        raise RstElementError(f"{path}: 'kit' must name the kit")
-    _kit_check(kit_name, path)
+    _, entry, where = sizes_file.part_table(path, TABLE, KIT, "the RST element", RstElementError)
     try:
         levels = sizes_file.load(path)
     except (sizes_file.SizesError, KitError) as error:
@@ -122,14 +105,7 @@ def load(path):
         raise RstElementError(f"{path}: no [bias.corner] currents")
     if not levels.corner_vcm:
         raise RstElementError(f"{path}: no [vcm.corner] levels")
-
-    where = f"{path} [{TABLE}]"
-    entry = table.get(TABLE)
-    if not isinstance(entry, dict):
-        raise RstElementError(f"{where}: missing")
-    unknown = sorted(set(entry) - set(SIZED))
-    if unknown:
-        raise RstElementError(f"{where}: unknown keys {', '.join(unknown)}")
+    sizes_file.known_keys(entry, SIZED, where, RstElementError)
     sized = {name: _entry(entry, name, where) for name in SIZED}
     return RstElement(**sized, corner_ref_a=dict(levels.corner_bias), corner_vcm_v=dict(levels.corner_vcm))
 

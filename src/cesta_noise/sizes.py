@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kits import kit
+from .kits import KitError, kit
 
 ROLES = ("pair", "nmirror", "pmirror", "tail", "bias")
 
@@ -138,3 +138,54 @@ def load(path, expected=None):
     if unknown:
         raise SizesError(f"{path}: unknown device roles {', '.join(unknown)}")
     return Sizes(kit_name, origin, i_bias, devices, path, corner_bias, out_rest, vcm, corner_vcm)
+
+
+# ------------------------------------------------------------------------
+# Table of one drawn part
+# ------------------------------------------------------------------------
+
+def part_table(path, name, kit_name, part, error):
+    """(the file's tables, its [name] table, where) of a sizes file drawn for kit_name, or error."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no sizes file") from None
+    except tomllib.TOMLDecodeError as reason:
+        raise error(f"{path}: not valid TOML: {reason}") from None
+
+    found = table.get("kit")
+    if not isinstance(found, str):
+        raise error(f"{path}: 'kit' must name the kit")
+    try:
+        kit(found)
+    except KitError as reason:
+        raise error(f"{path}: {reason}") from None
+    if found != kit_name:
+        raise error(f"{path} is for kit {found}: {part} is drawn for {kit_name} only")
+
+    where = f"{path} [{name}]"
+    entry = table.get(name)
+    if not isinstance(entry, dict):
+        raise error(f"{where}: missing")
+    return table, entry, where
+
+
+def known_keys(entry, names, where, error):
+    unknown = sorted(set(entry) - set(names))
+    if unknown:
+        raise error(f"{where}: unknown keys {', '.join(unknown)}")
+
+
+def whole(value, key, least, where, error):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise error(f"{where}: '{key}' must be a whole number of at least {least}, not {value!r}")
+    return value
+
+
+def positive(value, key, where, error):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise error(f"{where}: '{key}' must be a number, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise error(f"{where}: '{key}' must be positive and finite, not {value!r}")
+    return float(value)

@@ -8,11 +8,12 @@ SKY130 (sky130A) and IHP SG13G2, so that every prediction of the tool is held ag
 signed-off block.
 
 This release holds the noise models of the reference notes with a noise calculator, the
-kits' noise constants fitted per device role on both kits, the sizer of the sky130 OTA
-core, its constant-gm bias cell and C1/C2, and the OTA core of bioamp (`bioamp_ota`) on
-sky130: a drawn xschem schematic sized from `design/sky130/sizes.toml`, its open-loop
-testbench, and a layout of devices from Magic's generators placed and wired with
-klayout.db.
+kits' noise constants fitted per device role on both kits, the sizer of the whole sky130
+bioamp (OTA core, constant-gm bias cell, C1/C2, pseudo-resistors, VCM generator, level
+shifter with its low-pass, and RST elements, with predictions of every row at every
+corner), and the OTA core of bioamp (`bioamp_ota`) on sky130: a drawn xschem schematic
+sized from `design/sky130/sizes.toml`, its open-loop testbench, and a layout of devices
+from Magic's generators placed and wired with klayout.db.
 
 ## Set-up
 
@@ -32,11 +33,44 @@ every extra, and `pip install .` installs it alone. The installed `cesta-noise` 
 finds the project from the working folder. It searches upward for the folder that holds
 `signoff/bioamp_<kit>.limits.toml`, or takes `--project DIR`.
 
-Two commands cover the work, both from the repository's root:
+The main command runs the whole flow for a kit from the repository's root:
+
+```
+make flow KIT=sky130
+```
+
+It runs the sizer (`make size`, which renews `design/sky130/sizes.toml` and
+`design/sky130/fit.toml`), then builds the netlist, the layout and the fits, rebuilds
+the sizes that sign-off holds against the committed ones, and runs
+`signoff run signoff/bioamp_sky130.toml`. Only a last line of SIGNOFF PASS is signed
+off. The sizer sizes sky130 only in this release, so `make flow KIT=sg13g2` stops at its
+first step with `cesta-noise: the sizer sizes the sky130 block only in this release, not
+sg13g2`.
+
+A run of `make flow KIT=sky130` on a fresh clone of this release, with an empty HOME and
+`JOBS=4` by default on 8 cores, took 8 min 28 s and left the committed files unchanged.
+Each step printed last the line below.
+
+| Step | Command | Last line printed |
+| --- | --- | --- |
+| sizer | `cesta-noise size --kit sky130` | `miss: PSRR 62.5 dB at sf_cold under 66 dB` |
+| netlist | xschem, then `cesta-noise netlist` | (nothing; the netlist is `build/sky130/bioamp_ota.spice`) |
+| layout | Magic's generators, then `layout/sky130/place_route.py` | `place_route: wrote build/sky130/bioamp_ota.gds, 376.88 x 118.07 um, 44498 um2` |
+| fits | `cesta-noise fit --kit sky130` | `smallest_residual = 2.8286e-05` |
+| rebuilt sizes | `cesta-noise size --kit sky130 --out build/sky130/sizes.toml` | `miss: PSRR 62.5 dB at sf_cold under 66 dB` |
+| sign-off | `signoff run signoff/bioamp_sky130.toml` | `SIGNOFF OPEN bioamp_sky130 (not signed off): 4 passed; open: spec; not applicable: lock, lef, goals, faults` |
+
+The block is not signed off: the spec rows wait for the whole block's schematic, layout
+and benches, each listed in `signoff/pending`. The sizer's one miss is its own PSRR
+target with 10% margin, not the specification's row (`cesta:miss:psrr_target`). A clone
+outside the workspace has no `../shared/lock` beside it, so sign-off's lock item is not
+applicable there.
+
+Two more commands cover the daily work:
 
 | Command | What it does |
 | --- | --- |
-| `make signoff KIT=sky130` | builds the netlist and layout of the sky130 OTA core and runs `signoff run signoff/bioamp_sky130.toml` |
+| `make signoff KIT=sky130` | builds the netlist, layout and fits of the sky130 OTA core from the committed sizes and runs `signoff run signoff/bioamp_sky130.toml` |
 | `make test` | runs the tests (`python3 -m pytest -q`) |
 
 Further targets renew the committed views and measure the tools.
