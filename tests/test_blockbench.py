@@ -2,7 +2,6 @@
 # test_blockbench.py  inputs of the block common-mode bench
 # ========================================================================
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -12,20 +11,6 @@ from cesta_noise.blockbench import BlockBenchError
 
 ROOT  = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design/sky130/sizes.toml"
-OTA   = ROOT / "build/sky130/bioamp_ota.spice"
-
-
-def project_copy(tmp_path, sizes_text=None, netlist=True):
-    for name in ("signoff/bioamp_sky130.limits.toml", "signoff/bioamp_sky130.toml", "design/sky130/sizes.toml"):
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, tmp_path / name)
-    if sizes_text is not None:
-        (tmp_path / "design/sky130/sizes.toml").write_text(sizes_text)
-    if netlist:
-        assert OTA.exists(), f"{OTA} is missing: run make netlist KIT=sky130 first"
-        (tmp_path / "build/sky130").mkdir(parents=True)
-        shutil.copy(OTA, tmp_path / "build/sky130/bioamp_ota.spice")
-    return tmp_path
 
 
 def edited(pattern, replacement):
@@ -40,9 +25,9 @@ def test_committed_project_sets_up():
     assert found.c1_units > 90 and found.c2_units == 1 and found.corner.name == "fs_hot"
 
 
-def test_missing_netlist_fails(tmp_path):
+def test_missing_netlist_fails(project_copy):
     with pytest.raises(BlockBenchError, match="bioamp_ota.spice is missing"):
-        blockbench.setup("fs_hot", project_copy(tmp_path, netlist=False))
+        blockbench.setup("fs_hot", project_copy(netlist=False))
 
 
 @pytest.mark.parametrize("pattern, replacement, message", [
@@ -53,6 +38,6 @@ def test_missing_netlist_fails(tmp_path):
     (r"^\[pseudo_resistor\]$", "[pseudo_resistor_old]", r"\[pseudo_resistor\]"),
     (r"(^\[vcm\.corner\]\n(?:.*\n)*?)fs_hot\s*=.*\n", r"\1", "no common-mode level for corner fs_hot"),
 ])
-def test_garbled_or_missing_sizes_fail(tmp_path, pattern, replacement, message):
+def test_garbled_or_missing_sizes_fail(project_copy, pattern, replacement, message):
     with pytest.raises(BlockBenchError, match=message):
-        blockbench.setup("fs_hot", project_copy(tmp_path, edited(pattern, replacement)))
+        blockbench.setup("fs_hot", project_copy(edited(pattern, replacement)))

@@ -2,7 +2,6 @@
 # test_restband.py  rest band of OUT under a 5 mV ECG tone
 # ========================================================================
 import math
-import shutil
 from dataclasses import replace
 from pathlib import Path
 
@@ -122,27 +121,15 @@ def test_bad_bisection_step_fails(tmp_path):
         restband.band("sky130", "tt", [0.9], tmp_path, refine_v=0.0, root=ROOT)
 
 
-def project_copy(tmp_path, sizes_text=None, netlist=True):
-    for name in ("signoff/bioamp_sky130.limits.toml", "signoff/bioamp_sky130.toml", "design/sky130/sizes.toml"):
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, tmp_path / name)
-    if sizes_text is not None:
-        (tmp_path / "design/sky130/sizes.toml").write_text(sizes_text)
-    if netlist:
-        (tmp_path / "build/sky130").mkdir(parents=True)
-        shutil.copy(OTA, tmp_path / "build/sky130/bioamp_ota.spice")
-    return tmp_path
-
-
-def test_missing_netlist_fails(tmp_path):
+def test_missing_netlist_fails(project_copy):
     with pytest.raises(RestBandError, match="bioamp_ota.spice is missing"):
-        restband.bench("sky130", "tt", project_copy(tmp_path, netlist=False))
+        restband.bench("sky130", "tt", project_copy(netlist=False))
 
 
-def test_sizes_without_predictions_fail(tmp_path):
+def test_sizes_without_predictions_fail(project_copy):
     text = (ROOT / "design/sky130/sizes.toml").read_text().replace("[prediction.ss_cold]", "[guess.ss_cold]")
     with pytest.raises(RestBandError, match=r"\[prediction.ss_cold\] gives no c1_f"):
-        restband.bench("sky130", "ss_cold", project_copy(tmp_path, text))
+        restband.bench("sky130", "ss_cold", project_copy(text))
 
 
 def test_missing_include_fails_the_run(tmp_path):

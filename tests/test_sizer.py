@@ -1,7 +1,6 @@
 # ========================================================================
 # test_sizer.py  targets, worst-case picks and inputs of the sizer
 # ========================================================================
-import math
 import shutil
 import subprocess
 import sys
@@ -24,8 +23,7 @@ def test_targets_keep_ten_percent_on_each_binding_row():
     goal = sizer.targets(sizer.specification("sky130", ROOT))
     assert goal.current_a == pytest.approx(2.7e-6)
     assert goal.noise_block_uv == pytest.approx(5.4)
-    assert goal.noise_core_uv == pytest.approx(math.sqrt(5.4 ** 2 - 2.5 ** 2))
-    assert goal.noise_core_uv <= 4.8
+    assert (goal.cmrr_db, goal.psrr_db) == (pytest.approx(66.0), pytest.approx(66.0))
     assert goal.f_high_hz == pytest.approx(2200.0)
     assert (goal.gain_db, goal.gain_half_db) == (40.0, 0.7)
 
@@ -35,46 +33,48 @@ def test_specification_without_a_row_fails():
         sizer.targets({"gain": {"min": 39.0, "max": 41.0}})
 
 
-GOAL = sizer.Targets(2.7e-6, 5.4, 4.786, 2200.0, 40.0, 0.7)
+GOAL = sizer.Targets(2.7e-6, 5.4, 2200.0, 40.0, 0.7, 66.0, 66.0)
 
 
 def good_case(**changes):
-    case = {"i_with_dc_path_a": 2.0e-6, "noise_core_uvrms": 4.5, "f_high_hz": 2500.0, "gain_db": 40.0,
+    case = {"i_block_a": 2.0e-6, "noise_block_uvrms": 5.0, "f_high_hz": 2500.0, "gain_db": 40.0,
             "pair_flicker_share": 0.7, "window_low_v": 0.40, "window_high_v": 0.50, "y_margin_v": 0.1,
-            "v_bias_resistor_v": 0.08, "vcm_v": 0.45, "a_ol_db": 64.0}
+            "v_bias_resistor_v": 0.08, "vcm_v": 0.45, "a_ol_db": 64.0,
+            "swing_margin_v": 0.10, "out_band_low_v": 0.70, "out_band_high_v": 0.90, "out_rest_v": 0.80,
+            "cmrr_db": 70.0, "psrr_db": 70.0, "f_low_hz": 0.5, "peak_db": 0.1, "f_vcm_filter_hz": 0.05,
+            "rst_r_on_ohm": 1.2e9, "rst_q_inject_c": -0.6e-15, "rst_g_off_s": 1e-16, "rst_g_off_share": 0.01}
     case.update(changes)
     return case
 
 
 def test_a_design_inside_every_target_has_no_miss():
-    assert sizer.misses({"tt": good_case(), "ss_cold": good_case()}, GOAL, 7.0) == []
+    assert sizer.misses({"tt": good_case(), "ff_hot": good_case()}, GOAL, 7.0) == []
 
 
 @pytest.mark.parametrize("changes, quarter, message", [
-    ({"i_with_dc_path_a": 2.701e-6}, 7.0, "current 2.701 uA at bad over 2.70 uA"),
-    ({"noise_core_uvrms": 4.787}, 7.0, "core noise 4.787 uVrms at bad"),
-    ({"f_high_hz": 2199.0}, 7.0, "f_high 2199 Hz at bad under 2200 Hz"),
-    ({"a_ol_db": 62.49}, 7.0, "A_OL 62.49 dB at bad under 62.5 dB"),
-    ({"gain_db": 40.71}, 7.0, "gain 40.71 dB at bad outside 40 ± 0.7 dB"),
-    ({"gain_db": 39.29}, 7.0, "gain 39.29 dB at bad outside 40 ± 0.7 dB"),
-    ({"pair_flicker_share": 0.599}, 7.0, "pair flicker share 59.9% at bad"),
+    ({"i_block_a": 2.701e-6}, 7.0, "current 2.701 uA at ff_hot over 2.70 uA"),
+    ({"f_high_hz": 2199.0}, 7.0, "f_high 2199 Hz at ff_hot under 2200 Hz"),
+    ({"a_ol_db": 62.49}, 7.0, "A_OL 62.49 dB at ff_hot under 62.5 dB"),
+    ({"gain_db": 40.71}, 7.0, "gain 40.71 dB at ff_hot outside 40 ± 0.7 dB"),
+    ({"gain_db": 39.29}, 7.0, "gain 39.29 dB at ff_hot outside 40 ± 0.7 dB"),
+    ({"pair_flicker_share": 0.599}, 7.0, "pair flicker share 59.9% at ff_hot"),
     ({"window_low_v": 0.501}, 7.0, "no VCM fits every window"),
-    ({"vcm_v": 0.5001}, 7.0, "VCM lies outside the window at bad"),
-    ({"y_margin_v": -0.001}, 7.0, "leaves saturation at bad"),
+    ({"vcm_v": 0.5001}, 7.0, "VCM lies outside the window at ff_hot"),
+    ({"y_margin_v": -0.001}, 7.0, "leaves saturation at ff_hot"),
     ({}, 6.599, "a quarter-area pair gives 6.599 uVrms, under 6.6 uVrms"),
 ])
 def test_a_case_just_past_each_target_is_a_miss(changes, quarter, message):
-    found = sizer.misses({"tt": good_case(), "bad": good_case(**changes)}, GOAL, quarter)
+    found = sizer.misses({"tt": good_case(), "ff_hot": good_case(**changes)}, GOAL, quarter)
     assert len(found) == 1 and message in found[0]
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_worst_and_least_picks_in_both_orders(order):
-    values = {"a": good_case(noise_core_uvrms=4.1, f_high_hz=2600.0), "b": good_case(noise_core_uvrms=4.7, f_high_hz=2300.0)}
+    values = {"a": good_case(noise_block_uvrms=4.1, f_high_hz=2600.0), "b": good_case(noise_block_uvrms=4.7, f_high_hz=2300.0)}
     results = {name: values[name] for name in order}
-    assert sizer.worst(results, "noise_core_uvrms") == ("b", 4.7)
+    assert sizer.worst(results, "noise_block_uvrms") == ("b", 4.7)
     assert sizer.worst(results, "f_high_hz", largest=False) == ("b", 2300.0)
-    assert sizer.worst(results, "noise_core_uvrms", largest=False) == ("a", 4.1)
+    assert sizer.worst(results, "noise_block_uvrms", largest=False) == ("a", 4.1)
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])

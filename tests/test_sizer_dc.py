@@ -2,7 +2,6 @@
 # test_sizer_dc.py  sizer of the DC path, VCM, shifter and RST
 # ========================================================================
 import math
-import shutil
 import tomllib
 from dataclasses import replace
 from pathlib import Path
@@ -10,23 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cesta_noise import levelshifter, ngspice, pseudoresistor, rstelement, sizer
+from cesta_noise import levelshifter, pseudoresistor, rstelement, sizer
+from test_sizer import GOAL, good_case
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design/sky130/sizes.toml"
 
-GOAL = sizer.Targets(2.7e-6, 5.4, 4.786, 2200.0, 40.0, 0.7, 66.0, 66.0)
-
-
-def good_case(**changes):
-    case = {"i_with_dc_path_a": 2.0e-6, "noise_core_uvrms": 4.5, "noise_block_uvrms": 5.0, "f_high_hz": 2500.0,
-            "gain_db": 40.0, "pair_flicker_share": 0.7, "window_low_v": 0.40, "window_high_v": 0.50,
-            "y_margin_v": 0.1, "v_bias_resistor_v": 0.08, "vcm_v": 0.45, "a_ol_db": 64.0,
-            "swing_margin_v": 0.10, "out_band_low_v": 0.70, "out_band_high_v": 0.90, "out_rest_v": 0.80,
-            "cmrr_db": 70.0, "psrr_db": 70.0, "f_low_hz": 0.5, "peak_db": 0.1, "f_vcm_filter_hz": 0.05,
-            "rst_r_on_ohm": 1.2e9, "rst_q_inject_c": -0.6e-15, "rst_g_off_s": 1e-16, "rst_g_off_share": 0.01}
-    case.update(changes)
-    return case
 
 
 # ------------------------------------------------------------------------
@@ -238,12 +226,8 @@ def cycle_of(order, broken, monkeypatch):
                "small": replace(first, devices={**first.devices, "pair": sizer.with_count(pair, parallel=8)})}
     names = {id(design): name for name, design in designs.items()}
     monkeypatch.setattr(sizer, "case_currents", lambda runs, tc, corners: {})
-    monkeypatch.setattr(sizer, "evaluate", lambda design, fitted, fits, cases, exact, dc: (names[id(design)], fits))
-    monkeypatch.setattr(sizer, "noise_figure", lambda results, goal: ("noise", 5.4, "block"))
-    monkeypatch.setattr(sizer, "worst", lambda results, name, largest=True: ("tt", 5.0))
-    monkeypatch.setattr(sizer, "quarter_noise", lambda *arguments: 7.0)
-    monkeypatch.setattr(sizer, "violations", lambda results, goal, quarter: broken[results])
-    monkeypatch.setattr(sizer, "short_of_psrr", lambda results, goal: False)
+    monkeypatch.setattr(sizer, "standing",
+                        lambda design, fitted, fits, cases, dc, goal: (broken[(names[id(design)], fits)], False, 5.0))
     cycle = [(designs[name], (None, f"fit of {name}", None), {}) for name in order]
     return names[id(sizer.cycle_choice(cycle, GOAL, {}, []))]
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import ngspice
 from . import sizes as sizes_file
-from .kits import KitError, kit as find_kit
+from .kits import KitError
 
 KIT             = "sky130"
 TABLE           = "bias_cell"
@@ -100,15 +100,6 @@ def load(path):
     return cell, bias_device
 
 
-def _kit_check(kit_name):
-    try:
-        name = find_kit(kit_name).name
-    except KitError as error:
-        raise BiasCellError(str(error)) from None
-    if name != KIT:
-        raise BiasCellError(f"the bias cell is drawn for {KIT} only, not {name}")
-
-
 # ------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------
@@ -193,7 +184,7 @@ def _run_one(kit_name, cell, bias_device, at, folder, root):
 
 def run(kit_name, cell, bias_device, work, jobs=2, root=None):
     """The cell's figures at every corner of the specification, by corner name."""
-    _kit_check(kit_name)
+    sizes_file.drawn_for(kit_name, KIT, "the bias cell", BiasCellError)
     work = Path(work)
     corners = ngspice.corners(kit_name, root)
 
@@ -206,7 +197,7 @@ def run(kit_name, cell, bias_device, work, jobs=2, root=None):
 def solve_resistor(kit_name, cell, bias_device, target_a, corner="tt", work=None, rounds=6,
                    tolerance=0.005, root=None):
     """The cell with its resistor length set so that i_ref_a meets target_a at the corner."""
-    _kit_check(kit_name)
+    sizes_file.drawn_for(kit_name, KIT, "the bias cell", BiasCellError)
     if not (math.isfinite(target_a) and target_a > 0):
         raise BiasCellError(f"the target current must be positive and finite, not {target_a!r}")
     if rounds < 1:
@@ -341,7 +332,7 @@ def _body_model(path):
 
 def resistor_tc_factor(kit_name, corner, root=None):
     """The body temperature factor of res_xhigh_po at a corner, which ngspice leaves out."""
-    _kit_check(kit_name)
+    sizes_file.drawn_for(kit_name, KIT, "the bias cell", BiasCellError)
     at = corner if isinstance(corner, ngspice.Corner) else ngspice.corner(kit_name, corner, root)
     path = ngspice.pdk_root() / RESISTOR_MODELS
 

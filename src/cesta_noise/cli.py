@@ -100,8 +100,8 @@ def _size(args):
     print(f"vcm_ratio = {outcome.design.vcm_ratio:.3f}")
     for case, result in outcome.results.items():
         print(f"vcm_{case}_v = {result['vcm_v']:.4f}  # window {result['window_low_v']:.4f} to {result['window_high_v']:.4f}")
-    for name in ("noise_core_uvrms", "noise_core_shot_uvrms", "noise_block_uvrms", "i_with_dc_path_a",
-                 "i_block_a", "gain_db", "f_low_hz", "peak_db"):
+    for name in ("noise_core_uvrms", "noise_core_shot_uvrms", "noise_block_uvrms", "i_block_a", "gain_db",
+                 "f_low_hz", "peak_db"):
         case, value = sizer.worst(outcome.results, name)
         print(f"worst_{name} = {value:.6g}  # {case}")
     for name in ("f_high_hz", "gain_db", "pair_flicker_share", "cmrr_db", "psrr_db", "swing_margin_v"):

@@ -11,7 +11,6 @@ import numpy as np
 
 from . import biascell, ngspice
 from . import sizes as sizes_file
-from .kits import KitError, kit as find_kit
 
 KIT              = "sky130"
 TABLE            = "level_shifter"
@@ -81,15 +80,6 @@ def load(path):
     names = [item.name for item in fields(LevelShifter)]
     sizes_file.known_keys(entry, names, where, LevelShifterError)
     return LevelShifter(**{name: _entry(entry, name, where) for name in names})
-
-
-def _kit_check(kit_name):
-    try:
-        name = find_kit(kit_name).name
-    except KitError as error:
-        raise LevelShifterError(str(error)) from None
-    if name != KIT:
-        raise LevelShifterError(f"the level shifter is drawn for {KIT} only, not {name}")
 
 
 # ------------------------------------------------------------------------
@@ -171,7 +161,7 @@ def deck(shifter, cell, i_ref_a, v_in):
 
 def design(kit_name, root=None, sizes_path=None):
     """The bias cell, currents, VCM and OUT rest of the project's sizes file."""
-    _kit_check(kit_name)
+    sizes_file.drawn_for(kit_name, KIT, "the level shifter", LevelShifterError)
     path = Path(sizes_path) if sizes_path is not None else ngspice.project(kit_name, root) / SIZES
     try:
         cell, _ = biascell.load(path)

@@ -9,7 +9,6 @@ from pathlib import Path
 
 from . import ngspice
 from . import sizes as sizes_file
-from .kits import KitError, kit as find_kit
 
 KIT           = "sky130"
 TABLE         = "pseudo_resistor"
@@ -81,15 +80,6 @@ def load(path):
     names = [item.name for item in fields(PseudoResistor)]
     sizes_file.known_keys(entry, names, where, PseudoResistorError)
     return PseudoResistor(**{name: _entry(entry, name, where) for name in names})
-
-
-def _kit_check(kit_name):
-    try:
-        name = find_kit(kit_name).name
-    except KitError as error:
-        raise PseudoResistorError(str(error)) from None
-    if name != KIT:
-        raise PseudoResistorError(f"the pseudo-resistor is drawn for {KIT} only, not {name}")
 
 
 # ------------------------------------------------------------------------
@@ -213,7 +203,7 @@ def _levels(common_v, corners):
 
 def run(kit_name, element, common_v, work, jobs=2, root=None):
     """The element's figures at every corner of the specification, by corner name."""
-    _kit_check(kit_name)
+    sizes_file.drawn_for(kit_name, KIT, "the pseudo-resistor", PseudoResistorError)
     work = Path(work)
     corners = ngspice.corners(kit_name, root)
     levels = _levels(common_v, corners)

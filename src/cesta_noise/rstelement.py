@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import ngspice
 from . import sizes as sizes_file
-from .kits import KitError, kit as find_kit
+from .kits import KitError
 
 KIT            = "sky130"
 TABLE          = "rst_element"
@@ -108,16 +108,6 @@ def load(path):
     sizes_file.known_keys(entry, SIZED, where, RstElementError)
     sized = {name: _entry(entry, name, where) for name in SIZED}
     return RstElement(**sized, corner_ref_a=dict(levels.corner_bias), corner_vcm_v=dict(levels.corner_vcm))
-
-
-def _kit_check(kit_name, path=None):
-    where = f"{path}: " if path is not None else ""
-    try:
-        name = find_kit(kit_name).name
-    except KitError as error:
-        raise RstElementError(f"{where}{error}") from None
-    if name != KIT:
-        raise RstElementError(f"{where}the RST element is drawn for {KIT} only, not {name}")
 
 
 def _levels(element, corner_name):
@@ -236,7 +226,7 @@ def deck(element, corner_name, off_probe_ohm=None):
 
 def run_corner(kit_name, element, corner_name, folder, off_probe_ohm=None, root=None):
     """The element's figures at one corner, with off_probe_ohm as in deck."""
-    _kit_check(kit_name)
+    sizes_file.drawn_for(kit_name, KIT, "the RST element", RstElementError)
     at = ngspice.corner(kit_name, corner_name, root)
     log = ngspice.run(kit_name, at, deck(element, at.name, off_probe_ohm), folder,
                       title="RST fast-settle element", timeout=RUN_TIMEOUT_S, root=root)
@@ -250,7 +240,7 @@ def run_corner(kit_name, element, corner_name, folder, off_probe_ohm=None, root=
 
 def run(kit_name, element, work, jobs=2, root=None):
     """The element's figures at every corner of the specification, by corner name."""
-    _kit_check(kit_name)
+    sizes_file.drawn_for(kit_name, KIT, "the RST element", RstElementError)
     work = Path(work)
     corners = ngspice.corners(kit_name, root)
     for at in corners:

@@ -20,15 +20,12 @@ from .kits import kit as find_kit
 # The targets keep a margin of 10% on each binding row of the specification.
 
 MARGIN            = 0.10
-PSEUDO_NOISE_UV   = 2.5
 GAIN_HALF_DB      = 0.7
-DC_PATH_SHARE     = 1.0
 QUARTER_NOISE_UV  = 6.6
 PAIR_FLICKER_MIN  = 0.60
 VSD_PAIR_MIN_V    = 0.2
 # the plan's 62 dB and 0.5 dB for the predicted A_OL's error against the open-loop bench
 A_OL_MIN_DB       = 62.5
-F_LOW_HZ          = 1.7
 ROUNDS            = 10
 SETTLED           = 0.01
 CURRENT_STEP_A    = 1e-9
@@ -80,12 +77,11 @@ class SizerError(RuntimeError):
 class Targets:
     current_a:      float
     noise_block_uv: float
-    noise_core_uv:  float
     f_high_hz:      float
     gain_db:        float
     gain_half_db:   float
-    cmrr_db:        float = math.inf
-    psrr_db:        float = math.inf
+    cmrr_db:        float
+    psrr_db:        float
 
 
 def targets(rows):
@@ -99,8 +95,7 @@ def targets(rows):
         psrr = rows["psrr"]["min"] * (1 + MARGIN)
     except (KeyError, TypeError) as error:
         raise SizerError(f"the specification lacks a row or limit the sizer needs: {error}") from None
-    return Targets(current, block, math.sqrt(block ** 2 - PSEUDO_NOISE_UV ** 2), f_high, gain, GAIN_HALF_DB,
-                   cmrr, psrr)
+    return Targets(current, block, f_high, gain, GAIN_HALF_DB, cmrr, psrr)
 
 
 # ------------------------------------------------------------------------
@@ -322,11 +317,11 @@ def unity_gain_frequency(point, cload):
 # Figures of a design at a corner
 # ------------------------------------------------------------------------
 
-def feedback(design, point, at, g_dc=None):
-    """C1, C2, C_in and f_low, from the DC element's conductance where it is known."""
+def feedback(design, point, at, g_dc):
+    """C1, C2, C_in and f_low = g_dc/(2π·C2) from the DC element's conductance."""
     unit = mim_capacitance(CAP_UNIT_UM, CAP_UNIT_UM, at.cap)
     c2 = design.c2_units * unit
-    f_low = F_LOW_HZ if g_dc is None else g_dc / (2 * math.pi * c2)
+    f_low = g_dc / (2 * math.pi * c2)
     return amplifier.Feedback(design.c1_units * unit, c2, point.cin, f_low)
 
 
@@ -375,9 +370,9 @@ def dc_path_figures(design, point, at, loop, dc):
     }
 
 
-def figures(design, point, at, vdd_min, startup_a=0.0, exact=True, dc=None):
-    """The predicted figures at one corner, with the DC path's where dc holds its runs."""
-    loop = feedback(design, point, at, None if dc is None else dc["g0_s"])
+def figures(design, point, at, vdd_min, dc, startup_a=0.0, exact=True):
+    """The predicted figures of the whole block at one corner, dc holding the DC path's runs there."""
+    loop = feedback(design, point, at, dc["g0_s"])
     temp_k = at.temp + 273.15
     gm1 = point.roles["pair"].gm
     a_ol = gm1 / point.gout
@@ -397,7 +392,6 @@ def figures(design, point, at, vdd_min, startup_a=0.0, exact=True, dc=None):
         "i_tail_a":         tail,
         "i_core_a":         2 * point.i_ref + 2 * tail + startup_a,
         "i_ota_a":          point.i_ref + 2 * tail,
-        "i_with_dc_path_a": (2 + dc_share(design)) * point.i_ref + 2 * tail + startup_a,
         "gm_pair_s":        gm1,
         "a_ol_db":          20 * math.log10(a_ol),
         "ugf_hz":           unity_gain_frequency(point, cload) if exact else math.nan,
@@ -419,8 +413,6 @@ def figures(design, point, at, vdd_min, startup_a=0.0, exact=True, dc=None):
     }
     for group, power in powers.items():
         result[f"share_{group}"] = power / total
-    if dc is None:
-        return result
 
     result.update(dc_path_figures(design, point, at, loop, dc))
     pseudo = (result["noise_pr_uvrms"] * 1e-6) ** 2
@@ -435,9 +427,7 @@ def figures(design, point, at, vdd_min, startup_a=0.0, exact=True, dc=None):
 
 def dc_share(design):
     """The DC path's current in reference currents: the VCM generator's copy, the shifter's sink and
-    the RST replica's feed, or DC_PATH_SHARE kept free while they are not sized."""
-    if design.shifter is None:
-        return DC_PATH_SHARE
+    the RST replica's feed."""
     return VCM_COPY_RATIO + levelshifter.copy_ratio(design.shifter, design.cell) + RST_REPLICA_RATIO
 
 
@@ -469,13 +459,13 @@ def case_currents(cell_runs, tc_factors, corners_of, scale=1.0):
     return cases
 
 
-def evaluate(design, fitted_devices, fits, cases, exact=True, dc=None):
-    """{case: figures} of a design at every case of case_currents, with the DC path where dc is given."""
+def evaluate(design, fitted_devices, fits, cases, dc, exact=True):
+    """{case: figures} of a design at every case of case_currents, dc holding the DC path's runs by corner."""
     vdd_min = min(case[0].vdd for case in cases.values())
     results = {}
     for name, (at, current, startup, v_resistor) in cases.items():
         point = corner_point(design, fitted_devices, fits, at, current)
-        results[name] = figures(design, point, at, vdd_min, startup, exact, None if dc is None else dc[at.name])
+        results[name] = figures(design, point, at, vdd_min, dc[at.name], startup, exact)
         results[name]["v_bias_resistor_v"] = v_resistor
         results[name]["vcm_v"] = design.vcm_ratio * v_resistor
     return results
@@ -507,16 +497,15 @@ def vcm_range(results):
     return low, high
 
 
-def misses(results, goal, quarter_uv=None):
+def misses(results, goal, quarter_uv):
     """Every target that the predictions miss, with its figure and by how much."""
     found = []
-    case, value = worst(results, "i_with_dc_path_a")
+    case, value = worst(results, "i_block_a")
     if value > goal.current_a:
         found.append(f"current {value * 1e6:.3f} uA at {case} over {goal.current_a * 1e6:.2f} uA")
-    noise, target, what = noise_figure(results, goal)
-    case, value = worst(results, noise)
-    if value > target:
-        found.append(f"{what} noise {value:.3f} uVrms at {case} over {target:.3f} uVrms")
+    case, value = worst(results, "noise_block_uvrms")
+    if value > goal.noise_block_uv:
+        found.append(f"block noise {value:.3f} uVrms at {case} over {goal.noise_block_uv:.3f} uVrms")
     case, value = worst(results, "f_high_hz", largest=False)
     if value < goal.f_high_hz:
         found.append(f"f_high {value:.0f} Hz at {case} under {goal.f_high_hz:.0f} Hz")
@@ -540,11 +529,9 @@ def misses(results, goal, quarter_uv=None):
     case, value = worst(results, "y_margin_v", largest=False)
     if value < 0:
         found.append(f"the Y-side NMOS mirror leaves saturation at {case} by {-value:.3f} V")
-    if quarter_uv is not None and quarter_uv < QUARTER_NOISE_UV:
+    if quarter_uv < QUARTER_NOISE_UV:
         found.append(f"a quarter-area pair gives {quarter_uv:.3f} uVrms, under {QUARTER_NOISE_UV} uVrms")
-    if "swing_margin_v" in next(iter(results.values())):
-        found += dc_path_misses(results, goal)
-    return found
+    return found + dc_path_misses(results, goal) + rst_misses(results)
 
 
 def dc_path_misses(results, goal):
@@ -569,8 +556,6 @@ def dc_path_misses(results, goal):
     case, value = worst(results, "peak_db")
     if value > PEAK_MAX_DB:
         found.append(f"the slow loop peaks by {value:.2f} dB at {case}, over {PEAK_MAX_DB} dB")
-    if "rst_r_on_ohm" in next(iter(results.values())):
-        found += rst_misses(results)
     return found
 
 
@@ -593,13 +578,6 @@ def rst_misses(results):
         found.append(f"the RST element held off conducts {value:.3f} of the pseudo-resistor at {case}, "
                      f"over {rstelement.OFF_SHARE}")
     return found
-
-
-def noise_figure(results, goal):
-    """The noise the targets hold: the whole block's where the DC path is predicted, else the core's."""
-    if "noise_block_uvrms" in next(iter(results.values())):
-        return "noise_block_uvrms", goal.noise_block_uv, "block"
-    return "noise_core_uvrms", goal.noise_core_uv, "core"
 
 
 # ------------------------------------------------------------------------
@@ -625,11 +603,9 @@ def area_um2(design):
 def violations(results, goal, quarter_uv):
     """How many of the search's constraints a candidate breaks."""
     low, high = vcm_range(results)
-    noise, target, _ = noise_figure(results, goal)
-    swing = "swing_margin_v" in next(iter(results.values()))
     broken = [
-        worst(results, noise)[1] > target,
-        swing and worst(results, "swing_margin_v", largest=False)[1] < SWING_MARGIN_V,
+        worst(results, "noise_block_uvrms")[1] > goal.noise_block_uv,
+        worst(results, "swing_margin_v", largest=False)[1] < SWING_MARGIN_V,
         worst(results, "f_high_hz", largest=False)[1] < goal.f_high_hz,
         worst(results, "a_ol_db", largest=False)[1] < A_OL_MIN_DB,
         low > high,
@@ -643,15 +619,24 @@ def violations(results, goal, quarter_uv):
 def short_of_psrr(results, goal):
     """Whether a candidate misses the PSRR target: ranked after the other targets, because the
     mirror path's figure is the budget's upper bound of the coupling and the rest band is not."""
-    return "psrr_db" in next(iter(results.values())) and worst(results, "psrr_db", largest=False)[1] < goal.psrr_db
+    return worst(results, "psrr_db", largest=False)[1] < goal.psrr_db
 
 
-def quarter_noise(design, fitted, fits, cases, dc=None, exact=False):
-    results = evaluate(quarter_pair(design), fitted, fits, cases, exact=exact, dc=dc)
-    return worst(results, "noise_block_uvrms" if dc is not None else "noise_core_uvrms")[1]
+def standing(design, fitted, fits, cases, dc, goal):
+    """(targets broken, PSRR short, worst block noise) of a design under one fit."""
+    results = evaluate(design, fitted, fits, cases, dc, exact=False)
+    noise = worst(results, "noise_block_uvrms")[1]
+    # the quarter-area pair matters only to a design that meets the noise target
+    quarter = quarter_noise(design, fitted, fits, cases, dc) if noise <= goal.noise_block_uv else math.inf
+    return violations(results, goal, quarter), short_of_psrr(results, goal), noise
 
 
-def centre_gain(design, fitted, fits, cases, goal, dc=None):
+def quarter_noise(design, fitted, fits, cases, dc, exact=False):
+    results = evaluate(quarter_pair(design), fitted, fits, cases, dc, exact=exact)
+    return worst(results, "noise_block_uvrms")[1]
+
+
+def centre_gain(design, fitted, fits, cases, goal, dc):
     """The C1 unit count that puts the spread of the gain in the middle of its window."""
     def spread(units):
         results = evaluate(replace(design, c1_units=units), fitted, fits, cases, exact=False, dc=dc)
@@ -676,20 +661,15 @@ def rank_ratio(ratio, design, fitted, fits, cell_runs, tc_factors, corners_of, g
         devices["nmirror"] = with_count(devices["nmirror"], parallel=n_parallel, series=n_series)
         devices["pmirror"] = with_count(devices["pmirror"], parallel=p_parallel, series=p_series)
         candidate = replace(base, devices=devices)
-        results = evaluate(candidate, fitted, fits, cases, exact=False, dc=dc)
-        name, target, _ = noise_figure(results, goal)
-        noise = worst(results, name)[1]
-        # the quarter-area pair matters only to a design that meets the noise target
-        quarter = quarter_noise(candidate, fitted, fits, cases, dc) if noise <= target else math.inf
-        broken = violations(results, goal, quarter)
+        broken, short, noise = standing(candidate, fitted, fits, cases, dc, goal)
         # a design that meets every target is ranked by area; one that does not, by noise
         order = (area_um2(candidate), noise) if broken == 0 else (noise, area_um2(candidate))
-        ranked.append((broken, short_of_psrr(results, goal), *order, ratio, width, parallel, n_series, n_parallel,
+        ranked.append((broken, short, *order, ratio, width, parallel, n_series, n_parallel,
                        p_series, p_parallel, cases, candidate))
     return ranked
 
 
-def size_round(design, fitted, fits, cell_runs, tc_factors, corners_of, goal, dc=None, jobs=1):
+def size_round(design, fitted, fits, cell_runs, tc_factors, corners_of, goal, dc, jobs=1):
     """The next design: current at its bound, then the least device area that meets the targets.
 
     The tail ratios are ranked in jobs processes.
@@ -707,8 +687,6 @@ def size_round(design, fitted, fits, cell_runs, tc_factors, corners_of, goal, dc
     chosen = replace(chosen, c1_units=centre_gain(chosen, fitted, fits, cases, goal, dc))
     low, high = vcm_range(evaluate(chosen, fitted, fits, cases, exact=False, dc=dc))
     chosen = replace(chosen, vcm_ratio=round((low + high) / 2, 3))
-    if dc is None:
-        return chosen
     chosen = widest_lowpass(chosen, fitted, fits, cases, dc)
     return rest_out(chosen, fitted, fits, cases, dc)
 
@@ -872,13 +850,9 @@ def cycle_choice(cycle, goal, tc_factors, corners_of):
     ranked = []
     for design, _, runs in cycle:
         cases = case_currents(runs, tc_factors, corners_of)
-        broken, short = 0, False
-        for fitted, fits, dc in (context for _, context, _ in cycle):
-            results = evaluate(design, fitted, fits, cases, exact=False, dc=dc)
-            name, target, _ = noise_figure(results, goal)
-            quarter = quarter_noise(design, fitted, fits, cases, dc) if worst(results, name)[1] <= target else math.inf
-            broken = max(broken, violations(results, goal, quarter))
-            short = short or short_of_psrr(results, goal)
+        standings = [standing(design, fitted, fits, cases, dc, goal) for _, (fitted, fits, dc), _ in cycle]
+        broken = max(broken for broken, _, _ in standings)
+        short = any(short for _, short, _ in standings)
         ranked.append((broken, short, area_um2(design), len(ranked), design))
     return min(ranked)[-1]
 
@@ -1060,10 +1034,9 @@ def predictions(outcome, goal):
     ratio_low, ratio_high = vcm_range(outcome.results)
     found = misses(outcome.results, goal, outcome.quarter)
     lines = _rule("Predictions")
-    lines += _table("targets", [("current_a", goal.current_a), ("noise_core_uvrms", goal.noise_core_uv),
-                                ("noise_block_uvrms", goal.noise_block_uv), ("f_high_hz", goal.f_high_hz),
-                                ("gain_db", goal.gain_db), ("gain_half_db", goal.gain_half_db),
-                                ("a_ol_min_db", A_OL_MIN_DB),
+    lines += _table("targets", [("current_a", goal.current_a), ("noise_block_uvrms", goal.noise_block_uv),
+                                ("f_high_hz", goal.f_high_hz), ("gain_db", goal.gain_db),
+                                ("gain_half_db", goal.gain_half_db), ("a_ol_min_db", A_OL_MIN_DB),
                                 ("cmrr_db", goal.cmrr_db), ("psrr_db", goal.psrr_db),
                                 ("f_low_max_hz", F_LOW_MAX_HZ), ("vcm_filter_max_hz", VCM_FILTER_MAX_HZ),
                                 ("swing_v", SWING_V),

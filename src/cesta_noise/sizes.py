@@ -189,3 +189,14 @@ def positive(value, key, where, error):
     if not math.isfinite(value) or value <= 0:
         raise error(f"{where}: '{key}' must be positive and finite, not {value!r}")
     return float(value)
+
+
+def drawn_for(kit_name, drawn, part, error):
+    """The kit's own name, or error where the kit is unknown or is not the one the part is drawn for."""
+    try:
+        name = kit(kit_name).name
+    except KitError as reason:
+        raise error(str(reason)) from None
+    if name != drawn:
+        raise error(f"{part} is drawn for {drawn} only, not {name}")
+    return name
