@@ -5,8 +5,8 @@
 Design review of bioamp
 =======================
 
-The plan of bioamp (cesta-noise architecture) was reviewed once before design work, and
-again after each of three changes. "Design review of the bioamp plan" holds the first
+The plan of bioamp (cesta-noise architecture) has a design review of its first version
+and one of each of three later changes. "Design review of the bioamp plan" holds the first
 review with its findings DR1 to DR9, and its later sections hold DR10 to DR18 ("Review
 of the change after the OTA core"), DR19 to DR24 ("Review of the sg13g2 change") and
 DR25 to DR29 ("Review of the input common-mode window"). Five cases found by a second

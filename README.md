@@ -63,8 +63,8 @@ Each step printed last the line below.
 The block is not signed off: the spec rows wait for the whole block's schematic, layout
 and benches, each listed in `signoff/pending`. The sizer's one miss is its own PSRR
 target with 10% margin, not the specification's row (`cesta:miss:psrr_target`). A clone
-outside the workspace has no `../shared/lock` beside it, so sign-off's lock item is not
-applicable there.
+outside the workspace has no locked specification beside it to compare with, so
+sign-off's lock item is not applicable there.
 
 Two more commands cover the daily work:
 
