@@ -10,25 +10,44 @@ BUILD   := build/$(KIT)
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile circuits/$(KIT)/xschemrc
 PACKAGE := PYTHONPATH=src $(PYTHON) -m cesta_noise.cli
 
-.PHONY: all netlist layout fit fit-build test signoff flow clean
+.PHONY: all netlist benches layout fit fit-build test signoff flow clean
 
 ifneq ($(words $(KIT)) $(filter $(KIT),$(KITS)),1 $(KIT))
 $(error unknown kit '$(KIT)': the known kits are $(KITS))
 endif
 
-all: netlist layout fit-build
+all: netlist benches layout fit-build
 
 # ------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------
 
-netlist: $(BUILD)/bioamp_ota.spice
+CELLS   := $(if $(wildcard circuits/$(KIT)/bioamp.sch),bioamp_ota bioamp,bioamp_ota)
 
-$(BUILD)/bioamp_ota.spice: circuits/$(KIT)/bioamp_ota.sch design/$(KIT)/sizes.toml \
-                           $(wildcard circuits/common/*.sym) $(wildcard src/cesta_noise/*.py)
+netlist: $(CELLS:%=$(BUILD)/%.spice)
+
+$(BUILD)/%.spice: circuits/$(KIT)/%.sch design/$(KIT)/sizes.toml $(wildcard circuits/$(KIT)/*.sch) \
+                  $(wildcard circuits/$(KIT)/*.sym) $(wildcard circuits/common/*.sym) $(wildcard src/cesta_noise/*.py)
 	mkdir -p $(BUILD)/xschem $(HOME)/.xschem
-	$(XSCHEM) -o $(BUILD)/xschem -N bioamp_ota.spice circuits/$(KIT)/bioamp_ota.sch
-	$(PACKAGE) netlist --kit $(KIT) $(BUILD)/xschem/bioamp_ota.spice $@
+	$(XSCHEM) -o $(BUILD)/xschem -N $*.spice circuits/$(KIT)/$*.sch
+	$(PACKAGE) netlist --kit $(KIT) $(CELL_NETLISTS) $(BUILD)/xschem/$*.spice $@
+
+# the block holds the OTA core, whose symbol is a primitive so that its benches include it
+$(BUILD)/bioamp.spice: $(BUILD)/bioamp_ota.spice
+$(BUILD)/bioamp.spice: CELL_NETLISTS = --cell $(BUILD)/xschem/bioamp_ota.spice
+
+# ------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------
+# Sign-off runs the decks; the cells come from sign-off, not from the decks.
+
+BENCHES := $(patsubst circuits/$(KIT)/%.sch,$(BUILD)/bench/%.spice,$(wildcard circuits/$(KIT)/bioamp_tb_*.sch))
+
+benches: $(BENCHES)
+
+$(BUILD)/bench/%.spice: circuits/$(KIT)/%.sch circuits/$(KIT)/bioamp.sym
+	mkdir -p $(BUILD)/bench $(HOME)/.xschem
+	$(XSCHEM) --command "set top_is_subckt 0; xschem netlist" -o $(BUILD)/bench -N $*.spice $<
 
 # ------------------------------------------------------------------------
 # Layouts

@@ -102,8 +102,8 @@ def test_subcircuit_repeats_the_replica(parallel):
     instances = [line.split() for line in text.split("\n") if line[:1] == "X"]
 
     assert text.split("\n")[0] == ".subckt rst_element A B RST RSTB VDD VSS IREP VCM"
-    assert sum(words[1:5] == ["IREP", "IREP", "VCM", "VSS"] for words in instances) == parallel
-    assert [words[1:5] for words in instances if words[0] == "XR"] == [["A", "gate", "B", "VSS"]]
+    assert sum(words[1:5] == ["IREP", "IREP", "VCM", "VCM"] for words in instances) == parallel
+    assert [words[1:5] for words in instances if words[0] == "XR"] == [["A", "gate", "B", "VCM"]]
     assert not [words for words in instances if any(re.match(r"m\s*=", word, re.I) for word in words)]
     assert not re.search(r"^[VIRCE]", text, re.M | re.I)
 
@@ -115,7 +115,7 @@ def test_deck_sets_the_corner_levels():
     assert f"irep_on      vdd  g_on {5.690839e-08 / 64:.6g}\n" in text
     assert "dc va 0.3688 0.3788 0.01\n" in text
     assert "rprobe" not in text
-    assert "rprobe       a_off vcm 1e+14" in rstelement.deck(element, "ss_cold", off_probe_ohm=PROBE_OHM)
+    assert "rprobe       va b_off 1e+14" in rstelement.deck(element, "ss_cold", off_probe_ohm=PROBE_OHM)
 
 
 def test_deck_without_corner_levels_fails():

@@ -159,6 +159,7 @@ from cesta_noise import sizer
 print("module", sizer.__file__)
 sizer.settle_cell = lambda kit, design, work, jobs, root: (design, {})
 sizer.settle_dc = lambda kit, design, runs, work, jobs, root: {}
+sizer.with_copies = lambda design, dc: design
 sizer.fit_design = lambda kit, design, work, jobs, root: []
 sizer.index_fits = lambda entries, names, where="": {}
 try:

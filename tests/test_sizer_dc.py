@@ -167,6 +167,31 @@ def test_replica_feed_copies_the_ratio():
     feed = sizer.rst_feed(sizer.first_guess("sky130"))
     assert feed["ratio"] == pytest.approx(sizer.RST_REPLICA_RATIO, rel=1e-3)
     assert feed["series"] == sizer.RST_FEED_SERIES
+    assert feed["model"] == "sky130_fd_pr__pfet_01v8"
+
+
+def test_vcm_copy_is_one_bias_unit():
+    design = sizer.first_guess("sky130")
+    bias = design.devices["bias"]
+    copy = sizer.vcm_copy(design)
+    assert (copy["copy_w_um"], copy["copy_l_um"], copy["copy_model"]) == (bias.w_um, bias.l_um, bias.model)
+
+
+def test_copy_deck_refuses_a_bias_pmos_of_several_units():
+    design = sizer.first_guess("sky130")
+    bias = design.devices["bias"]
+    design = replace(design, devices={**design.devices, "bias": sizer.with_count(bias, parallel=2)})
+    with pytest.raises(sizer.SizerError, match="one unit"):
+        sizer.copy_deck(design, 82e-9, 0.375)
+
+
+def test_measured_copies_set_the_vcm_share_and_the_feed():
+    design = sizer.first_guess("sky130")
+    dc = {"tt": {"vcm_copy": 1.03, "feed_ratio": 0.06}}
+    found = sizer.with_copies(design, dc)
+    assert found.vcm_share == pytest.approx(1.09)
+    assert found.feed_ratio == pytest.approx(0.06)
+    assert sizer.rst_feed(found)["ratio"] == pytest.approx(0.06)
 
 
 # ------------------------------------------------------------------------
@@ -190,7 +215,7 @@ def test_a_return_to_an_earlier_design_is_found():
 def test_committed_sizes_hold_every_dc_path_table():
     table = tomllib.loads(SIZES.read_text())
     for name in ("pseudo_resistor", "vcm_generator", "lowpass", "level_shifter", "rst_element", "rst_feed",
-                 "rst_switch"):
+                 "rst_switch", "rst_inverter"):
         assert name in table, name
     for case, prediction in table["prediction"].items():
         for name in ("f_low_hz", "noise_block_uvrms", "cmrr_db", "psrr_db", "out_rest_v", "out_band_low_v",

@@ -13,7 +13,7 @@ from .sources import NoiseError
 def _netlist(args):
     kit(args.kit)
     loaded = sizes.load(args.sizes or f"design/{args.kit}/sizes.toml", args.kit)
-    netlist.write(args.schematic, loaded, args.out)
+    netlist.write(args.schematic, loaded, args.out, args.cell or ())
 
 
 def _noise(args):
@@ -124,6 +124,7 @@ def parser():
     command = commands.add_parser("netlist", help="add the sized role subcircuits to a schematic netlist")
     command.add_argument("--kit", required=True)
     command.add_argument("--sizes")
+    command.add_argument("--cell", action="append", help="the xschem netlist of a cell that the schematic instantiates")
     command.add_argument("schematic")
     command.add_argument("out")
     command.set_defaults(run=_netlist)

@@ -130,11 +130,13 @@ def subcircuit(element):
     """The element, its replica and its gate switches as .subckt rst_element."""
     # The element is one device. The floating inner nodes of a series stack are kicked below VSS when the
     # gate falls, and the unit at A then turns back on and drains C2.
+    # Element and replica sit in an isolated p-well on VCM: a junction to VSS on an input would leak more
+    # than the pseudo-resistor beside it carries.
     lines = [".subckt rst_element A B RST RSTB VDD VSS IREP VCM", "", "* element",
-             _unit("XR", "A", "gate", "B", "VSS", element.model, element.w_um, element.l_um)]
+             _unit("XR", "A", "gate", "B", "VCM", element.model, element.w_um, element.l_um)]
 
     lines += ["", "* replica diode"]
-    lines += [_unit(f"XQ_{unit}", "IREP", "IREP", "VCM", "VSS", element.model, element.w_um, element.l_um)
+    lines += [_unit(f"XQ_{unit}", "IREP", "IREP", "VCM", "VCM", element.model, element.w_um, element.l_um)
               for unit in range(1, element.replica_parallel + 1)]
 
     lines += ["", "* gate switch",
@@ -175,12 +177,13 @@ def deck(element, corner_name, off_probe_ohm=None):
               f"irep_on      vdd  g_on {i_rep:.6g}",
               "xon  a_on vcm high 0 vdd 0 g_on r_on rst_element"]
 
+    # the held-off element's channel current is sensed at B, apart from its junction to the p-well on VCM
     lines += ["", "* RST held low",
-              "vsense_off   va   a_off 0",
+              "vsense_off   b_off vcm 0",
               f"irep_off     vdd  g_off {i_rep:.6g}",
-              "xoff a_off vcm 0 high vdd 0 g_off vcm rst_element"]
+              "xoff va b_off 0 high vdd 0 g_off vcm rst_element"]
     if off_probe_ohm is not None:
-        lines.append(f"rprobe       a_off vcm {off_probe_ohm:g}")
+        lines.append(f"rprobe       va b_off {off_probe_ohm:g}")
 
     lines += ["", "* RST falling beside C2",
               f"c2           a_q  0 {C2_F:g}",

@@ -50,7 +50,8 @@ SWING_MARGIN_V    = 0.06
 PMOS_EDGE_UT      = 2.0
 DELTA_C_F         = 10e-15
 PR_SPREAD         = 0.1
-VCM_COPY_RATIO    = 0.5
+# the VCM copy is one unit of the bias PMOS: a copy of another width does not scale in weak inversion
+VCM_COPY_RATIO    = 1.0
 VCM_FILTER_UNITS  = 5
 LOWPASS_SIDES_UM  = tuple(2.0 + 0.25 * step for step in range(33))
 LOWPASS_PARALLEL  = (1, 2, 4)
@@ -66,7 +67,12 @@ REST_CASE         = "tt"
 RST_REPLICA_UNITS = (8, 16, 32, 64, 128, 256)
 RST_REPLICA_RATIO = 1 / 64
 RST_FEED_SERIES   = 8
+# the replica's gate sits about this far above VCM while the feed is measured
+RST_GATE_ABOVE_V  = 0.4
 REST_STEP_V       = 0.005
+# The RST switches take the element's gate, so they open in weak inversion and leave almost no charge:
+# a charge on the non-inverting input reaches OUT times 1 + C1/C2.
+RST_SWITCH_UM     = (0.42, 0.5)
 
 
 class SizerError(RuntimeError):
@@ -163,6 +169,8 @@ class Design:
     lowpass_um:  float = 5.0
     lowpass_parallel: int = 1
     rst:         object = None
+    vcm_share:   float = VCM_COPY_RATIO + RST_REPLICA_RATIO
+    feed_ratio:  float = RST_REPLICA_RATIO
 
     def numbers(self):
         """Every size as a number, for the alternation's settling test."""
@@ -366,7 +374,7 @@ def dc_path_figures(design, point, at, loop, dc):
         "out_band_high_v":     at.vdd - point.vov_p - PMOS_EDGE_UT * ut - SWING_V,
         "swing_margin_v":      at.vdd - point.vov_n - point.vov_p - PMOS_EDGE_UT * ut - 2 * SWING_V,
         "out_rest_v":          vcm + dc["vgs_v"] + scale * dc["v_resistor_v"],
-        "i_dc_path_a":         (VCM_COPY_RATIO + dc["shifter_copy"] + RST_REPLICA_RATIO) * point.i_ref,
+        "i_dc_path_a":         (dc["vcm_copy"] + dc["shifter_copy"] + dc["feed_ratio"]) * point.i_ref,
     }
 
 
@@ -426,9 +434,9 @@ def figures(design, point, at, vdd_min, dc, startup_a=0.0, exact=True):
 
 
 def dc_share(design):
-    """The DC path's current in reference currents: the VCM generator's copy, the shifter's sink and
-    the RST replica's feed."""
-    return VCM_COPY_RATIO + levelshifter.copy_ratio(design.shifter, design.cell) + RST_REPLICA_RATIO
+    """The DC path's current in reference currents: the VCM generator's copy and the RST replica's feed,
+    both into the VCM resistor, and the shifter's sink."""
+    return design.vcm_share + levelshifter.copy_ratio(design.shifter, design.cell)
 
 
 def quarter_pair(design):
@@ -813,6 +821,53 @@ def supply_currents(kit_name, design, work, jobs, root):
         return {name: future.result() for name, future in futures.items()}
 
 
+def copy_deck(design, i_ref_a, vcm_v):
+    """The deck body: the bias PMOS at the reference current, the VCM copy at VCM and the RST feed at the
+    replica's gate level."""
+    bias, feed = design.devices["bias"], rst_feed(design)
+    if (bias.parallel, bias.series) != (1, 1):
+        raise SizerError("the VCM copy and the RST feed are drawn for a bias PMOS of one unit")
+    unit = f"{bias.model} w={bias.w_um:g} l={bias.l_um:g}"
+    nodes = ["vf"] + [f"nf{index}" for index in range(1, feed["series"])] + ["vdd"]
+    lines = ["vsup   vdd 0   {vdd}",
+             f"iref   vbp 0   {i_ref_a:.6e}",
+             f"xdiode vbp vbp vdd vdd {unit}",
+             f"vcopy  vc  0   {vcm_v:.6g}",
+             f"xcopy  vc  vbp vdd vdd {unit}",
+             f"vfeed  vf  0   {vcm_v + RST_GATE_ABOVE_V:.6g}"]
+    lines += [f"xfeed{index} {nodes[index]} vbp {nodes[index + 1]} vdd {feed['model']} w={feed['w_um']:g} "
+              f"l={feed['l_um']:g}" for index in range(feed["series"])]
+    lines += [".control", "op",
+              f"let vcm_copy   = i(vcopy) / {i_ref_a:.6e}",
+              f"let feed_ratio = i(vfeed) / {i_ref_a:.6e}",
+              "print vcm_copy feed_ratio", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def copy_currents(kit_name, design, work, jobs, root):
+    """{corner: {'vcm_copy', 'feed_ratio'}}: the VCM copy's and the RST feed's currents in reference
+    currents, at each corner's own reference current and VCM."""
+    def one(at):
+        log = ngspice.run(kit_name, at, copy_deck(design, design.corner_bias[at.name], design.corner_vcm[at.name]),
+                          Path(work, at.name), title="VCM copy and RST feed", root=root)
+        found = ngspice.values(log, ["vcm_copy", "feed_ratio"])
+        for name, value in found.items():
+            if not value > 0:
+                raise SizerError(f"the {name} run at {at.name} gives {value:.4g} (log in {Path(work, at.name)})")
+        return found
+
+    corners_of = ngspice.corners(kit_name, root)
+    with ThreadPoolExecutor(max_workers=max(1, jobs or 1)) as pool:
+        futures = {at.name: pool.submit(one, at) for at in corners_of}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def with_copies(design, dc):
+    """The design with the VCM resistor's and the RST feed's shares of the reference current measured at tt."""
+    return replace(design, vcm_share=dc[REST_CASE]["vcm_copy"] + dc[REST_CASE]["feed_ratio"],
+                   feed_ratio=dc[REST_CASE]["feed_ratio"])
+
+
 def settle_dc(kit_name, design, runs, work, jobs, root):
     """The DC path's element runs at every corner: pseudo-resistor, level shifter and supply step."""
     work = Path(work)
@@ -823,13 +878,15 @@ def settle_dc(kit_name, design, runs, work, jobs, root):
     shifts = levelshifter.run(kit_name, design.shifter, work / "shifter", jobs or 1, root, v_in=design.out_rest_v,
                               sizes_path=sizes_path)
     raised = supply_currents(kit_name, design, work / "supply", jobs, root)
+    copies = copy_currents(kit_name, design, work / "copies", jobs, root)
     copy = levelshifter.copy_ratio(design.shifter, design.cell)
     found = {}
     for name, run in runs.items():
         sensitivity = abs(raised[name] / run["i_ref_a"] - 1) / SUPPLY_STEP_V * design.corner_vcm[name]
         found[name] = {"g0_s": pseudo[name]["g0_s"], "vgs_v": shifts[name]["vgs"],
                        "v_resistor_v": shifts[name]["v_resistor"], "shifter_l_um": design.shifter.resistor_l_um,
-                       "shifter_copy": copy, "v_bias_resistor_v": run["v_ns"], "vcm_sensitivity": sensitivity}
+                       "shifter_copy": copy, "v_bias_resistor_v": run["v_ns"], "vcm_sensitivity": sensitivity,
+                       **copies[name]}
     return found
 
 
@@ -872,6 +929,7 @@ def size(kit_name, root, work, jobs=None, rounds=ROUNDS):
         folder = work / f"round{number}"
         design, runs = settle_cell(kit_name, design, folder, jobs, root)
         dc = settle_dc(kit_name, design, runs, folder / "dc", jobs, root)
+        design = with_copies(design, dc)
         entries = fit_design(kit_name, design, folder, jobs, root)
         fits = index_fits(entries, [at.name for at in corners_of])
         held.append((design, (design.devices, fits, dc), runs))
@@ -892,6 +950,7 @@ def size(kit_name, root, work, jobs=None, rounds=ROUNDS):
     folder = work / "final"
     design, runs = settle_cell(kit_name, design, folder, jobs, root)
     dc = settle_dc(kit_name, design, runs, folder / "dc", jobs, root)
+    design = with_copies(design, dc)
     entries = fit_design(kit_name, design, folder, jobs, root)
     fits = index_fits(entries, [at.name for at in corners_of])
     cases = case_currents(runs, tc, corners_of)
@@ -928,19 +987,34 @@ def rst_replica_units(corner_ref, temps, ratio=RST_REPLICA_RATIO, units=RST_REPL
 def rst_element(design, corners_of):
     """The RST element of a design: its replica sized to the bias cell's corner currents."""
     temps = {at.name: at.temp for at in corners_of}
-    count = rst_replica_units(design.corner_bias, temps)
+    count = rst_replica_units(design.corner_bias, temps, ratio=design.feed_ratio)
     return rstelement.RstElement(model=find_kit(design.kit).nmos, w_um=0.42, l_um=8.0, replica_parallel=count,
-                                 replica_ratio=RST_REPLICA_RATIO, pass_n_w_um=0.42, pass_n_l_um=0.5,
+                                 replica_ratio=round(design.feed_ratio, 6), pass_n_w_um=0.42, pass_n_l_um=0.5,
                                  pass_p_w_um=0.42, pass_p_l_um=0.5, pull_w_um=0.42, pull_l_um=1.0,
                                  corner_ref_a=dict(design.corner_bias), corner_vcm_v=dict(design.corner_vcm))
 
 
 def rst_feed(design):
-    """The NMOS copy that feeds the replica: a series string of the bias NMOS's width over RST_FEED_SERIES."""
-    cell = design.cell
-    width = cell.nmos_w_um * RST_REPLICA_RATIO * RST_FEED_SERIES
-    return {"model": cell.nmos_model, "w_um": round(width, 4), "l_um": cell.nmos_l_um, "series": RST_FEED_SERIES,
-            "ratio": (width / (cell.nmos_l_um * RST_FEED_SERIES)) / (cell.nmos_w_um / cell.nmos_l_um)}
+    """The PMOS copy that feeds the replica from VDD: a series string of the bias PMOS's width over
+    RST_FEED_SERIES, gated by VBP. Its narrow units carry several times their drawn share in weak
+    inversion, so the ratio written is the one measured at tt."""
+    bias = design.devices["bias"]
+    width = bias.w_um * RST_REPLICA_RATIO * RST_FEED_SERIES
+    return {"model": bias.model, "w_um": round(width, 4), "l_um": bias.l_um, "series": RST_FEED_SERIES,
+            "ratio": round(design.feed_ratio, 6)}
+
+
+def vcm_copy(design):
+    """The PMOS copy that feeds the VCM resistor: one unit of the bias PMOS."""
+    bias = design.devices["bias"]
+    return {"copy_model": bias.model, "copy_w_um": bias.w_um, "copy_l_um": bias.l_um}
+
+
+def rst_inverter(design):
+    """The inverter that makes RST's complement for the replica's pass gate."""
+    kit_devices = find_kit(design.kit)
+    return {"n_model": kit_devices.nmos, "n_w_um": 0.42, "n_l_um": 0.5,
+            "p_model": kit_devices.pmos, "p_w_um": 0.84, "p_l_um": 0.5}
 
 
 def rst_figures(element, results, cases, figures):
@@ -1001,10 +1075,11 @@ def document(design, outcome=None, goal=None, command=None):
     if design.pseudo is not None:
         lines += _rule("DC path")
         lines += _table("pseudo_resistor", [(item.name, getattr(design.pseudo, item.name)) for item in fields(design.pseudo)])
-        lines += _table("vcm_generator", [("copy_ratio", VCM_COPY_RATIO), ("resistor_model", design.cell.resistor_model),
+        lines += _table("vcm_generator", [("copy_ratio", VCM_COPY_RATIO), ("current_share", round(design.vcm_share, 6)),
+                                          ("resistor_model", design.cell.resistor_model),
                                           ("resistor_l_um", round(block.vcm_resistor_length(
-                                              design.vcm_ratio, design.cell.resistor_l_um, VCM_COPY_RATIO), 2)),
-                                          ("filter_c_units", VCM_FILTER_UNITS)])
+                                              design.vcm_ratio, design.cell.resistor_l_um, design.vcm_share), 2)),
+                                          ("filter_c_units", VCM_FILTER_UNITS), *vcm_copy(design).items()])
         lines += _table("lowpass", [("c_w_um", design.lowpass_um), ("c_l_um", design.lowpass_um),
                                     ("pseudo_resistors", design.lowpass_parallel)])
         lines += _table("level_shifter", [(item.name, getattr(design.shifter, item.name))
@@ -1013,8 +1088,9 @@ def document(design, outcome=None, goal=None, command=None):
         lines += _rule("RST elements")
         lines += _table("rst_element", [(name, getattr(design.rst, name)) for name in rstelement.SIZED])
         lines += _table("rst_feed", list(rst_feed(design).items()))
-        lines += _table("rst_switch", [("model", design.rst.model), ("w_um", design.rst.w_um),
-                                       ("l_um", design.rst.l_um), ("count", 2)])
+        lines += _table("rst_switch", [("model", design.rst.model), ("w_um", RST_SWITCH_UM[0]),
+                                       ("l_um", RST_SWITCH_UM[1]), ("count", 2)])
+        lines += _table("rst_inverter", list(rst_inverter(design).items()))
     lines += _rule("Capacitors")
     lines += _table("capacitors", [("model", find_kit(design.kit).mim), ("unit_w_um", CAP_UNIT_UM),
                                    ("unit_l_um", CAP_UNIT_UM), ("c1_units", design.c1_units),
