@@ -1,19 +1,13 @@
 # ========================================================================
 # test_bench_measures.py  the benches' measurements on known waveforms
 # ========================================================================
-import importlib.util
 import math
 import re
-from pathlib import Path
 
 import pytest
 
+from cesta_noise import benchcode as benches
 from cesta_noise import ngspice
-
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("bench_schematics", ROOT / "circuits/sky130/bench_schematics.py")
-benches = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(benches)
 
 BOLTZMANN = 1.380649e-23
 
@@ -25,7 +19,6 @@ def run(tmp_path, body, names):
     log = ngspice.execute(None, tmp_path, "deck.sp", 120)
     found = {}
     for name in names:
-        # a meas result is printed once by meas and again by print
         values = {float(value) for value in re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.M)}
         assert len(values) == 1, (name, values)
         found[name] = values.pop()

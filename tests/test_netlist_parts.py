@@ -122,8 +122,8 @@ def test_rst_switches_and_elements_sit_on_vcm():
 # ------------------------------------------------------------------------
 
 def test_committed_benches_are_the_generator_output(tmp_path):
-    shutil.copy(CIRCUITS / "bench_schematics.py", tmp_path)
-    subprocess.run([sys.executable, "bench_schematics.py"], cwd=tmp_path, check=True, timeout=60)
+    subprocess.run([sys.executable, str(CIRCUITS / "bench_schematics.py"), "--out", str(tmp_path)], check=True,
+                   timeout=60)
     made = sorted(path.name for path in tmp_path.glob("bioamp_tb_*.sch"))
     assert made == sorted(path.name for path in CIRCUITS.glob("bioamp_tb_*.sch"))
     for name in made:

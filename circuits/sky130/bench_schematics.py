@@ -1,8 +1,13 @@
 # ========================================================================
 # bench_schematics.py  types out the xschem testbenches of bioamp
 # ========================================================================
-# usage: python3 bench_schematics.py, from circuits/sky130
+# usage: python3 circuits/sky130/bench_schematics.py [--out FOLDER]
+import argparse
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
+from cesta_noise.benchcode import AC, NOISE, OFFSET, REJECTION, SETTLE, SWING_CODE  # noqa: E402
 
 GENERATOR = "bench_schematics.py"
 
@@ -81,46 +86,8 @@ CODE = """C {{code_shown.sym}} -200 300 0 0 {{name=BENCH only_toplevel=true valu
 SUPPLY = "dc \\{vdd\\}"
 
 # ------------------------------------------------------------------------
-# Control blocks
+# Stimuli and control blocks
 # ------------------------------------------------------------------------
-
-# the input-referred density is OUT's over |A_dm(f)|, integrated by trapezoids
-NOISE = """noise v(out) vid dec 100 1 1000
-setplot noise1
-let in2 = inoise_spectrum * inoise_spectrum
-let f = frequency
-let total = 0
-let k = 1
-while k < length(f)
-  let total = total + 0.5 * (in2[k] + in2[k - 1]) * (f[k] - f[k - 1])
-  let k = k + 1
-end
-let {name} = sqrt(total) * 1e6
-print {name}"""
-
-AC = """ac dec 20 0.01 1meg
-let adm_db = db(v(out) / (v(inp) - v(inn)))
-meas ac {gain} max adm_db
-let edge = {gain} - 3
-meas ac {low} when adm_db = $&edge rise=1
-meas ac {high} when adm_db = $&edge fall=last
-print {gain} {low} {high}"""
-
-# the last sample outside the band, in ms after the edge (0 when none is), and OUT's distance from
-# its rest at the end of the window
-SETTLE = """let dev = abs(v(out) - {rest}) gt {band}
-let window = (time ge {start}) * (time le {stop})
-let late = vecmax(dev * window * time)
-let {name} = 1e3 * (late - {start}) * (late ge {start})
-meas tran out_end_{error} find v(out) at={stop}
-let {error} = 1e3 * (out_end_{error} - {rest})
-print {name} {error}"""
-
-OFFSET = """meas tran vp_{tag} find v(xdut.otap) at={at}
-meas tran vn_{tag} find v(xdut.otan) at={at}
-meas tran vc_{tag} find v(xdut.vcm) at={at}
-let input_offset_mv = 1e3 * max(abs(vp_{tag} - vc_{tag}), abs(vn_{tag} - vc_{tag}))
-print input_offset_mv"""
 
 # RST high from power-up to 150 ms; a 50 mV overload at 175 ms, RST again from 176 to 326 ms
 SETTLE_RST  = "dc 0 pwl(0 0 10u \\{vdd\\} 150m \\{vdd\\} 150.001m 0 176m 0 176.001m \\{vdd\\} 326m \\{vdd\\} 326.001m 0)"
@@ -150,22 +117,9 @@ let step_dev = abs(v(out) - $rest_value) * (time ge 1m)
 let supply_step_peak_mv = 1e3 * vecmax(step_dev)
 print supply_step_peak_mv""")
 
-# 10 Hz at 5 mV peak, differential; harmonics 2 to 5 of the last two periods
+# 10 Hz at 5 mV peak, differential
 SWING_PLUS = "dc 0 sin(0 2.5m 10)"
 SWING_MINUS = "dc 0 sin(0 -2.5m 10)"
-SWING_CODE = """tran 50u 0.5 0.3 50u
-linearize v(out)
-let t = time
-let y = v(out) - mean(v(out))
-let w = 2 * pi * 10
-let h1 = sqrt((2 * mean(y * cos(w * t))) ^ 2 + (2 * mean(y * sin(w * t))) ^ 2)
-let h2 = sqrt((2 * mean(y * cos(2 * w * t))) ^ 2 + (2 * mean(y * sin(2 * w * t))) ^ 2)
-let h3 = sqrt((2 * mean(y * cos(3 * w * t))) ^ 2 + (2 * mean(y * sin(3 * w * t))) ^ 2)
-let h4 = sqrt((2 * mean(y * cos(4 * w * t))) ^ 2 + (2 * mean(y * sin(4 * w * t))) ^ 2)
-let h5 = sqrt((2 * mean(y * cos(5 * w * t))) ^ 2 + (2 * mean(y * sin(5 * w * t))) ^ 2)
-let swing_thd_pct = 100 * sqrt(h2 ^ 2 + h3 ^ 2 + h4 ^ 2 + h5 ^ 2) / h1
-let swing_peak_v = h1
-print swing_thd_pct swing_peak_v"""
 
 # cesta_noise.tcbench scales the res_xhigh_po bodies of the cell's netlist before this deck runs
 TC_CODE = ("""op
@@ -197,32 +151,14 @@ print idd_ua vsg_bias_v out_v
                   split=True, code=".control\n" + NOISE.format(name="vn_in_uvrms") + "\n.endc"),
     "psrr": dict(about="supply rejection of bioamp at 50 Hz", note="differential drive, then VDD drive, RST low",
                  supply="dc \\{vdd\\} ac 0", plus="dc 0 ac 0.5", minus="dc 0 ac 0.5 180",
-                 code=""".control
-ac lin 1 50 50
-let adm = mag(v(out) / (v(inp) - v(inn)))
-set adm_value = $&adm
-alter vip acmag = 0
-alter vin acmag = 0
-alter vsup acmag = 1
-ac lin 1 50 50
-let avdd = mag(v(out) / v(vdd))
-let psrr_db = db($adm_value / avdd)
-print psrr_db
-.endc"""),
+                 code=".control\n" + REJECTION.format(drive="alter vip acmag = 0\nalter vin acmag = 0\n"
+                                                             "alter vsup acmag = 1", reference="v(vdd)",
+                                                       name="psrr_db") + "\n.endc"),
     "cmrr": dict(about="common-mode rejection of bioamp at 50 Hz", note="differential drive, then common drive, RST low",
                  plus="dc 0 ac 0.5", minus="dc 0 ac 0.5 180",
-                 code=""".control
-ac lin 1 50 50
-let adm = mag(v(out) / (v(inp) - v(inn)))
-set adm_value = $&adm
-alter vip acmag = 1
-alter vin acmag = 1
-alter vin acphase = 0
-ac lin 1 50 50
-let acm = mag(v(out) / v(inp))
-let cmrr_db = db($adm_value / acm)
-print cmrr_db
-.endc"""),
+                 code=".control\n" + REJECTION.format(drive="alter vip acmag = 1\nalter vin acmag = 1\n"
+                                                             "alter vin acphase = 0", reference="v(inp)",
+                                                       name="cmrr_db") + "\n.endc"),
     "settle": dict(about="settling of bioamp after power-up and overload",
                    note="VDD ramped with every node discharged, RST to 150 ms; 50 mV overload at 175 ms, RST 176 to 326 ms",
                    supply="dc \\{vdd\\} pwl(0 0 10u \\{vdd\\})", reset=SETTLE_RST,
@@ -245,5 +181,8 @@ def schematic(name, bench):
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("--out", default=str(Path(__file__).resolve().parent))
+    out = Path(parser.parse_args().out)
     for name, bench in BENCHES.items():
-        Path(f"bioamp_tb_{name}.sch").write_text(schematic(name, bench))
+        (out / f"bioamp_tb_{name}.sch").write_text(schematic(name, bench))

@@ -48,10 +48,13 @@ C {code_shown.sym} -200 300 0 0 {name=BENCH only_toplevel=true value="
 .control
 ac dec 20 0.01 1meg
 let adm_db = db(v(out) / (v(inp) - v(inn)))
-meas ac gain_db max adm_db
-let edge = gain_db - 3
-meas ac f_low_hz when adm_db = $&edge rise=1
-meas ac f_high_hz when adm_db = $&edge fall=last
+meas ac peak_gain_db max adm_db
+let edge = peak_gain_db - 3
+meas ac edge_f_low_hz when adm_db = $&edge rise=1
+meas ac edge_f_high_hz when adm_db = $&edge fall=last
+let gain_db = peak_gain_db
+let f_low_hz = edge_f_low_hz
+let f_high_hz = edge_f_high_hz
 print gain_db f_low_hz f_high_hz
 .endc
 "}

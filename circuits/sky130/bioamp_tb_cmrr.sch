@@ -53,8 +53,8 @@ alter vip acmag = 1
 alter vin acmag = 1
 alter vin acphase = 0
 ac lin 1 50 50
-let acm = mag(v(out) / v(inp))
-let cmrr_db = db($adm_value / acm)
+let a_drive = mag(v(out) / v(inp))
+let cmrr_db = db($adm_value / a_drive)
 print cmrr_db
 .endc
 "}

@@ -53,8 +53,8 @@ alter vip acmag = 0
 alter vin acmag = 0
 alter vsup acmag = 1
 ac lin 1 50 50
-let avdd = mag(v(out) / v(vdd))
-let psrr_db = db($adm_value / avdd)
+let a_drive = mag(v(out) / v(vdd))
+let psrr_db = db($adm_value / a_drive)
 print psrr_db
 .endc
 "}

@@ -58,10 +58,13 @@ let idd_tc_ua = -i(vsup) * 1e6
 print idd_tc_ua
 ac dec 20 0.01 1meg
 let adm_db = db(v(out) / (v(inp) - v(inn)))
-meas ac gain_tc_db max adm_db
-let edge = gain_tc_db - 3
-meas ac f_low_tc_hz when adm_db = $&edge rise=1
-meas ac f_high_tc_hz when adm_db = $&edge fall=last
+meas ac peak_gain_tc_db max adm_db
+let edge = peak_gain_tc_db - 3
+meas ac edge_f_low_tc_hz when adm_db = $&edge rise=1
+meas ac edge_f_high_tc_hz when adm_db = $&edge fall=last
+let gain_tc_db = peak_gain_tc_db
+let f_low_tc_hz = edge_f_low_tc_hz
+let f_high_tc_hz = edge_f_high_tc_hz
 print gain_tc_db f_low_tc_hz f_high_tc_hz
 noise v(out) vid dec 100 1 1000
 setplot noise1

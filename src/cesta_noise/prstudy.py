@@ -9,7 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ngspice
+from . import benchcode, ngspice
 from .sizer import PR_SPREAD
 
 KIT            = "sky130"
@@ -97,46 +97,13 @@ EIN INN ECM D GND -0.5
 VID D GND dc 0 ac 1
 """
 
-# The differential figures come from the sign-off benches' ac and noise code.
-DIFFERENTIAL = """\
-.control
-noise v(out) vid dec 100 1 1000
-setplot noise1
-let in2 = inoise_spectrum * inoise_spectrum
-let f = frequency
-let total = 0
-let k = 1
-while k < length(f)
-  let total = total + 0.5 * (in2[k] + in2[k - 1]) * (f[k] - f[k - 1])
-  let k = k + 1
-end
-let vn_in_uvrms = sqrt(total) * 1e6
-print vn_in_uvrms
-ac dec 20 0.01 1meg
-let adm_db = db(v(out) / (v(inp) - v(inn)))
-meas ac peak_db max adm_db
-let edge = peak_db - 3
-meas ac low_edge_hz when adm_db = $&edge rise=1
-let gain_db = peak_db
-let f_low_hz = low_edge_hz
-print gain_db f_low_hz
-.endc
-"""
+# the differential figures, measured as the sign-off benches measure them
+DIFFERENTIAL = (".control\n" + benchcode.NOISE.format(name="vn_in_uvrms") + "\n"
+                + benchcode.AC.format(gain="gain_db", low="f_low_hz", high="f_high_hz") + "\n.endc\n")
 
-# CMRR at 50 Hz as the sign-off bench, the common mode driven by VECM
-COMMON = """\
-.control
-ac lin 1 50 50
-let adm = mag(v(out) / (v(inp) - v(inn)))
-set adm_value = $&adm
-alter vid acmag = 0
-alter vecm acmag = 1
-ac lin 1 50 50
-let acm = mag(v(out) / v(ecm))
-let cmrr_db = db($adm_value / acm)
-print cmrr_db
-.endc
-"""
+# CMRR at 50 Hz as the sign-off bench measures it, the common mode driven by VECM
+COMMON = (".control\n" + benchcode.REJECTION.format(drive="alter vid acmag = 0\nalter vecm acmag = 1",
+                                                    reference="v(ecm)", name="cmrr_db") + "\n.endc\n")
 
 
 def deck(netlist_path, control):
