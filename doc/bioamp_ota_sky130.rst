@@ -23,7 +23,9 @@ resistor's type, so it also rises with temperature.
 
 The sizes are those chosen by the sizer (``cesta-noise size --kit sky130``) and listed
 below. A role of several units is built from parallel strings, each string of units in
-series.
+series. The figures of this document were made with the previous sizes, whose reference
+current was 82.2 nA at tt, and the core's devices are unchanged in the present sizes,
+whose reference current is 79 nA.
 
 .. list-table::
    :header-rows: 1

@@ -125,7 +125,8 @@ The figures follow from the fitted constants as below.
    * - Figure
      - Equation
    * - Input noise of the OTA
-     - 2·S_vg,pair + (4·S_id,n + 2·S_id,p)/gm1², with S_id = 4kT·γ·gm + gm²·K/(Cox·W·L·f^α)
+     - 2·S_vg,pair + (4·S_id,n + 2·S_id,p)/gm1², with S_id = 4kT·γ·gm +
+       gm²·K/(Cox·W·L·f^α)
    * - Referred to the block's input
      - S·\|NG(f)/A_dm(f)\|², with NG = (1 + jf/f_T)/(1 + jf/f_low), f_T = f_low·C2/C_T,
        and A_dm = (C1/C2)·(jf/f_low)/(1 + jf/f_low)
@@ -181,24 +182,38 @@ pair no noise of its own beyond that, which is a listed model miss
 2.6 VCM generator and filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-VCM is a copy of half the reference current through res_xhigh_po_0p35 of the bias
-resistor's width, so VCM is the ratio of section 2.4 times the bias resistor's voltage
-and its resistor's length follows from that ratio. It is filtered to VSS by a
-pseudo-resistor into five unit MiM capacitors. Its supply path is the bias cell's
-current change for a 50 mV step of VDD, run at every corner, times VCM, filtered and
-carried to OUT as f_low/f.
+VCM is set by the current of one unit of the bias PMOS (8/8 um, copy ratio 1.0) in
+res_xhigh_po_0p35 of the bias resistor's width. The copy is one unit, because a copy of
+another width does not scale in weak inversion in the sky130 models. At 82 nA on an
+8/8 um diode a copy of W = 1 um carried 3.6 times its drawn share and one of W = 4 um
+1.27 times, while a unit of the same width carried 1.026 at tt. The same resistor also
+carries the feed of the RST replica (section 2.8).
+
+The sizer measures both currents at every corner in one ngspice run
+(``sizer.copy_deck``). The bias PMOS carries the corner's reference current, the copy's
+drain is held at the corner's VCM and the feed's 0.4 V above it. The sum at tt, in
+reference currents, is the resistor's share s, 1.0895 in the present sizes. With VCM =
+k·V_R, k the ratio of section 2.4 and V_R the bias resistor's voltage, the resistor must
+be k/s times the bias resistor. Its body goes as L − 0.0592 um, so its length is
+
+- L_vcm = (k/s)·(L_bias − 0.0592 um) + 0.0592 um,
+
+which gives 589.72 um for k = 5.202, s = 1.0895 and L_bias = 123.56 um. VCM is filtered
+to VSS by a pseudo-resistor into five unit MiM capacitors. Its supply path is the bias
+cell's current change for a 50 mV step of VDD, run at every corner, times VCM, filtered
+and carried to OUT as f_low/f.
 
 2.7 Level shifter, low-pass and OUT's rest
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The inverting side's DC feedback is a shifted, low-passed copy of OUT
-(``cesta_noise.levelshifter``). An nfet_01v8_lvt source follower of 16/8 um, its bulk
-on its source, drives a res_xhigh_po_0p35 resistor into a sink that copies the bias
-cell's NMOS, so the copy lies V_gs + I·R below OUT. Four pseudo-resistors in parallel
-and a small MiM capacitor low-pass it before the inverting pseudo-resistor. The loop
-holds the copy at VCM, so OUT rests at VCM + V_gs + I·R, where I·R is PTAT like the bias
-resistor's voltage. The sizer runs the shifter at every corner for V_gs and for the
-drop per um of resistor.
+(``cesta_noise.levelshifter``). An nfet_01v8_lvt source follower of 16/8 um, its bulk on
+its source, drives a res_xhigh_po_0p35 resistor into a sink that copies the bias cell's
+NMOS, so the copy lies V_gs + I·R below OUT. Four pseudo-resistors in parallel and a
+small MiM capacitor low-pass it before the inverting pseudo-resistor, and a second RST
+element spans the four (section 2.8). The loop holds the copy at VCM, so OUT rests at
+VCM + V_gs + I·R, where I·R is PTAT like the bias resistor's voltage. The sizer runs the
+shifter at every corner for V_gs and for the drop per um of resistor.
 
 OUT's band for a 5 mV input at 1% THD is taken as
 
@@ -224,17 +239,48 @@ pseudo-resistor is reported.
 
 Across the inverting pseudo-resistor the fast-settle element is a weak-inversion
 nfet_01v8 of 0.42/8 um whose gate, while RST is high, is the gate of a replica of
-repeated units of the same device fed by I_ref/64 (``cesta_noise.rstelement``). The
-element then conducts as one replica unit, R = U_T/I_F with I_F the replica's current
-over its unit count, and the count is chosen so that the spread of U_T/I_F over the
-corners sits geometrically in the middle of 0.5 to 3 GOhm. The plan names a PMOS for
-this element. A PMOS element fed from the same current did not reach 0.5 GOhm at
-ss_cold in an earlier probe of the element, so an NMOS with its bulk at VSS is used.
-With RST low the gate is pulled to VSS. The replica's current is copied from the bias
-cell's NMOS by 8 series units of 0.5/8 um. The two plain switches that short the
-non-inverting input and the VCM filter to VCM are the element's own device gated by
-RST. The sizer runs the element at every corner for its resistance (by secant and by
+repeated units of the same device (``cesta_noise.rstelement``). The element then
+conducts as one replica unit, R = U_T/I_F with I_F the replica's current over its unit
+count, and the count is chosen so that the spread of U_T/I_F over the corners sits
+geometrically in the middle of 0.5 to 3 GOhm. The plan names a PMOS for this element. A
+PMOS element fed from the same current did not reach 0.5 GOhm at ss_cold in an earlier
+probe of the element, so an NMOS is used. With RST low the gate is pulled to VSS. An
+inverter of nfet_01v8 0.42/0.5 um and pfet_01v8 0.84/0.5 um makes the complement of RST
+for the replica's pass gate.
+
+The replica is fed from VDD by a string of 8 pfet_01v8 units of 1/8 um in series, gated
+by VBP, because an NMOS copy cannot source current into the replica. The string's drawn
+share is 1/64 of I_ref, but its narrow units carry 0.0616 of I_ref at tt, 3.9 times
+that, in weak inversion. The share is therefore taken from the copy run of section 2.6
+at every corner, and the replica count is chosen for the measured current. The present
+sizes take 256 units of 0.42/8 um.
+
+The element, its replica and the two RST switches have their bulk on VCM, in an isolated
+p-well. An nfet junction to VSS leaks about 1e-14 A (``tests/test_kit_junction.py`` at
+tt, ss_cold and ff_hot), the kit's junction saturation current, which is flat in bias
+and temperature and more than a pseudo-resistor of 1.4e-13 S carries. With the switches'
+bulk at VSS an operating point of an earlier draft, run outside the repository, put the
+non-inverting input (OTAP) 0.32 V and the VCM filter node (VCMF) 0.27 V below VCM at tt.
+With the bulk on VCM these junctions sit at zero bias.
+
+A second element, the same device on the same gate, spans the four low-pass
+pseudo-resistors of section 2.7. Without it the low-pass node settles with
+τ = C2/(4·g), about 0.36 s, even with RST high.
+
+The two plain switches short OTAP and VCMF to VCM while RST is high. They are nfet_01v8
+of 0.42/0.5 um gated by the element's gate (the replica's gate, about 0.64 V at tt), not
+by RST, so they open in weak inversion when RST falls and leave almost no charge. A
+charge on OTAP reaches OUT times 1 + C1/C2 = 108. In settle-bench probes at tt, run
+outside the repository, switches of 0.42/8 um gated by RST stepped OUT by 185 mV when
+RST fell. Switches of 0.42/0.15 um still stepped it by 70 mV, because the element's
+gate, falling, pulls VCM (the p-well) down while the switches are still on.
+
+The sizer runs the element at every corner for its resistance (by secant and by
 admittance), the charge it leaves on C2 when RST falls, and its conductance held off.
+The held-off conductance is sensed at B, so it is the channel's alone. The element's
+junction to the p-well (about 2.5e-13 S to VCM at ff_hot) goes to an AC ground and does
+not act across the pseudo-resistor, but it loads the node between the low-pass and the
+element (section 7).
 
 2.9 CMRR and PSRR
 ~~~~~~~~~~~~~~~~~
@@ -264,12 +310,12 @@ window, VCM's ratio in the middle of its range, the low-pass as in section 2.7, 
 shift resistor so that OUT rests in the middle of its bands. The tail ratios are ranked
 in ``--jobs`` processes.
 
-The sizes are fitted again, the pseudo-resistor, shifter and supply-step runs are made
-again, and the rounds stop when no size moves by more than 1%. A round can return to a
-design that an earlier round held, where two designs lie on either side of a target and
-each one's fit favours the other. The rounds then stop, and of the designs of that cycle
-the one that breaks fewest targets under the worst of every fit of the cycle is taken
-(then the one that meets PSRR, then the smallest). A run that neither settles nor
+The sizes are fitted again, the pseudo-resistor, shifter, supply-step and copy runs are
+made again, and the rounds stop when no size moves by more than 1%. A round can return
+to a design that an earlier round held, where two designs lie on either side of a target
+and each one's fit favours the other. The rounds then stop, and of the designs of that
+cycle the one that breaks fewest targets under the worst of every fit of the cycle is
+taken (then the one that meets PSRR, then the smallest). A run that neither settles nor
 returns in ten rounds fails. The final design is fitted and run once more, its shift
 resistor is centred on its own runs, and the RST element is sized and run. The starting
 point is fixed, so two runs give byte-identical files.
@@ -277,8 +323,9 @@ point is fixed, so two runs give byte-identical files.
 3. Sizes
 --------
 
-The run of ``make size KIT=sky130`` settled in three rounds (the third moved no size by
-more than 0.62%, and no round returned to an earlier design) and chose the sizes below.
+The run of ``make size KIT=sky130`` settled in four rounds, whose largest moves were
+300%, 518%, 1.40% and 0.020%, and no round returned to an earlier design. It chose the
+sizes below.
 
 .. list-table::
    :header-rows: 1
@@ -294,21 +341,30 @@ more than 0.62%, and no round returned to an earlier design) and chose the sizes
    * - Tail and bias (pfet_01v8)
      - 8 × 8/8 um and 1 × 8/8 um
    * - Bias cell
-     - NMOS 1 and 8 × 4/8 um, res_xhigh_po_0p35 of 118.88 um, reference current 82.2 nA at tt
+     - NMOS 1 and 8 × 4/8 um, res_xhigh_po_0p35 of 123.56 um, reference current 79.0 nA
+       at tt
    * - C1 and C2 (cap_mim_m3_1)
      - 107 and 1 units of 10 × 10 um
    * - Pseudo-resistors (pfet_01v8)
      - one series pair of diode-connected 1/1 um devices on each side
    * - VCM generator
-     - half the reference current through res_xhigh_po_0p35 of 1237.22 um (VCM 5.206 times the bias resistor's voltage), filtered by a pseudo-resistor into 5 unit capacitors
+     - one unit of the bias PMOS (pfet_01v8 8/8 um) into res_xhigh_po_0p35 of 589.72 um,
+       which also carries the RST feed (together 1.0895 of I_ref at tt, VCM 5.202 times
+       the bias resistor's voltage), filtered by a pseudo-resistor into 5 unit
+       capacitors
    * - Level shifter
-     - nfet_01v8_lvt follower of 16/8 um, res_xhigh_po_0p35 of 186.23 um, sink nfet_01v8 1 × 4/8 um
+     - nfet_01v8_lvt follower of 16/8 um, res_xhigh_po_0p35 of 197.45 um, sink nfet_01v8
+       1 × 4/8 um
    * - Low-pass of the DC feedback
      - 4 pseudo-resistors in parallel into a 4 × 4 um cap_mim_m3_1
    * - RST element
-     - nfet_01v8 0.42/8 um, replica of 64 units fed by I_ref/64 through 8 × 0.5/8 um in series, gate switches 0.42/0.5 um and pull-down 0.42/1 um
+     - nfet_01v8 0.42/8 um with its bulk on VCM, a second one across the low-pass,
+       replica of 256 units fed by 8 × pfet_01v8 1/8 um in series gated by VBP (0.0616
+       of I_ref at tt), gate switches 0.42/0.5 um and pull-down 0.42/1 um
+   * - RST inverter
+     - nfet_01v8 0.42/0.5 um and pfet_01v8 0.84/0.5 um
    * - RST switches (non-inverting input, VCM filter)
-     - 2 × nfet_01v8 0.42/8 um
+     - 2 × nfet_01v8 0.42/0.5 um with their bulk on VCM, gated by the RST element's gate
 
 4. Predictions
 --------------
@@ -330,95 +386,95 @@ core. The current is the whole block's.
      - Window (V)
      - VCM (V)
    * - tt
-     - 82.2
-     - 1.628
-     - 64.72
-     - 40.03
-     - 3608
-     - 5.070
-     - 0.812
-     - 0.072 to 0.546
-     - 0.375
+     - 79.0
+     - 1.611
+     - 64.60
+     - 40.02
+     - 3470
+     - 5.125
+     - 0.808
+     - 0.070 to 0.548
+     - 0.374
    * - ss_cold
-     - 55.5
-     - 1.086
-     - 63.19
-     - 39.93
-     - 2937
-     - 4.935
-     - 0.766
-     - −0.075 to 0.446
+     - 53.3
+     - 1.073
+     - 63.06
+     - 39.92
+     - 2819
+     - 4.998
+     - 0.761
+     - −0.076 to 0.448
      - 0.291
    * - ss_cold_tc
-     - 47.0
-     - 0.920
-     - 63.19
-     - 39.93
-     - 2485
-     - 5.234
-     - 0.734
-     - −0.081 to 0.461
+     - 45.1
+     - 0.909
+     - 63.06
+     - 39.92
+     - 2385
+     - 5.308
+     - 0.729
+     - −0.082 to 0.463
      - 0.291
    * - sf_cold
-     - 55.6
-     - 1.086
-     - 63.03
-     - 39.91
-     - 2938
-     - 4.942
-     - 0.765
-     - −0.147 to 0.419
-     - 0.292
+     - 53.4
+     - 1.073
+     - 62.90
+     - 39.90
+     - 2820
+     - 5.006
+     - 0.760
+     - −0.148 to 0.421
+     - 0.291
    * - sf_cold_tc
-     - 47.0
-     - 0.919
-     - 63.03
-     - 39.91
-     - 2486
-     - 5.243
-     - 0.733
-     - −0.153 to 0.434
-     - 0.292
+     - 45.2
+     - 0.908
+     - 62.90
+     - 39.90
+     - 2386
+     - 5.317
+     - 0.728
+     - −0.154 to 0.436
+     - 0.291
    * - ff_hot
-     - 116.6
-     - 2.349
-     - 66.42
+     - 112.1
+     - 2.325
+     - 66.33
      - 40.12
-     - 4703
-     - 4.890
-     - 0.847
-     - 0.211 to 0.623
-     - 0.452
+     - 4532
+     - 4.933
+     - 0.844
+     - 0.207 to 0.626
+     - 0.451
    * - ff_hot_tc
-     - 134.0
-     - 2.687
-     - 66.42
+     - 128.7
+     - 2.660
+     - 66.33
      - 40.12
-     - 5403
-     - 4.715
-     - 0.864
-     - 0.227 to 0.604
-     - 0.452
+     - 5206
+     - 4.753
+     - 0.861
+     - 0.222 to 0.607
+     - 0.451
    * - fs_hot
-     - 116.6
-     - 2.341
-     - 66.53
-     - 40.13
-     - 4701
-     - 4.901
-     - 0.848
-     - 0.284 to 0.650
-     - 0.452
+     - 112.0
+     - 2.317
+     - 66.43
+     - 40.12
+     - 4530
+     - 4.944
+     - 0.844
+     - 0.280 to 0.653
+     - 0.451
    * - fs_hot_tc
-     - 133.9
-     - 2.679
-     - 66.53
-     - 40.13
-     - 5401
-     - 4.728
-     - 0.865
-     - 0.300 to 0.632
-     - 0.452
+     - 128.7
+     - 2.652
+     - 66.43
+     - 40.12
+     - 5203
+     - 4.765
+     - 0.862
+     - 0.295 to 0.635
+     - 0.451
 
 The DC path's predictions of the same run follow. Noise is the two pseudo-resistors'
 share in uVrms, CMRR and PSRR are at 50 Hz, and the RST element's resistance and charge
@@ -439,123 +495,125 @@ come from its own ngspice runs.
      - RST (GOhm)
      - Charge (fC)
    * - tt
-     - 0.110
+     - 0.109
      - 2.62
      - 0.281
      - 0.495
      - 67.5
-     - 64.1
-     - 0.752 to 0.922
+     - 64.0
+     - 0.748 to 0.927
      - 0.830
-     - 1.29
-     - −0.53
+     - 1.30
+     - −0.54
    * - ss_cold
-     - 0.123
-     - 2.87
+     - 0.124
+     - 2.88
      - 0.288
-     - 0.434
+     - 0.435
      - 68.5
-     - 62.6
-     - 0.677 to 0.854
-     - 0.785
-     - 1.62
-     - −0.47
+     - 62.5
+     - 0.674 to 0.857
+     - 0.784
+     - 1.63
+     - −0.48
    * - ss_cold_tc
+     - 0.124
+     - 2.88
+     - 0.288
+     - 0.435
+     - 68.5
+     - 62.5
+     - 0.660 to 0.875
+     - 0.784
+     - 1.63
+     - −0.48
+   * - sf_cold
      - 0.123
-     - 2.87
+     - 2.88
      - 0.288
      - 0.434
      - 68.5
-     - 62.6
-     - 0.663 to 0.872
-     - 0.785
-     - 1.62
-     - −0.47
-   * - sf_cold
-     - 0.124
-     - 2.88
-     - 0.288
-     - 0.435
-     - 68.5
-     - 62.5
-     - 0.676 to 0.860
+     - 62.3
+     - 0.673 to 0.863
      - 0.741
-     - 1.58
-     - −0.44
+     - 1.60
+     - −0.45
    * - sf_cold_tc
-     - 0.124
+     - 0.123
      - 2.88
      - 0.288
-     - 0.435
+     - 0.434
      - 68.5
-     - 62.5
-     - 0.662 to 0.877
+     - 62.3
+     - 0.659 to 0.880
      - 0.741
-     - 1.58
-     - −0.44
+     - 1.60
+     - −0.45
    * - ff_hot
-     - 0.133
-     - 3.26
+     - 0.134
+     - 3.31
      - 0.274
-     - 0.636
+     - 0.641
      - 66.4
-     - 65.7
-     - 0.838 to 0.987
-     - 0.880
+     - 65.6
+     - 0.832 to 0.993
+     - 0.879
      - 1.04
-     - −0.58
+     - −0.59
    * - ff_hot_tc
-     - 0.133
-     - 3.26
+     - 0.134
+     - 3.31
      - 0.274
-     - 0.636
+     - 0.641
+     - 66.4
+     - 65.6
+     - 0.856 to 0.962
+     - 0.879
+     - 1.04
+     - −0.59
+   * - fs_hot
+     - 0.183
+     - 4.49
+     - 0.274
+     - 0.747
      - 66.4
      - 65.7
-     - 0.862 to 0.956
-     - 0.880
-     - 1.04
-     - −0.58
-   * - fs_hot
-     - 0.182
-     - 4.49
-     - 0.274
-     - 0.746
-     - 66.4
-     - 65.8
-     - 0.842 to 0.973
+     - 0.835 to 0.979
      - 0.924
-     - 1.06
-     - −0.62
+     - 1.05
+     - −0.63
    * - fs_hot_tc
-     - 0.182
+     - 0.183
      - 4.49
      - 0.274
-     - 0.746
+     - 0.747
      - 66.4
-     - 65.8
-     - 0.866 to 0.941
+     - 65.7
+     - 0.859 to 0.947
      - 0.924
-     - 1.06
-     - −0.62
+     - 1.05
+     - −0.63
 
-With the pair's W·L divided by four the worst case gives 7.67 uVrms. With the
-pair's channel noise at 2q·I_D the worst case gives 5.74 uVrms (sf_cold_tc). The
+With the pair's W·L divided by four the worst case gives 7.71 uVrms. With the
+pair's channel noise at 2q·I_D the worst case gives 5.85 uVrms (sf_cold_tc). The
 low-pass leaves 0.13 to 0.20 V of OUT's 0.5 V swing at 10 Hz across the
-inverting pseudo-resistor. The RST element held off conducts at most 4.3e-17 S at
-ff_hot, far below the pseudo-resistor. One target is missed: PSRR is 62.5 dB at sf_cold
-against 66 dB, above the row's 60 dB (``cesta:miss:psrr_target``). A VCM constant over
-temperature would fit every window between 0.300 and 0.419 V. The sizer keeps the level
+inverting pseudo-resistor. The RST element held off conducts at most 1.1e-15 S at
+ff_hot, 0.74% of the pseudo-resistor's conductance. The least swing margin is 0.088 V
+(fs_hot_tc). One target is missed. PSRR is 62.3 dB at sf_cold against 66 dB, above the
+row's 60 dB (``cesta:miss:psrr_target``). A VCM constant over temperature would fit
+every window between 0.295 and 0.421 V. The sizer keeps the level
 that follows the bias resistor's voltage, which the plan asks for, is the same at both
 cold corners and never follows VDD.
 
 5. Predictions against ngspice
 ------------------------------
 
-The open-loop bench (``make ota-bench KIT=sky130``, ``build/sky130/ota_bench``) was run
-on the sized core, with each corner's bias current and VCM from ``sizes.toml`` and OUT
-held at 0.83 V. The table below sets the sizer's figures against it.
-``tests/test_sizer_ngspice.py`` runs the same comparison in CI and fails beyond 10% on
-each figure.
+The open-loop bench (``make ota-bench KIT=sky130``, ``build/sky130/ota_bench``) was
+last run with the previous sizes, whose reference current was 82.2 nA at tt. The core's
+devices are the same in the present sizes. That run held OUT at 0.83 V and took each
+corner's bias current and VCM from the previous ``sizes.toml``, and the table below sets
+the previous predictions against it. ``tests/test_sizer_ngspice.py`` runs the same
+comparison in CI on the present sizes and fails beyond 10% on each figure.
 
 .. list-table::
    :header-rows: 1
@@ -618,26 +676,94 @@ runs.
      - the element held on beside its replica, by secant and by admittance
      - ``tests/test_sizer_dc_ngspice.py``
    * - CMRR at fs_hot at the sized VCM, within 2 dB
-     - the core in a closed loop with kit MiM capacitors, pseudo-resistors, 10 fF of ΔC and a 10% spread
+     - the core in a closed loop with kit MiM capacitors, pseudo-resistors, 10 fF of ΔC
+       and a 10% spread
      - ``tests/test_block_ngspice.py``
-   * - THD at fs_hot at the predicted rest, 0.04 V inside the high edge and 0.06 V outside it
+   * - THD at fs_hot at the predicted rest, 0.04 V inside the high edge and 0.06 V
+       outside it
      - the rest-band transient of a 5 mV, 10 Hz input (``cesta_noise.restband``)
      - ``tests/test_block_ngspice.py``
 
-In one run of the cases of ``tests/test_block_ngspice.py`` at fs_hot the block gave 65.9 dB of CMRR at the sized VCM (0.452 V) and 65.4 dB at
+In one run of the cases of ``tests/test_block_ngspice.py`` at fs_hot with the previous
+sizes the block gave 65.9 dB of CMRR at the sized VCM (0.452 V) and 65.4 dB at
 VCM = 0.30 V, against 66.4 dB predicted. With ΔC alone it gave 65.9 dB and with ΔC
 doubled 59.8 dB. Without mismatch it gave 93.9 dB and 90.0 dB, so the OTA's own
-rejection lies more than 20 dB above the prediction at both levels, and 0.30 V lies
-inside this core's window at fs_hot (0.284 to 0.650 V).
+rejection lies more than 20 dB above the prediction at both levels. 0.30 V also lies
+inside the present window at fs_hot (0.280 to 0.653 V).
+
+The whole block is drawn in xschem and benched in sign-off at schematic level. The
+benches of the sign-off run of this release are set against the present predictions in
+the table below. The first rows take the five corners with the flat resistor, and the
+last rows the TC cases against the tc bench, which scales every res_xhigh_po body by its
+tc1 and tc2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Bench of the whole block
+   * - Current (uA)
+     - 1.073 to 2.325
+     - 1.00 to 2.31 (op)
+   * - Gain (dB)
+     - 39.90 to 40.12
+     - 39.89 to 40.17 (ac)
+   * - f_high (Hz)
+     - 2819 to 4532
+     - 3253 to 6055 (ac)
+   * - Noise, 1 Hz to 1 kHz (uVrms)
+     - 4.933 to 5.125
+     - 4.91 to 5.17 (noise)
+   * - CMRR at 50 Hz (dB)
+     - 66.4 to 68.5, with 10 fF of ΔC and a 10% spread
+     - 89.3 to 93.1 without mismatch, at least 86.5 in the Monte Carlo (cmrr)
+   * - PSRR at 50 Hz (dB)
+     - 62.3 to 65.7
+     - 62.1 to 66.2 (psrr)
+   * - f_low (Hz)
+     - 0.109 to 0.183
+     - 0.044 to 0.093 (ac)
+   * - VCM at tt (V)
+     - 0.3743
+     - 0.3742 (op)
+   * - Current, TC cases (uA)
+     - 0.908 to 2.660
+     - 0.84 to 2.65 (tc)
+   * - Gain, TC cases (dB)
+     - 39.90 to 40.12
+     - 39.85 to 40.18 (tc)
+   * - f_high, TC cases (Hz)
+     - 2385 to 5206
+     - 2699 to 6994 (tc)
+   * - Noise, TC cases (uVrms)
+     - 4.753 to 5.317
+     - 4.76 to 5.46 (tc)
+
+The block draws 0.5 to 6.6% less than predicted at the five corners, the most at the
+cold ones, as the core did in the open-loop bench. The gain agrees within 0.05 dB at the
+five corners and 0.07 dB in the TC cases. f_high lies 13 to 34% above the one-pole
+figure, because the mirror poles near f_high lift it. ``tests/test_block_hand.py`` holds
+both against the equations of section 2.3 at tt, the gain within 1% of (C1/C2)/(1 +
+1/(A_OL·β)) and f_high within 0.8 to 1.4 times β·gm1/(2π·C_L,eff), with A_OL, gm1 and
+C_in taken from the block's own run. The bench's noise lies 0.6% under to 2.9% above the
+prediction (5.15 against 5.006 uVrms at sf_cold), although ngspice gives the
+pseudo-resistors almost no noise of their own (section 2.5). The bench's CMRR carries no
+ΔC of the capacitor arrays, and its Monte Carlo varies the pair's gate capacitance only
+through the threshold, so it lies far above the prediction. PSRR lies 0.2 dB under the
+prediction at the cold corners and 0.3 to 0.5 dB above it at the others. f_low is the
+one figure that the model misses (section 7).
 
 6. Run time
 -----------
 
-``make bench-size KIT=sky130`` timed one sizing run against one run of the open-loop
-bench at tt on the same machine (8 cores, ``JOBS=4``, no other run at the time): 252.3 s
-for the sizer in 3 rounds against 82.8 s for the bench, a ratio of 3.05. The sizer ranks
-its candidates in four processes and makes every corner's element runs at once, so most
-of its time is the search.
+``make bench-size KIT=sky130`` timed one sizing run of the previous sizes against one
+run of the open-loop bench at tt on the same machine (8 cores, ``JOBS=4``, no other run
+at the time). The sizer took 252.3 s in 3 rounds against 82.8 s for the bench, a ratio
+of 3.05. The sizer ranks its candidates in four processes and makes every corner's
+element runs at once, so most of its time is the search. The present run takes four
+rounds and adds the copy run of section 2.6 at every corner, and no timing of it is
+given here.
 
 7. Limits of the model
 ----------------------
@@ -646,18 +772,35 @@ The following are known and stated where they matter.
 
 - The pseudo-resistors' conductance is the flat junction leakage of the sky130 models,
   so f_low does not rise at 85 °C as it would in silicon (row
-  ``cesta:miss:pseudo_resistor_junction``). The conductance sweep study is not built.
-- The bias cell, the VCM generator, the level shifter and the RST element are taken from
-  their own decks. The whole block's schematic, with all of them drawn in xschem, is a
-  later release (row ``cesta:block:bioamp_sky130``).
+  ``cesta:miss:pseudo_resistor_junction``). "Pseudo-resistor conductance study on
+  sky130" sweeps that conductance at ff_hot and finds the noise row lost at 5.11e-12 S,
+  34 times the kit's 1.5e-13 S.
+- f_low = g0/(2π·C2) leaves out the four low-pass elements in series with the inverting
+  element and the junctions of the RST devices to their p-well on VCM, which load the
+  node between the low-pass and the element (about 2.5e-13 S each at ff_hot). The
+  block's ac bench gives 0.044 to 0.093 Hz against the predicted 0.109 to 0.183 Hz (row
+  ``cesta:miss:f_low_model``). The study finds f_low ≈ (4/5)·g/(2π·C2_eff) in the
+  closed loop ("Pseudo-resistor conductance study on sky130", section 3).
+- The RST element is sized for its resistance, charge and held-off conductance, not for
+  the time RST must stay high. From power-up the inverting input charges through the
+  weak-inversion element, whose current saturates, so RST must stay high about 60 ms at
+  tt (a probe of the settle bench at tt with RST held high 400 ms, run outside the
+  repository on an earlier draft whose charge path of the inverting input was the same),
+  where the plan expects milliseconds (row ``cesta:miss:rst_duration``). The settle
+  bench holds RST high 150 ms after power-up and after the overload.
+- The bias cell, the VCM generator, the level shifter and the RST element are sized from
+  their own decks. The whole block is drawn in xschem and benched at schematic level,
+  but only the OTA core is laid out (row ``cesta:block:bioamp_sky130``).
 - OUT's band is a model calibrated against the rest-band transient of the OTA core with
-  ideal C1, C2 and an ideal shifted DC path. In the runs of the committed core (one run of
-  ``restband`` a corner and level) OUT's predicted rest gave 0.22 to 0.50% THD at every
-  corner, while 1.11 to 1.19% was found at the predicted low edge and 0.62 to 0.66% at the
-  predicted high edge. The whole block's swing bench is not built (row
-  ``cesta:case:ecg_swing``).
-- PSRR is the budget's mirror path, an upper bound of the coupling. It misses the target
-  at the cold corners (row ``cesta:miss:psrr_target``), and the psrr bench is not built.
+  ideal C1, C2 and an ideal shifted DC path. In the runs of that transient with the
+  previous sizes (one run of ``restband`` a corner and level) OUT's predicted rest gave
+  0.22 to 0.50% THD at every corner, while 1.11 to 1.19% was found at the predicted low
+  edge and 0.62 to 0.66% at the predicted high edge (row
+  ``cesta:miss:rest_band_low_edge``). At the present rests the swing bench of the whole
+  block gives 0.24 to 0.64% THD.
+- PSRR is the budget's mirror path. It misses the target at the cold corners (row
+  ``cesta:miss:psrr_target``), and the psrr bench lies 0.2 dB under it there
+  (62.1 dB at sf_cold), still above the row's 60 dB.
 - The tail's shortfall at the cold corners is not modelled (section 5).
 - The resistor's tc1 is read from the kit's model card, −2.47e-3/K at the nominal sheet
   resistance, not the −1.47e-3/K quoted elsewhere in the project (row
