@@ -11,9 +11,12 @@ This release holds the noise models of the reference notes with a noise calculat
 kits' noise constants fitted per device role on both kits, the sizer of the whole sky130
 bioamp (OTA core, constant-gm bias cell, C1/C2, pseudo-resistors, VCM generator, level
 shifter with its low-pass, and RST elements, with predictions of every row at every
-corner), and the OTA core of bioamp (`bioamp_ota`) on sky130: a drawn xschem schematic
-sized from `design/sky130/sizes.toml`, its open-loop testbench, and a layout of devices
-from Magic's generators placed and wired with klayout.db.
+corner), and the whole sky130 bioamp at schematic level: a drawn xschem schematic
+(`circuits/sky130/bioamp.sch`) whose every size comes from `design/sky130/sizes.toml`,
+nine xschem testbenches that sign-off runs at every corner and in the Monte Carlo, and a
+bench that scales the poly resistors by their temperature coefficient
+(`cesta_noise.tcbench`). Of the layout, only the OTA core (`bioamp_ota`) is built, from
+devices of Magic's generators placed and wired with klayout.db.
 
 ## Set-up
 
@@ -40,37 +43,41 @@ make flow KIT=sky130
 ```
 
 It runs the sizer (`make size`, which renews `design/sky130/sizes.toml` and
-`design/sky130/fit.toml`), then builds the netlist, the layout and the fits, rebuilds
+`design/sky130/fit.toml`), then builds the netlists, the testbench decks, the layout and
+the fits, rebuilds
 the sizes that sign-off holds against the committed ones, and runs
 `signoff run signoff/bioamp_sky130.toml`. Only a last line of SIGNOFF PASS is signed
 off. The sizer sizes sky130 only in this release, so `make flow KIT=sg13g2` stops at its
 first step with `cesta-noise: the sizer sizes the sky130 block only in this release, not
 sg13g2`.
 
-A run of `make flow KIT=sky130` on a fresh clone of this release, with an empty HOME and
-`JOBS=4` by default on 8 cores, took 8 min 28 s and left the committed files unchanged.
-Each step printed last the line below.
+A run of `make flow KIT=sky130` on a fresh clone of this release (commit 5ff3722), with an
+empty HOME on six cores (`taskset -c 2-7`, so `JOBS=3` by default) while another job used
+the other two, took 18 min 26 s and left the committed files unchanged. Each step printed
+last the line below.
 
 | Step | Command | Last line printed |
 | --- | --- | --- |
-| sizer | `cesta-noise size --kit sky130` | `miss: PSRR 62.5 dB at sf_cold under 66 dB` |
-| netlist | xschem, then `cesta-noise netlist` | (nothing; the netlist is `build/sky130/bioamp_ota.spice`) |
+| sizer | `cesta-noise size --kit sky130` | `miss: PSRR 62.3 dB at sf_cold under 66 dB` |
+| netlists | xschem, then `cesta-noise netlist` | (nothing; the netlists are `build/sky130/bioamp_ota.spice` and `build/sky130/bioamp.spice`) |
+| testbenches | xschem (`make benches`) | (nothing; the decks are `build/sky130/bench/bioamp_tb_*.spice`) |
 | layout | Magic's generators, then `layout/sky130/place_route.py` | `place_route: wrote build/sky130/bioamp_ota.gds, 376.88 x 118.07 um, 44498 um2` |
-| fits | `cesta-noise fit --kit sky130` | `smallest_residual = 2.8286e-05` |
-| rebuilt sizes | `cesta-noise size --kit sky130 --out build/sky130/sizes.toml` | `miss: PSRR 62.5 dB at sf_cold under 66 dB` |
-| sign-off | `signoff run signoff/bioamp_sky130.toml` | `SIGNOFF OPEN bioamp_sky130 (not signed off): 4 passed; open: spec; not applicable: lock, lef, goals, faults` |
+| fits | `cesta-noise fit --kit sky130` | `smallest_residual = 2.8939e-05` |
+| rebuilt sizes | `cesta-noise size --kit sky130 --out build/sky130/sizes.toml` | `miss: PSRR 62.3 dB at sf_cold under 66 dB` |
+| sign-off | `signoff run signoff/bioamp_sky130.toml` | `SIGNOFF OPEN bioamp_sky130 (not signed off): 5 passed; open: spec; not applicable: lef, goals, faults` |
 
-The block is not signed off: the spec rows wait for the whole block's schematic, layout
-and benches, each listed in `signoff/pending`. The sizer's one miss is its own PSRR
-target with 10% margin, not the specification's row (`cesta:miss:psrr_target`). A clone
-outside the workspace has no locked specification beside it to compare with, so
-sign-off's lock item is not applicable there.
+The block is not signed off. Every row holds on the schematic at every corner and in the
+Monte Carlo, but the items after extraction wait for the layout of the whole block, and
+the agreement rows wait for their bench, each listed in `signoff/pending`. The sizer's
+one miss is its own PSRR target with 10% margin, not the specification's row
+(`cesta:miss:psrr_target`). The datasheet of the block at schematic level is
+`doc/bioamp_sky130.rst`.
 
 Two more commands cover the daily work:
 
 | Command | What it does |
 | --- | --- |
-| `make signoff KIT=sky130` | builds the netlist, layout and fits of the sky130 OTA core from the committed sizes and runs `signoff run signoff/bioamp_sky130.toml` |
+| `make signoff KIT=sky130` | builds the netlists, testbench decks, OTA core layout and fits from the committed sizes, rebuilds the sizes, and runs `signoff run signoff/bioamp_sky130.toml` |
 | `make test` | runs the tests (`python3 -m pytest -q`) |
 
 Further targets renew the committed views and measure the tools.
@@ -198,14 +205,25 @@ The tree follows the flow from sizes to sign-off.
 
 | Path | Contents |
 | --- | --- |
-| `src/cesta_noise/` | the Python package: noise sources, spectrum and band integration, noise calculator, kits, sizes file, role netlist, ngspice runner, fits, amplifier model, bias cell deck, sizer, OTA bench runner, command line |
+| `src/cesta_noise/` | the Python package: noise sources, spectrum and band integration, noise calculator, kits, sizes file, role and part netlist, ngspice runner, fits, amplifier model, bias cell deck, sizer, OTA bench runner, TC bench, pseudo-resistor study, command line |
 | `design/<kit>/` | `sizes.toml`, the single source of sizes for schematic and layout, and the generated `fit.toml` |
 | `circuits/` | xschem schematics, symbols and testbenches |
 | `layout/` | Magic Tcl for devices and klayout.db placement and wiring |
 | `signoff/` | sign-off configuration, locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` for inputs the project writes, `tests/faults/` for deliberate test bugs applied to copies |
-| `doc/` | reports and `design_review.rst` |
+| `doc/` | the datasheet `bioamp_sky130.rst`, reports and `design_review.rst` |
 
 The sky130 sizes are the sizer's, and the sg13g2 sizes are still hand-picked. Each device role (input pair, NMOS mirror, PMOS mirror, tail,
 bias) is a number of parallel strings of series units, which the netlist step types out
-as `ota_<role>` subcircuits from the sizes file.
+as `ota_<role>` subcircuits from the sizes file. The rest of the block is drawn with
+`part_*` symbols (MOS, poly resistor, MiM array), and the netlist step types out each
+`part_<name>` subcircuit from its table of the sizes file, so no size is typed by hand in
+a schematic.
+
+The testbenches `circuits/sky130/bioamp_tb_*.sch` are typed out by
+`circuits/sky130/bench_schematics.py`, and the box symbols of the parts by
+`circuits/sky130/box_symbols.sh`; a test holds the committed files equal to their
+generators' output. `make benches KIT=sky130` netlists the testbenches into
+`build/sky130/bench/`, where `signoff/bioamp_sky130.toml` finds them. The study of
+the pseudo-resistor conductance, outside sign-off, is
+`PYTHONPATH=src python3 -m cesta_noise.prstudy --jobs 2` (`doc/pseudo_resistor_study.rst`).
