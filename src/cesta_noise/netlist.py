@@ -1,31 +1,40 @@
 # ========================================================================
 # netlist.py  sized role and part subcircuits from a sizes file
 # ========================================================================
+import functools
 import re
 import tomllib
 from pathlib import Path
 
-from .kits import kit
+from . import biascell, levelshifter, pseudoresistor, rstelement
+from . import sizes as sizes_file
+from .kits import KitError, kit
 from .sizes import ROLES, SizesError
 
 PART_PREFIX = "part_"
 
 
-def role_subckt(device, length=""):
-    """The .subckt of one device role: parallel strings of series units.
+def strings(name, model, w_um, l_um, parallel=1, series=1, length=""):
+    """The .subckt NAME D G S B of parallel strings of series units of one MOS device.
 
     Lengths are in um, written bare for sky130 (its models scale by 1e-6) or with the
     suffix `length` ('u' on sg13g2).
     """
-    lines = [f".subckt ota_{device.role} D G S B"]
-    for string in range(device.parallel):
-        nodes = ["D"] + [f"n{string}_{unit}" for unit in range(1, device.series)] + ["S"]
-        for unit in range(device.series):
-            name = f"XU{string}_{unit}" if device.series > 1 else f"XU{string}"
-            lines.append(f"{name} {nodes[unit]} G {nodes[unit + 1]} B {device.model} "
-                         f"w={device.w_um:g}{length} l={device.l_um:g}{length}")
+    lines = [f".subckt {name} D G S B"]
+    for string in range(parallel):
+        nodes = ["D"] + [f"n{string}_{unit}" for unit in range(1, series)] + ["S"]
+        for unit in range(series):
+            unit_name = f"XU{string}_{unit}" if series > 1 else f"XU{string}"
+            lines.append(f"{unit_name} {nodes[unit]} G {nodes[unit + 1]} B {model} "
+                         f"w={w_um:g}{length} l={l_um:g}{length}")
     lines.append(".ends")
     return "\n".join(lines)
+
+
+def role_subckt(device, length=""):
+    """The .subckt of one device role of the OTA."""
+    return strings(f"ota_{device.role}", device.model, device.w_um, device.l_um, device.parallel, device.series,
+                   length)
 
 
 def role_subckts(sizes):
@@ -38,18 +47,6 @@ def role_subckts(sizes):
 # ------------------------------------------------------------------------
 # Parts of the whole block
 # ------------------------------------------------------------------------
-
-def _mos(name, model, w_um, l_um, parallel=1, series=1, length=""):
-    """A sized MOS part (D G S B) of parallel strings of series units."""
-    lines = [f".subckt {PART_PREFIX}{name} D G S B"]
-    for string in range(parallel):
-        nodes = ["D"] + [f"n{string}_{unit}" for unit in range(1, series)] + ["S"]
-        for unit in range(series):
-            lines.append(f"XU{string}_{unit} {nodes[unit]} G {nodes[unit + 1]} B {model} "
-                         f"w={w_um:g}{length} l={l_um:g}{length}")
-    lines.append(".ends")
-    return "\n".join(lines)
-
 
 def _resistor(name, model, l_um, length=""):
     """A sized poly resistor part (P N B)."""
@@ -65,105 +62,102 @@ def _mim(name, model, w_um, l_um, units, length=""):
     return "\n".join(lines)
 
 
-def _entry(table, name, where):
-    entry = table.get(name)
-    if not isinstance(entry, dict):
-        raise SizesError(f"{where} [{name}]: missing, but the schematic uses it")
-    return entry
+def _loaded(loader, path):
+    """A part's own loader, its errors turned into a SizesError."""
+    try:
+        return loader(path)
+    except (ValueError, KitError) as error:
+        raise SizesError(str(error)) from None
 
 
-def _value(entry, key, where, kind=(int, float)):
-    value = entry.get(key)
-    if isinstance(value, bool) or not isinstance(value, kind) or (not isinstance(value, str) and value <= 0):
-        raise SizesError(f"{where}: '{key}' is missing or not valid: {value!r}")
-    return value
+def part_makers(table, path, length=""):
+    """{part name: function giving its .subckt text}, each read from the sizes file when it is called.
 
+    Parts with a loader of their own (bias cell, pseudo-resistor, level shifter, RST element)
+    are read through it; the plain tables through the sizes file's checks.
+    """
+    where = str(path)
 
-def part_makers(table, where, length=""):
-    """{part name: function giving its .subckt text}, read lazily from the sizes file's tables."""
-    def get(section, key, kind=(int, float)):
-        return _value(_entry(table, section, where), key, f"{where} [{section}]", kind)
+    def get(section, key, kind="number"):
+        entry = table.get(section)
+        if not isinstance(entry, dict):
+            raise SizesError(f"{where} [{section}]: missing, but the schematic uses it")
+        place = f"{where} [{section}]"
+        if key not in entry:
+            raise SizesError(f"{place}: '{key}' is missing")
+        if kind == "model":
+            if not isinstance(entry[key], str) or not entry[key]:
+                raise SizesError(f"{place}: '{key}' must name a device of the kit, not {entry[key]!r}")
+            return entry[key]
+        if kind == "whole":
+            return sizes_file.whole(entry[key], key, 1, place, SizesError)
+        return sizes_file.positive(entry[key], key, place, SizesError)
 
-    def device(role):
-        entry = _entry(table.get("device", {}), role, f"{where} [device]")
-        return [_value(entry, key, f"{where} [device.{role}]", kind) for key, kind in
-                (("model", str), ("w_um", (int, float)), ("l_um", (int, float)), ("parallel", int), ("series", int))]
+    def mos(name, model, w_um, l_um, parallel=1, series=1):
+        return strings(PART_PREFIX + name, model, w_um, l_um, parallel, series, length)
+
+    @functools.cache
+    def cell():
+        return _loaded(biascell.load, path)
 
     def pseudo_unit():
-        if get("pseudo_resistor", "pairs", int) != 1:
-            raise SizesError(f"{where} [pseudo_resistor]: the schematic draws one pair, "
-                             f"not {table['pseudo_resistor']['pairs']}")
-        return _mos("pr_unit", get("pseudo_resistor", "model", str), get("pseudo_resistor", "w_um"),
-                    get("pseudo_resistor", "l_um"), length=length)
+        element = _loaded(pseudoresistor.load, path)
+        if element.pairs != 1:
+            raise SizesError(f"{where} [pseudo_resistor]: the schematic draws one pair, not {element.pairs}")
+        return mos("pr_unit", element.model, element.w_um, element.l_um)
 
-    def bias_mirror():
-        model, w, l, parallel, series = device("bias")
-        return _mos("bias_mirror", model, w, l, parallel, series, length)
+    @functools.cache
+    def shifter():
+        return _loaded(levelshifter.load, path)
 
-    def cell_nmos(name, parallel=1):
-        return _mos(name, get("bias_cell", "nmos_model", str), get("bias_cell", "nmos_w_um"),
-                    get("bias_cell", "nmos_l_um"), parallel, length=length)
-
-    def cell_device(name, prefix, series=1):
-        model = get("bias_cell", f"{prefix}_model", str) if prefix == "startup_pmos" else \
-            get("bias_cell", "nmos_model", str)
-        return _mos(name, model, get("bias_cell", f"{prefix}_w_um"), get("bias_cell", f"{prefix}_l_um"),
-                    series=series, length=length)
+    @functools.cache
+    def rst():
+        return _loaded(rstelement.load, path)
 
     def capacitors(name, units):
-        return _mim(name, get("capacitors", "model", str), get("capacitors", "unit_w_um"),
+        return _mim(name, get("capacitors", "model", "model"), get("capacitors", "unit_w_um"),
                     get("capacitors", "unit_l_um"), units, length)
 
-    def rst(name, prefix, model_key="model", table_name="rst_element"):
-        return _mos(name, get(table_name, model_key, str), get(table_name, f"{prefix}w_um"),
-                    get(table_name, f"{prefix}l_um"), length=length)
-
-    kit_nmos, kit_pmos = kit(table.get("kit", "sky130")).nmos, kit(table.get("kit", "sky130")).pmos
     return {
-        "bias_mirror":     bias_mirror,
-        "bias_ndiode":     lambda: cell_nmos("bias_ndiode"),
-        "bias_ratio":      lambda: cell_nmos("bias_ratio", get("bias_cell", "ratio", int)),
-        "bias_res":        lambda: _resistor("bias_res", get("bias_cell", "resistor_model", str),
-                                             get("bias_cell", "resistor_l_um"), length),
-        "startup":         lambda: cell_device("startup", "startup_pmos", get("bias_cell", "startup_pmos_series", int)),
-        "startup_pull":    lambda: cell_device("startup_pull", "startup_pull"),
-        "startup_off":     lambda: cell_device("startup_off", "startup_off"),
-        "vcm_copy":        lambda: _mos("vcm_copy", get("vcm_generator", "copy_model", str),
-                                        get("vcm_generator", "copy_w_um"), get("vcm_generator", "copy_l_um"),
-                                        length=length),
-        "vcm_res":         lambda: _resistor("vcm_res", get("vcm_generator", "resistor_model", str),
+        "bias_mirror":     lambda: mos("bias_mirror", cell()[1].model, cell()[1].w_um, cell()[1].l_um,
+                                       cell()[1].parallel, cell()[1].series),
+        "bias_ndiode":     lambda: mos("bias_ndiode", cell()[0].nmos_model, cell()[0].nmos_w_um, cell()[0].nmos_l_um),
+        "bias_ratio":      lambda: mos("bias_ratio", cell()[0].nmos_model, cell()[0].nmos_w_um, cell()[0].nmos_l_um,
+                                       cell()[0].ratio),
+        "bias_res":        lambda: _resistor("bias_res", cell()[0].resistor_model, cell()[0].resistor_l_um, length),
+        "startup":         lambda: mos("startup", cell()[0].startup_pmos_model, cell()[0].startup_pmos_w_um,
+                                       cell()[0].startup_pmos_l_um, series=cell()[0].startup_pmos_series),
+        "startup_pull":    lambda: mos("startup_pull", cell()[0].nmos_model, cell()[0].startup_pull_w_um,
+                                       cell()[0].startup_pull_l_um),
+        "startup_off":     lambda: mos("startup_off", cell()[0].nmos_model, cell()[0].startup_off_w_um,
+                                       cell()[0].startup_off_l_um),
+        "vcm_copy":        lambda: mos("vcm_copy", get("vcm_generator", "copy_model", "model"),
+                                       get("vcm_generator", "copy_w_um"), get("vcm_generator", "copy_l_um")),
+        "vcm_res":         lambda: _resistor("vcm_res", get("vcm_generator", "resistor_model", "model"),
                                              get("vcm_generator", "resistor_l_um"), length),
         "pr_unit":         pseudo_unit,
-        "shift_follower":  lambda: _mos("shift_follower", get("level_shifter", "follower_model", str),
-                                        get("level_shifter", "follower_w_um"), get("level_shifter", "follower_l_um"),
-                                        length=length),
-        "shift_res":       lambda: _resistor("shift_res", get("level_shifter", "resistor_model", str),
-                                             get("level_shifter", "resistor_l_um"), length),
-        "shift_sink":      lambda: _mos("shift_sink", get("level_shifter", "sink_model", str),
-                                        get("level_shifter", "sink_w_um"), get("level_shifter", "sink_l_um"),
-                                        get("level_shifter", "sink_units", int), length=length),
-        "rst_element":     lambda: rst("rst_element", ""),
-        "rst_replica":     lambda: _mos("rst_replica", get("rst_element", "model", str), get("rst_element", "w_um"),
-                                        get("rst_element", "l_um"), get("rst_element", "replica_parallel", int),
-                                        length=length),
-        "rst_pass_n":      lambda: _mos("rst_pass_n", kit_nmos, get("rst_element", "pass_n_w_um"),
-                                        get("rst_element", "pass_n_l_um"), length=length),
-        "rst_pass_p":      lambda: _mos("rst_pass_p", kit_pmos, get("rst_element", "pass_p_w_um"),
-                                        get("rst_element", "pass_p_l_um"), length=length),
-        "rst_pull":        lambda: _mos("rst_pull", kit_nmos, get("rst_element", "pull_w_um"),
-                                        get("rst_element", "pull_l_um"), length=length),
-        "rst_feed":        lambda: _mos("rst_feed", get("rst_feed", "model", str), get("rst_feed", "w_um"),
-                                        get("rst_feed", "l_um"), series=get("rst_feed", "series", int),
-                                        length=length),
-        "rst_switch":      lambda: rst("rst_switch", "", table_name="rst_switch"),
-        "rst_inv_n":       lambda: _mos("rst_inv_n", get("rst_inverter", "n_model", str),
-                                        get("rst_inverter", "n_w_um"), get("rst_inverter", "n_l_um"), length=length),
-        "rst_inv_p":       lambda: _mos("rst_inv_p", get("rst_inverter", "p_model", str),
-                                        get("rst_inverter", "p_w_um"), get("rst_inverter", "p_l_um"), length=length),
-        "c1":              lambda: capacitors("c1", get("capacitors", "c1_units", int)),
-        "c2":              lambda: capacitors("c2", get("capacitors", "c2_units", int)),
-        "c_filter":        lambda: capacitors("c_filter", get("vcm_generator", "filter_c_units", int)),
-        "c_lowpass":       lambda: _mim("c_lowpass", get("capacitors", "model", str), get("lowpass", "c_w_um"),
+        "shift_follower":  lambda: mos("shift_follower", shifter().follower_model, shifter().follower_w_um,
+                                       shifter().follower_l_um),
+        "shift_res":       lambda: _resistor("shift_res", shifter().resistor_model, shifter().resistor_l_um, length),
+        "shift_sink":      lambda: mos("shift_sink", shifter().sink_model, shifter().sink_w_um, shifter().sink_l_um,
+                                       shifter().sink_units),
+        "rst_element":     lambda: mos("rst_element", rst().model, rst().w_um, rst().l_um),
+        "rst_replica":     lambda: mos("rst_replica", rst().model, rst().w_um, rst().l_um, rst().replica_parallel),
+        "rst_pass_n":      lambda: mos("rst_pass_n", rstelement.SWITCH_NMOS, rst().pass_n_w_um, rst().pass_n_l_um),
+        "rst_pass_p":      lambda: mos("rst_pass_p", rstelement.SWITCH_PMOS, rst().pass_p_w_um, rst().pass_p_l_um),
+        "rst_pull":        lambda: mos("rst_pull", rstelement.SWITCH_NMOS, rst().pull_w_um, rst().pull_l_um),
+        "rst_feed":        lambda: mos("rst_feed", get("rst_feed", "model", "model"), get("rst_feed", "w_um"),
+                                       get("rst_feed", "l_um"), series=get("rst_feed", "series", "whole")),
+        "rst_switch":      lambda: mos("rst_switch", get("rst_switch", "model", "model"), get("rst_switch", "w_um"),
+                                       get("rst_switch", "l_um")),
+        "rst_inv_n":       lambda: mos("rst_inv_n", get("rst_inverter", "n_model", "model"),
+                                       get("rst_inverter", "n_w_um"), get("rst_inverter", "n_l_um")),
+        "rst_inv_p":       lambda: mos("rst_inv_p", get("rst_inverter", "p_model", "model"),
+                                       get("rst_inverter", "p_w_um"), get("rst_inverter", "p_l_um")),
+        "c1":              lambda: capacitors("c1", get("capacitors", "c1_units", "whole")),
+        "c2":              lambda: capacitors("c2", get("capacitors", "c2_units", "whole")),
+        "c_filter":        lambda: capacitors("c_filter", get("vcm_generator", "filter_c_units", "whole")),
+        "c_lowpass":       lambda: _mim("c_lowpass", get("capacitors", "model", "model"), get("lowpass", "c_w_um"),
                                         get("lowpass", "c_l_um"), 1, length),
     }
 
@@ -189,7 +183,7 @@ def part_subckts(schematic_text, sizes):
     if not names:
         return ""
     table = tomllib.loads(Path(sizes.path).read_text())
-    makers = part_makers(table, str(sizes.path), kit(sizes.kit).length)
+    makers = part_makers(table, sizes.path, kit(sizes.kit).length)
     unknown = [name for name in names if name not in makers]
     if unknown:
         raise SizesError(f"the schematic names parts that no sizes table gives: "
