@@ -70,7 +70,7 @@ $(DEVICES)/devices.log: $(DEVICES)/units.txt $(LAYOUT)/devices.tcl
 	mv $@.part $@
 
 $(BUILD)/bioamp_ota.gds: $(DEVICES)/devices.log $(SIZES) $(wildcard $(LAYOUT)/*.py)
-	PYTHONPATH=src $(PYTHON) $(LAYOUT)/place_route.py --sizes $(SIZES) --devices $(DEVICES) --out $@
+	PYTHONPATH=src $(PYTHON) $(LAYOUT)/ota.py --sizes $(SIZES) --devices $(DEVICES) --out $@
 
 # ------------------------------------------------------------------------
 # Fitted noise constants

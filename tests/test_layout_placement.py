@@ -97,7 +97,7 @@ def run_script(name, sizes, tmp_path):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
-@pytest.mark.parametrize("script", ["place_route.py", "units.py"])
+@pytest.mark.parametrize("script", ["ota.py", "units.py"])
 def test_missing_sizes_file_fails_clearly(script, tmp_path):
     missing = tmp_path / "absent.toml"
     result = run_script(script, missing, tmp_path)
@@ -106,7 +106,7 @@ def test_missing_sizes_file_fails_clearly(script, tmp_path):
     assert "Traceback" not in result.stderr
 
 
-@pytest.mark.parametrize("script", ["place_route.py", "units.py"])
+@pytest.mark.parametrize("script", ["ota.py", "units.py"])
 def test_garbled_sizes_file_fails_clearly(script, tmp_path):
     garbled = tmp_path / "garbled.toml"
     garbled.write_text('kit = "sky130"\n[device.pair\nw_um = 25\n')

@@ -1,61 +1,17 @@
-#!/usr/bin/env python3
 # ========================================================================
-# place_route.py  places and wires the OTA core's unit transistors
+# blocks.py  rows, channels, rings and trunks of unit-cell blocks
 # ========================================================================
-import argparse
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
-ROOT = HERE.parents[1]
-sys.path.insert(0, str(ROOT / "src"))
-sys.path.insert(0, str(HERE))
+import klayout.db as db
 
-from cesta_noise.sizes import SizesError, load  # noqa: E402
-from placement import (DUMMY, PlacementError, common_centroid, interleave, off_centre, row_units,  # noqa: E402
-                       turned_image, with_dummies)
-from units import unit_cells  # noqa: E402
-
-# klayout.db is bound in main(), after the sizes are read, so that a bad sizes
-# file is reported even where the klayout module is missing.
-db = None
+from placement import DUMMY, interleave, row_units
 
 
 class LayoutError(RuntimeError):
     """A unit cell or a placement that the router cannot use."""
 
-
-# ------------------------------------------------------------------------
-# Circuit
-# ------------------------------------------------------------------------
-
-TOP = "bioamp_ota"
-PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "VBP")
-
-#            role       drain   gate   source
-DEVICES = {
-    "M1":  ("pair",    "X1",   "INN", "TAIL"),
-    "M2":  ("pair",    "X2",   "INP", "TAIL"),
-    "M3":  ("nmirror", "X1",   "X1",  "VSS"),
-    "M4":  ("nmirror", "X2",   "X2",  "VSS"),
-    "M5":  ("nmirror", "Y",    "X1",  "VSS"),
-    "M6":  ("nmirror", "OUT",  "X2",  "VSS"),
-    "M7":  ("pmirror", "Y",    "Y",   "VDD"),
-    "M8":  ("pmirror", "OUT",  "Y",   "VDD"),
-    "M9":  ("tail",    "TAIL", "VBP", "VDD"),
-    "M10": ("bias",    "VBP",  "VBP", "VDD"),
-}
-
-# Vertical met4 trunks that join a net's tracks across blocks, as x offsets
-# (um) from the centre of the block they are laid over. The pair's nets sit in
-# mirror pairs about its centre, and TAIL trunks flank INN and INP so that both
-# inputs have the same neighbours.
-TRUNK_OFFSETS = {
-    "pair":    {"TAIL": (-6.0, -2.0, 2.0, 6.0), "INN": (-4.0,), "INP": (4.0,),
-                "X1": (-8.0,), "X2": (8.0,), "VSS": (-10.0,)},
-    "pmirror": {"Y": (-12.0,), "OUT": (12.0,), "VDD": (-14.0, 14.0)},
-}
 
 # ------------------------------------------------------------------------
 # Layers and dimensions
@@ -106,11 +62,7 @@ WELL_TO_RING  = nm(1.0)    # n-well edge to a p+ ring
 RING_TO_RING  = nm(1.0)
 STRIP_TAP     = nm(0.45)   # tap strip between unit columns
 STRIP_LI      = nm(0.33)
-BLOCK_GAP     = nm(3.0)
-COLUMN_GAP    = nm(12.0)   # room for link trunks between the columns
 TRUNK_PITCH   = nm(2.0)
-FOLD_RATIO    = 1.25
-LEFT_COLUMN   = ("nmirror", "pmirror", "tail")   # bottom to top
 
 BESIDE        = nm(1.0)    # metal this close to an input counts as its neighbour
 
@@ -540,35 +492,47 @@ def build_block(block):
     return block
 
 
+
+
 # ------------------------------------------------------------------------
-# The OTA's blocks
+# Interleaved devices
 # ------------------------------------------------------------------------
 
-def units_of(sizes, device):
-    role = sizes.devices[DEVICES[device][0]]
-    return role.parallel * role.series
+@dataclass(frozen=True)
+class Device:
+    name:     str
+    unit:     str      # key of its unit cell
+    drain:    str
+    gate:     str
+    source:   str
+    parallel: int = 1
+    series:   int = 1
+
+    @property
+    def units(self):
+        return self.parallel * self.series
 
 
-def chain_nets(device, count, series):
+def chain_nets(device):
     """(drain, source) of a device's units in row order: parallel strings of series units."""
-    _role, drain, _gate, source = DEVICES[device]
     nets = []
-    for index in range(count):
-        string, step = divmod(index, series)
-        upper = drain if step == 0 else f"{device}.{string}.{step}"
-        lower = source if step == series - 1 else f"{device}.{string}.{step + 1}"
+    for index in range(device.units):
+        string, step = divmod(index, device.series)
+        upper = device.drain if step == 0 else f"{device.name}.{string}.{step}"
+        lower = device.source if step == device.series - 1 else f"{device.name}.{string}.{step + 1}"
         nets.append((upper, lower))
     return nets
 
 
-def interleaved_block(name, devices, sizes, cells, supply, rings, rows=1):
+def interleaved_block(name, devices, cells, supply, rings, rows=1):
     """Devices interleaved unit by unit, a dummy at each row end, pins led up into a channel above each row.
 
     A second row holds the first row's mirror image, so every device keeps its centroid at
     the array centre, and each series string runs out along the first row and back along
     the second.
     """
-    counts = {device: units_of(sizes, device) for device in devices}
+    by_name = {device.name: device for device in devices}
+    counts = {device.name: device.units for device in devices}
     order = interleave(counts)
     if rows == 2:
         if any(count % 2 for count in counts.values()):
@@ -578,11 +542,11 @@ def interleaved_block(name, devices, sizes, cells, supply, rings, rows=1):
         lines = [order]
 
     # string nets in walking order
-    chains = {device: chain_nets(device, counts[device], sizes.devices[DEVICES[device][0]].series) for device in devices}
+    chains = {device.name: chain_nets(device) for device in devices}
     walk = [(0, column) for column in range(len(lines[0]))]
     if rows == 2:
         walk += [(1, column) for column in reversed(range(len(lines[1])))]
-    used, nets_at = {device: 0 for device in devices}, {}
+    used, nets_at = {device.name: 0 for device in devices}, {}
     for place in walk:
         device = lines[place[0]][place[1]]
         nets_at[place] = chains[device][used[device]]
@@ -593,11 +557,12 @@ def interleaved_block(name, devices, sizes, cells, supply, rings, rows=1):
         slots = []
         for unit in row_units(line):
             if unit.device == DUMMY:
-                neighbour = line[0] if unit.column == 0 else line[-1]
-                slots.append(Slot(cells[DEVICES[neighbour][0]], DUMMY, {"d": supply, "g": supply, "s": supply}))
+                neighbour = by_name[line[0] if unit.column == 0 else line[-1]]
+                slots.append(Slot(cells[neighbour.unit], DUMMY, {"d": supply, "g": supply, "s": supply}))
                 continue
+            device = by_name[unit.device]
             drain, source = nets_at[(row, unit.column - 1)]
-            slots.append(Slot(cells[DEVICES[unit.device][0]], unit.device, {"d": drain, "g": DEVICES[unit.device][2], "s": source}))
+            slots.append(Slot(cells[device.unit], device.name, {"d": drain, "g": device.gate, "s": source}))
         # Long-gate units lie on their side, so the row stays short. The
         # second row is turned by 180 degrees, so its strings run leftwards.
         turn = 1 if max(slot.unit.box.width() - slot.unit.box.height() for slot in slots) > 0 else 0
@@ -605,73 +570,9 @@ def interleaved_block(name, devices, sizes, cells, supply, rings, rows=1):
     return Block(name, items, rings)
 
 
-def pair_block(sizes, cells):
-    """The input pair as a two-row common-centroid array framed by dummies."""
-    device = sizes.devices["pair"]
-    if device.series != 1:
-        raise LayoutError("the pair is laid out as parallel units only, not series strings")
-    units = common_centroid(device.parallel, device.parallel, rows=2, names=("M1", "M2"))
-    if off_centre(units, "M1", "M2"):
-        raise LayoutError("the pair's centroids do not coincide")
-    framed = with_dummies(units)
-    cell = cells["pair"]
-    _, drain_a, gate_a, tail = DEVICES["M1"]
-    _, drain_b, gate_b, _ = DEVICES["M2"]
-    base = 1 if cell.box.width() > cell.box.height() else 0
-
-    # Rows 0 and 2 lead their pins up and are turned by 180 degrees, and rows
-    # 1 and 3 lead them down. With a multiple of four columns the array is then
-    # its own image turned about its centre with M1 and M2 exchanged, and so
-    # is the routing of INN and INP.
-    rows = []
-    for row in range(4):
-        slots = []
-        for unit in sorted((unit for unit in framed if unit.row == row), key=lambda unit: unit.column):
-            if unit.device == DUMMY:
-                nets = {"d": tail, "g": tail, "s": tail}
-            else:
-                _, drain, gate, source = DEVICES[unit.device]
-                nets = {"d": drain, "g": gate, "s": source}
-            slots.append(Slot(cell, unit.device, nets))
-        up = row % 2 == 0
-        rows.append(Row(slots, (base + 2) % 4 if up else base, up))
-
-    # track orders, outwards from the active rows
-    outward_a = [drain_a, drain_b, tail, gate_a, tail, gate_b, tail]
-    outward_b = [drain_b, drain_a, tail, gate_b, tail, gate_a, tail]
-    items = [rows[0], Channel(order=outward_a[::-1]), rows[1], rows[2], Channel(order=outward_b), rows[3]]
-    return Block("pair", items, [Ring("n", tail), Ring("p", "VSS")], turned=turned_image(units, "M1", "M2"))
-
-
-def blocks_of(sizes, cells):
-    """The OTA's blocks by name. The n-mirror folds into two rows where one row would be far wider than the p-mirror."""
-    pmirror = interleaved_block("pmirror", ["M7", "M8"], sizes, cells, "VDD", [Ring("n", "VDD")])
-    nmirror = interleaved_block("nmirror", ["M3", "M4", "M5", "M6"], sizes, cells, "VSS", [Ring("p", "VSS")])
-    for block in (pmirror, nmirror):
-        measure(block)
-    even = all(units_of(sizes, device) % 2 == 0 for device in ("M3", "M4", "M5", "M6"))
-    if even and nmirror.outer > FOLD_RATIO * pmirror.outer:
-        nmirror = interleaved_block("nmirror", ["M3", "M4", "M5", "M6"], sizes, cells, "VSS", [Ring("p", "VSS")], rows=2)
-    blocks = [nmirror, pmirror, interleaved_block("tail", ["M9", "M10"], sizes, cells, "VDD", [Ring("n", "VDD")]),
-              pair_block(sizes, cells)]
-    for block in blocks:
-        measure(block)
-    return {block.name: block for block in blocks}
-
-
 # ------------------------------------------------------------------------
-# Floor plan and trunks
+# Trunks
 # ------------------------------------------------------------------------
-
-def floorplan_x(blocks, gap):
-    """Block centres in x: the mirrors and the tail in a left column, the pair on the right."""
-    left = max(blocks[name].outer for name in LEFT_COLUMN)
-    pair = blocks["pair"].outer
-    width = -(-(2 * left + gap + 2 * pair) // (2 * GRID)) * 2 * GRID
-    for name in LEFT_COLUMN:
-        blocks[name].centre = -(width // 2) + left
-    blocks["pair"].centre = width // 2 - pair
-
 
 def nets_of(block):
     nets = {ring.net for ring in block.rings}
@@ -679,42 +580,6 @@ def nets_of(block):
         if isinstance(item, Channel):
             nets |= {pin.net for pin in neighbour_pins(block, index)} | set(item.order or [])
     return nets
-
-
-def shared_nets(blocks):
-    """Nets that the pair shares with the left column; each gets a link trunk between the columns."""
-    left = set().union(*(nets_of(blocks[name]) for name in LEFT_COLUMN))
-    return sorted(left & nets_of(blocks["pair"]))
-
-
-def plan_trunks(blocks, links):
-    """Trunks in top-cell x, and the link trunks between the columns by net.
-
-    A trunk serves every block that holds its net and spans its x; a link trunk serves the
-    blocks of the left column, and a jumper under the pair joins it to the pair's own trunk.
-    """
-    plan = [Trunk(net, blocks[name].centre + nm(offset)) for name, table in TRUNK_OFFSETS.items()
-            for net, offsets in table.items() for offset in offsets]
-    for trunk in plan:
-        trunk.blocks = {name for name, block in blocks.items()
-                        if trunk.net in nets_of(block) and abs(trunk.x - block.centre) < block.outer}
-    gap_left = blocks[LEFT_COLUMN[0]].centre + max(blocks[name].outer for name in LEFT_COLUMN)
-    gap_right = blocks["pair"].centre - blocks["pair"].outer
-    middle = (gap_left + gap_right) // 2
-    link_x = {}
-    for index, net in enumerate(links):
-        link_x[net] = (middle + (2 * index - len(links) + 1) * TRUNK_PITCH // 2) // GRID * GRID
-        plan.append(Trunk(net, link_x[net], {name for name in LEFT_COLUMN if net in nets_of(blocks[name])}))
-    for block in blocks.values():
-        block.trunks = {}
-        for trunk in plan:
-            if block.name in trunk.blocks:
-                block.trunks.setdefault(trunk.net, []).append(trunk.x - block.centre)
-        local_trunks(block, [trunk.x - block.centre for trunk in plan])
-    missing = [net for net in links if net not in blocks["pair"].trunks]
-    if missing:
-        raise LayoutError(f"the pair has no trunk of {missing} for a link to reach")
-    return link_x
 
 
 def local_trunks(block, taken):
@@ -740,55 +605,6 @@ def local_trunks(block, taken):
         block.trunks[net] = [x]
 
 
-def assemble(blocks):
-    """Blocks built and moved to their places; returns the shapes, the placed slots and the trunks' via points."""
-    links = shared_nets(blocks)
-    floorplan_x(blocks, max(COLUMN_GAP, (len(links) + 3) * TRUNK_PITCH))
-    link_x = plan_trunks(blocks, links)
-    for block in blocks.values():
-        build_block(block)
-
-    # The pair sits on a band of jumpers, one for each link, so that no link
-    # track crosses between the columns beside another.
-    band = 2 * TRACK_MARGIN + (len(links) - 1) * TRACK_PITCH if links else 0
-    places, y = {"pair": band}, 0
-    for name in LEFT_COLUMN:
-        places[name] = y
-        y += blocks[name].box.height() + BLOCK_GAP
-
-    shapes, slots, points = [], [], {}
-    for index, net in enumerate(links):
-        y = TRACK_MARGIN + index * TRACK_PITCH
-        target = blocks["pair"].centre + min(blocks["pair"].trunks[net])
-        shapes.append(("met3", db.Box(link_x[net] - TRACK_END, y - TRACK_WIDTH // 2, target + TRACK_END, y + TRACK_WIDTH // 2), net))
-        for x in (link_x[net], target):
-            shapes.append(("via3", square(db.Point(x, y), VIA3), net))
-            points.setdefault((net, x), []).append(y)
-
-    for name, block in blocks.items():
-        shift = db.Trans(block.centre, places[name] - block.box.bottom)
-        shapes += [(kind, shape.transformed(shift), net) for kind, shape, net in block.shapes]
-        block.box = block.box.transformed(shift)
-        for ring in block.rings:
-            ring.box = ring.box.transformed(shift)
-        for net, point in block.joins:
-            point = shift * point
-            points.setdefault((net, point.x), []).append(point.y)
-        for item in block.items:
-            if isinstance(item, Row):
-                for slot in item.slots:
-                    slot.trans = shift * slot.trans
-                    slots.append(slot)
-                continue
-            for track in item.tracks:
-                track.y += shift.disp.y
-                for x in block.trunks.get(track.net, []):
-                    point = db.Point(block.centre + x, track.y)
-                    points.setdefault((track.net, point.x), []).append(point.y)
-                    shapes.append(("via3", square(point, VIA3), track.net))
-    return shapes, slots, points
-
-
 def trunks(points):
     shapes = []
     for (net, x), ys in sorted(points.items()):
@@ -796,10 +612,10 @@ def trunks(points):
     return shapes
 
 
-def port_labels(shapes):
+def port_labels(shapes, ports):
     """One label and pin shape for each port: on a met4 trunk, else on the longest met3 track."""
     labels = []
-    for port in PORTS:
+    for port in ports:
         trunk = [shape for kind, shape, net in shapes if kind == "met4" and net == port]
         tracks = [shape for kind, shape, net in shapes if kind == "met3" and net == port]
         if trunk:
@@ -814,117 +630,33 @@ def port_labels(shapes):
     return labels
 
 
-def spacing_faults(shapes):
-    """Places where metal of two different nets comes closer than its minimum spacing."""
-    faults = []
-    for layer, spacing in SPACING.items():
-        regions = net_regions(shapes, layer)
-        nets = sorted(regions)
-        for index, net in enumerate(nets):
-            grown = regions[net].sized(spacing - 1)
-            for other in nets[index + 1:]:
-                touch = grown & regions[other]
-                if not touch.is_empty():
-                    faults.append(f"{layer}: {net} and {other} at {touch.bbox().center().to_dtype(0.001)} um")
-    return faults
+# ------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------
 
-
-def net_regions(shapes, layer):
-    regions = {}
-    for kind, shape, net in shapes:
-        if kind == layer and net is not None:
-            regions.setdefault(net, db.Region()).insert(shape)
-    return {net: region.merged() for net, region in regions.items()}
-
-
-def input_faults(shapes, centre, turned):
-    """INN and INP must have equal metal on every layer, like neighbours and none of OUT or VDD.
-
-    Where the pair's array is its own image turned about its centre, INP must also be
-    exactly INN turned about that centre.
-    """
-    turn = db.Trans(2, False, 2 * centre.x, 2 * centre.y)
-    swap = {"INN": "INP", "INP": "INN", "X1": "X2", "X2": "X1"}
-    faults = []
-    for layer in ("met1", "via1", "met2", "via2", "met3", "via3", "met4"):
-        regions = net_regions(shapes, layer)
-        inn, inp = regions.get("INN", db.Region()), regions.get("INP", db.Region())
-        if inn.area() != inp.area():
-            faults.append(f"{layer}: INN has {inn.area() / 1e6:g} um2 but INP {inp.area() / 1e6:g} um2")
-        if turned and not (inn.transformed(turn) ^ inp).is_empty():
-            faults.append(f"{layer}: INP is not INN turned about the pair's centre")
-        if layer.startswith("via"):
-            continue
-        beside = {}
-        for name, region in (("INN", inn), ("INP", inp)):
-            grown = region.sized(BESIDE)
-            beside[name] = {net for net, other in regions.items() if net != name and not (grown & other).is_empty()}
-        for name in ("OUT", "VDD"):
-            if name in beside["INN"] | beside["INP"]:
-                faults.append(f"{layer}: {name} runs beside an input")
-        if {swap.get(net, net) for net in beside["INN"]} != beside["INP"]:
-            faults.append(f"{layer}: INN runs beside {sorted(beside['INN'])} but INP beside {sorted(beside['INP'])}")
-    return faults
-
-
-def draw(sizes, devices_dir, out):
-    layout = db.Layout()
-    layout.dbu = 0.001
+def read_units(layout, folder, names):
+    """{key: UnitCell} for {key: unit cell name}; keys of one name share one cell."""
     cells, read = {}, {}
-    for role, name in unit_cells(sizes).items():
+    for key, name in names.items():
         if name not in read:
-            read[name] = read_unit(layout, devices_dir, name)
-        cells[role] = read[name]
+            read[name] = read_unit(layout, folder, name)
+        cells[key] = read[name]
+    return cells
 
-    blocks = blocks_of(sizes, cells)
-    shapes, slots, points = assemble(blocks)
-    shapes += trunks(points)
-    faults = spacing_faults(shapes)
-    faults += input_faults(shapes, blocks["pair"].box.center(), blocks["pair"].turned)
-    if faults:
-        raise LayoutError("routing faults:\n  " + "\n  ".join(faults[:20]))
 
-    top = layout.create_cell(TOP)
+def fill_cell(layout, cell, slots, shapes, labels):
+    """Unit instances, drawn shapes, and port labels with their pin shapes, into one cell."""
     for slot in slots:
-        top.insert(db.CellInstArray(slot.unit.index, slot.trans))
+        cell.insert(db.CellInstArray(slot.unit.index, slot.trans))
     for kind, shape, _net in shapes:
-        top.shapes(layout.layer(*LAYERS[kind])).insert(shape)
-    for layer, port, centre, pin in port_labels(shapes):
+        cell.shapes(layout.layer(*LAYERS[kind])).insert(shape)
+    for layer, port, centre, pin in labels:
         number = LAYERS[layer][0]
-        top.shapes(layout.layer(number, LABEL_PURPOSE)).insert(db.Text(port, db.Trans(centre.x, centre.y)))
-        top.shapes(layout.layer(number, PIN_PURPOSE)).insert(pin)
+        cell.shapes(layout.layer(number, LABEL_PURPOSE)).insert(db.Text(port, db.Trans(centre.x, centre.y)))
+        cell.shapes(layout.layer(number, PIN_PURPOSE)).insert(pin)
 
+
+def write_layout(layout, out):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
-    box = top.dbbox()
-    return box
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Place and route the bioamp OTA core from its sizes.")
-    parser.add_argument("--sizes", default="design/sky130/sizes.toml")
-    parser.add_argument("--devices", default="build/sky130/devices")
-    parser.add_argument("--out", default="build/sky130/bioamp_ota.gds")
-    args = parser.parse_args(argv)
-
-    try:
-        sizes = load(args.sizes)
-    except SizesError as error:
-        print(f"place_route: {error}", file=sys.stderr)
-        return 2
-
-    global db
-    import klayout.db as db
-
-    try:
-        box = draw(sizes, args.devices, args.out)
-    except (LayoutError, PlacementError) as error:
-        print(f"place_route: {error}", file=sys.stderr)
-        return 1
-    print(f"place_route: wrote {args.out}, {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

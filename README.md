@@ -61,7 +61,7 @@ last the line below.
 | sizer | `cesta-noise size --kit sky130` | `miss: PSRR 62.3 dB at sf_cold under 66 dB` |
 | netlists | xschem, then `cesta-noise netlist` | (nothing; the netlists are `build/sky130/bioamp_ota.spice` and `build/sky130/bioamp.spice`) |
 | testbenches | xschem (`make benches`) | (nothing; the decks are `build/sky130/bench/bioamp_tb_*.spice`) |
-| layout | Magic's generators, then `layout/sky130/place_route.py` | `place_route: wrote build/sky130/bioamp_ota.gds, 376.88 x 118.07 um, 44498 um2` |
+| layout | Magic's generators, then `layout/sky130/ota.py` | `ota: wrote build/sky130/bioamp_ota.gds, 376.88 x 118.07 um, 44498 um2` |
 | fits | `cesta-noise fit --kit sky130` | `smallest_residual = 2.8939e-05` |
 | rebuilt sizes | `cesta-noise size --kit sky130 --out build/sky130/sizes.toml` | `miss: PSRR 62.3 dB at sf_cold under 66 dB` |
 | sign-off | `signoff run signoff/bioamp_sky130.toml` | `SIGNOFF OPEN bioamp_sky130 (not signed off): 5 passed; open: spec; not applicable: lef, goals, faults` |
