@@ -300,8 +300,13 @@ def channel_height(channel):
     return 2 * TRACK_MARGIN + (levels - 1) * TRACK_PITCH
 
 
-def route_channel(channel, pins):
-    """Met3 tracks, met2 stubs and via2s of one channel at its final height."""
+def route_channel(channel, pins, stub=("met2", "via2", STUB_WIDTH)):
+    """Met3 tracks of one channel at its final height, and the stubs and vias that reach them.
+
+    stub names the layer that leads each pin to its track, the via onto met3, and the
+    stub's width: met2 and via2 inside a block, met4 and via3 between blocks.
+    """
+    layer, via, width = stub
     shapes = []
     for track in channel.tracks:
         track.y = channel.y + TRACK_MARGIN + track.level * TRACK_PITCH
@@ -313,8 +318,8 @@ def route_channel(channel, pins):
         track = max(choices, key=lambda one: one.y) if pin.from_up else min(choices, key=lambda one: one.y)
         reach = VIA2 // 2 + nm(0.1)
         low, high = (track.y - reach, pin.y + nm(0.2)) if pin.from_up else (pin.y - nm(0.2), track.y + reach)
-        shapes.append(("met2", db.Box(pin.x - STUB_WIDTH // 2, low, pin.x + STUB_WIDTH // 2, high), pin.net))
-        shapes.append(("via2", square(db.Point(pin.x, track.y), VIA2), pin.net))
+        shapes.append((layer, db.Box(pin.x - width // 2, low, pin.x + width // 2, high), pin.net))
+        shapes.append((via, square(db.Point(pin.x, track.y), VIA2), pin.net))
     return shapes
 
 
@@ -660,3 +665,61 @@ def write_layout(layout, out):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
+
+
+# ------------------------------------------------------------------------
+# Pins on a cell's edge
+# ------------------------------------------------------------------------
+
+PIN_WIDTH     = nm(0.6)
+PIN_CLEAR     = nm(0.3)    # met4 spacing
+
+
+def edge_pins(shapes, ports, edge_y, upward=True):
+    """Met4 stubs that lead each port from its own metal to the cell's edge at edge_y.
+
+    A port leaves from the end of its met4 trunk nearest the edge, or else from a via3 on
+    its met3 track at the first x whose path to the edge is clear of other nets' met4.
+    Returns the stubs (with vias) and the labels of port_labels' form.
+    """
+    others = {}
+    for kind, shape, net in shapes:
+        if kind == "met4" and net is not None:
+            others.setdefault(net, db.Region()).insert(shape)
+
+    def clear(net, x, y0):
+        low, high = (y0, edge_y) if upward else (edge_y, y0)
+        lane = db.Region(db.Box(x - PIN_WIDTH // 2, low, x + PIN_WIDTH // 2, high)).sized(PIN_CLEAR - 1)
+        return all((lane & region).is_empty() for other, region in others.items() if other != net)
+
+    stubs, labels = [], []
+    for port in ports:
+        trunks = [shape for kind, shape, net in shapes if kind == "met4" and net == port]
+        tracks = [shape for kind, shape, net in shapes if kind == "met3" and net == port]
+        found = None
+        for box in sorted(trunks, key=lambda box: -box.top if upward else box.bottom):
+            x, y0 = box.center().x, box.top if upward else box.bottom
+            if clear(port, x, y0):
+                found = (x, y0, [])
+                break
+        if found is None:
+            for box in sorted(tracks, key=lambda box: -box.center().y if upward else box.center().y):
+                y0 = box.center().y
+                for x in range(box.left + nm(0.5), box.right - nm(0.5), nm(0.5)):
+                    if clear(port, x, y0):
+                        point = db.Point(x, y0)
+                        found = (x, y0, [("met3", square(point, MET3_PAD), port), ("via3", square(point, VIA3), port)])
+                        break
+                if found:
+                    break
+        if found is None:
+            raise LayoutError(f"the port {port} has no clear path to the cell's edge")
+        x, y0, vias = found
+        low, high = (y0 - nm(0.2), edge_y) if upward else (edge_y, y0 + nm(0.2))
+        stub = db.Box(x - PIN_WIDTH // 2, low, x + PIN_WIDTH // 2, high)
+        stubs += vias + [("met4", stub, port)]
+        others.setdefault(port, db.Region()).insert(stub)
+        end = edge_y - nm(0.5) if upward else edge_y + nm(0.5)
+        pin = db.Box(x - PIN_WIDTH // 2, end - nm(0.5), x + PIN_WIDTH // 2, end + nm(0.5))
+        labels.append(("met4", port, db.Point(x, end), pin))
+    return stubs, labels

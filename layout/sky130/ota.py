@@ -16,7 +16,7 @@ from placement import DUMMY, PlacementError, common_centroid, off_centre, turned
 from units import unit_cells  # noqa: E402
 from blocks import (GRID, TRACK_END, TRACK_MARGIN, TRACK_PITCH, TRACK_WIDTH, TRUNK_PITCH, VIA3, Block, Channel, Device,  # noqa: E402
                     LayoutError, Ring, Row, Slot, Trunk, build_block, db, fill_cell, interleaved_block, local_trunks,
-                    measure, nets_of, nm, port_labels, read_units, square, trunks, write_layout)
+                    edge_pins, measure, nets_of, nm, read_units, square, trunks, write_layout)
 from checks import input_faults, spacing_faults  # noqa: E402
 
 # ------------------------------------------------------------------------
@@ -236,8 +236,16 @@ def draw(sizes, devices_dir, out):
     if faults:
         raise LayoutError("routing faults:\n  " + "\n  ".join(faults[:20]))
 
+    # every port is led to the upper edge, where the channel of the whole block runs
+    edge = max(box.top for box in (block.box for block in blocks.values()))
+    stubs, labels = edge_pins(shapes, PORTS, edge)
+    shapes += stubs
+    faults = spacing_faults(shapes)
+    if faults:
+        raise LayoutError("pin faults:\n  " + "\n  ".join(faults[:20]))
+
     top = layout.create_cell(TOP)
-    fill_cell(layout, top, slots, shapes, port_labels(shapes, PORTS))
+    fill_cell(layout, top, slots, shapes, labels)
     write_layout(layout, out)
     return top.dbbox()
 
