@@ -58,9 +58,19 @@ DEVICES := $(BUILD)/devices
 SIZES   := design/$(KIT)/sizes.toml
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(KIT)A/libs.tech/magic/$(KIT)A.magicrc
 
-layout: $(BUILD)/bioamp_ota.gds
+# one floor-plan script for each block, then bioamp.py joins the blocks
+BLOCKS        := ota caps bias shift prs rst
+SCRIPT_ota    := ota.py
+SCRIPT_caps   := caps.py
+SCRIPT_bias   := bias.py
+SCRIPT_shift  := shifter.py
+SCRIPT_prs    := prs.py
+SCRIPT_rst    := rst.py
+LIBRARY       := $(LAYOUT)/blocks.py $(LAYOUT)/checks.py $(LAYOUT)/placement.py $(LAYOUT)/units.py
 
-$(DEVICES)/units.txt: $(SIZES) $(LAYOUT)/units.py src/cesta_noise/sizes.py
+layout: $(if $(filter sky130,$(KIT)),$(BUILD)/bioamp.gds)
+
+$(DEVICES)/units.txt: $(SIZES) $(LAYOUT)/units.py $(wildcard src/cesta_noise/*.py)
 	PYTHONPATH=src $(PYTHON) $(LAYOUT)/units.py --sizes $(SIZES) --out $@
 
 $(DEVICES)/devices.log: $(DEVICES)/units.txt $(LAYOUT)/devices.tcl
@@ -69,8 +79,12 @@ $(DEVICES)/devices.log: $(DEVICES)/units.txt $(LAYOUT)/devices.tcl
 	UNITS=$< DEVICES=$(DEVICES) $(MAGIC) $(LAYOUT)/devices.tcl > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@
 
-$(BUILD)/bioamp_ota.gds: $(DEVICES)/devices.log $(SIZES) $(wildcard $(LAYOUT)/*.py)
-	PYTHONPATH=src $(PYTHON) $(LAYOUT)/ota.py --sizes $(SIZES) --devices $(DEVICES) --out $@
+.SECONDEXPANSION:
+$(BUILD)/bioamp_%.gds: $(DEVICES)/devices.log $(SIZES) $(LIBRARY) $$(LAYOUT)/$$(SCRIPT_$$*)
+	PYTHONPATH=src $(PYTHON) $(LAYOUT)/$(SCRIPT_$*) --sizes $(SIZES) --devices $(DEVICES) --out $@
+
+$(BUILD)/bioamp.gds: $(BLOCKS:%=$(BUILD)/bioamp_%.gds) $(LAYOUT)/bioamp.py
+	PYTHONPATH=src $(PYTHON) $(LAYOUT)/bioamp.py --blocks $(BUILD) --out $@
 
 # ------------------------------------------------------------------------
 # Fitted noise constants

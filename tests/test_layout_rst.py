@@ -1,0 +1,94 @@
+# ========================================================================
+# test_layout_rst.py  the RST cell's floor plan and its sizes file
+# ========================================================================
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+LAYOUT = ROOT / "layout" / "sky130"
+DEVICES = ROOT / "build" / "sky130" / "devices"
+SIZES = ROOT / "design" / "sky130" / "sizes.toml"
+sys.path.insert(0, str(LAYOUT))
+
+import rst  # noqa: E402
+from blocks import LayoutError  # noqa: E402
+from cesta_noise.sizes import load  # noqa: E402
+
+
+def run_script(sizes, out):
+    return subprocess.run([sys.executable, str(LAYOUT / "rst.py"), "--sizes", str(sizes), "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def need_units():
+    unit = DEVICES / "nfet_01v8_w0p42_l8.gds"
+    assert unit.exists(), f"{unit} is missing: run make layout KIT=sky130 first"
+
+
+# ------------------------------------------------------------------------
+# Sizes file
+# ------------------------------------------------------------------------
+
+def test_missing_sizes_file_fails_clearly(tmp_path):
+    missing = tmp_path / "absent.toml"
+    result = run_script(missing, tmp_path / "out.gds")
+    assert result.returncode == 2
+    assert "no sizes file" in result.stderr and str(missing) in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_garbled_sizes_file_fails_clearly(tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(SIZES.read_text().replace("[rst_element]", "[rst_element"))
+    result = run_script(garbled, tmp_path / "out.gds")
+    assert result.returncode == 2
+    assert "not valid TOML" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
+# ------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------
+
+def test_script_writes_the_cell(tmp_path):
+    need_units()
+    out = tmp_path / "bioamp_rst.gds"
+    result = run_script(SIZES, out)
+    assert result.returncode == 0, result.stderr
+    assert out.exists()
+
+
+def test_every_port_is_a_pin_on_the_upper_edge():
+    need_units()
+    layout, cell = rst.drawn(load(SIZES), DEVICES)
+    assert rst.pin_faults(layout, cell, rst.PORTS) == []
+
+
+def test_input_wiring_is_mirrored_about_the_element_axis():
+    need_units()
+    shapes = rst.planned(load(SIZES), DEVICES)[2]
+    assert rst.mirror_faults(shapes, 0, "OTAN", "OTAP") == []
+
+
+def test_a_switch_turned_away_from_the_element_is_caught(monkeypatch):
+    need_units()
+    row = tuple((name, 2 if name == "MSWP" else turn) for name, turn in rst.ELEMENT_ROW)
+    monkeypatch.setattr(rst, "ELEMENT_ROW", row)
+    shapes = rst.planned(load(SIZES), DEVICES)[2]
+    assert any("OTAP is not OTAN mirrored" in fault for fault in rst.mirror_faults(shapes, 0, "OTAN", "OTAP"))
+    with pytest.raises(LayoutError, match="OTAP is not OTAN mirrored"):
+        rst.drawn(load(SIZES), DEVICES)
+
+
+def test_a_pin_short_of_the_edge_is_caught():
+    need_units()
+    layout, cell = rst.drawn(load(SIZES), DEVICES)
+    pins = cell.shapes(layout.layer(71, 16))
+    shape = next(iter(pins.each()))
+    pins.replace(shape, shape.box.moved(0, -500))
+    assert any("on the edge" in fault for fault in rst.pin_faults(layout, cell, rst.PORTS))
