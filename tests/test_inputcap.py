@@ -41,6 +41,11 @@ def test_difference_in_both_orders(first, second, tmp_path):
     assert "input_cap_diff_ff = 2.0000" in result.stdout
 
 
+def test_net_names_are_compared_without_case():
+    text = CASE.read_text().replace("C0 OTAP", "C0 otap").replace("X1 OTAN", "X1 otan")
+    assert net_capacitance(text) == net_capacitance(CASE.read_text())
+
+
 def test_prints_the_three_figures():
     result = run(str(CASE))
     assert result.returncode == 0, result.stderr

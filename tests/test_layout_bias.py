@@ -14,8 +14,8 @@ LAYOUT = ROOT / "layout" / "sky130"
 sys.path.insert(0, str(LAYOUT))
 
 import bias  # noqa: E402
-from blocks import UnitCell, place_row  # noqa: E402
-from placement import DUMMY  # noqa: E402
+from blocks import UnitCell, place_row, row_order  # noqa: E402
+from placement import DUMMY, centroid_faults, neighbour_faults  # noqa: E402
 
 
 def run_bias(sizes, tmp_path, devices=ROOT / "build/sky130/devices"):
@@ -95,23 +95,23 @@ def test_diode_sits_at_the_ratio_centroid_between_dummies(ratio_row):
     order = [slot.device for slot in ratio_row.slots]
     assert order.count("MRAT") == 8 and order.count("MND") == 1
     assert order[1] == DUMMY and order[-2] == DUMMY
-    assert bias.centroid_faults(ratio_row.slots, "MND", "MRAT") == []
-    assert bias.neighbour_faults(ratio_row.slots, ("MND", "MRAT")) == []
+    assert centroid_faults(row_order(ratio_row.slots), "MND", "MRAT") == []
+    assert neighbour_faults(row_order(ratio_row.slots), ("MND", "MRAT")) == []
 
 
 def test_diode_moved_off_the_centroid_is_caught(ratio_row):
     slots = ratio_row.slots
     diode = next(index for index, slot in enumerate(slots) if slot.device == "MND")
-    slots[diode], slots[2] = slots[2], slots[diode]
+    slots[diode], slots[diode - 1] = slots[diode - 1], slots[diode]
     place_row(ratio_row, 0)
-    faults = bias.centroid_faults(slots, "MND", "MRAT")
-    assert len(faults) == 1 and "MRAT centroid" in faults[0]
+    faults = centroid_faults(row_order(slots), "MND", "MRAT")
+    assert len(faults) == 1 and "do not coincide" in faults[0]
 
 
 def test_ratio_unit_without_a_dummy_beside_it_is_caught(ratio_row):
     ratio_row.slots = [slot for slot in ratio_row.slots if slot.device != DUMMY]
     place_row(ratio_row, 0)
-    faults = bias.neighbour_faults(ratio_row.slots, ("MND", "MRAT"))
+    faults = neighbour_faults(row_order(ratio_row.slots), ("MND", "MRAT"))
     assert len(faults) == 2 and all("MRAT" in fault for fault in faults)
 
 

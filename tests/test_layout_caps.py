@@ -17,7 +17,7 @@ SIZES = ROOT / "design/sky130/sizes.toml"
 sys.path.insert(0, str(LAYOUT))
 
 import caps  # noqa: E402
-from placement import DUMMY  # noqa: E402
+from placement import DUMMY, centroid_faults, neighbour_kind_faults, neighbour_kinds  # noqa: E402
 
 PITCH = (13000, 11600)
 
@@ -102,7 +102,7 @@ def test_centroids_coincide_and_c2_blocks_are_turned_images(c1_units, c2_units):
 def test_shifted_column_order_is_off_centre(plan):
     shifted = plan.pattern[1:] + plan.pattern[:1]
     units = caps.framed_units(plan.columns, plan.rows, shifted, plan.spares, 1)
-    assert any("do not coincide" in fault for fault in caps.centroid_faults(units))
+    assert any("do not coincide" in fault for fault in centroid_faults(units, "C1P", "C1N"))
 
 
 def test_moved_c2_block_is_caught(plan):
@@ -110,12 +110,13 @@ def test_moved_c2_block_is_caught(plan):
     middle = plan.columns + 1
     row = next(row for (row, column), name in at.items() if name == "C2N")
     units = moved(plan.units, {(row, middle): DUMMY, (row - 1, middle): "C2N"})
-    assert any("not turned images" in fault for fault in caps.centroid_faults(units))
+    assert centroid_faults(plan.units, "C2P", "C2N", turned=True) == []
+    assert any("not turned images" in fault for fault in centroid_faults(units, "C2P", "C2N", turned=True))
 
 
 def test_c2_neighbours_are_of_the_same_kinds(plan):
-    assert caps.neighbour_faults(plan.units) == []
-    kinds = caps.neighbour_kinds(plan.units, "C2P")
+    assert neighbour_kind_faults(plan.units, "C2P", "C2N") == []
+    kinds = neighbour_kinds(plan.units, "C2P")
     assert (kinds["left"], kinds["right"]) == ({"C1P": 1}, {"C1N": 1})
     assert (kinds["above"], kinds["below"]) == ({DUMMY: 1}, {DUMMY: 1})
 
@@ -123,7 +124,7 @@ def test_c2_neighbours_are_of_the_same_kinds(plan):
 def test_c1_unit_above_c2p_is_caught(plan):
     row = next(unit.row for unit in plan.units if unit.device == "C2P")
     units = moved(plan.units, {(row + 1, plan.columns + 1): "C1P"})
-    assert any(" above but C2N" in fault for fault in caps.neighbour_faults(units))
+    assert any(" above but C2N" in fault for fault in neighbour_kind_faults(units, "C2P", "C2N"))
 
 
 # ------------------------------------------------------------------------

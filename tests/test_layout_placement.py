@@ -12,8 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LAYOUT = ROOT / "layout" / "sky130"
 sys.path.insert(0, str(LAYOUT))
 
-from placement import (DUMMY, PlacementError, Unit, centroid_offset, centroids,  # noqa: E402
-                       common_centroid, interleave, off_centre, turned_image, with_dummies)
+from placement import (DUMMY, PlacementError, Unit, centroid_faults, centroid_offset, centroids,  # noqa: E402
+                       common_centroid, interleave, neighbour_faults, neighbour_kind_faults, off_centre,
+                       turned_image, with_dummies)
 
 
 def grid(*rows):
@@ -86,6 +87,42 @@ def test_interleaved_rows_share_one_centroid(counts):
 def test_interleaving_alternates_devices():
     row = interleave({"M7": 6, "M8": 6})
     assert max(len(list(run)) for _, run in itertools.groupby(row)) <= 2
+
+
+# ------------------------------------------------------------------------
+# Centroid and neighbour checks
+# ------------------------------------------------------------------------
+
+def test_coinciding_centroids_pass_and_one_place_off_fails():
+    assert centroid_faults(grid("ABBA", "BAAB"), "A", "B") == []
+    faults = centroid_faults(grid("ABAB", "BAAB"), "A", "B")
+    assert len(faults) == 1 and "do not coincide" in faults[0]
+
+
+def test_missing_device_is_a_centroid_fault():
+    assert centroid_faults(grid("AAAA"), "A", "B") == ["no unit of B in the placement"]
+
+
+def test_turned_centroids_pass_and_one_row_off_fails():
+    units = grid("-----", "--P--", "-----", "--N--", "-----")
+    assert centroid_faults(units, "P", "N", turned=True) == []
+    moved = grid("-----", "--P--", "--N--", "-----", "-----")
+    assert any("not turned images" in fault for fault in centroid_faults(moved, "P", "N", turned=True))
+
+
+def test_matched_units_need_matched_neighbours():
+    row = [Unit(0, column, name) for column, name in enumerate([DUMMY, "A", "B", "A", DUMMY])]
+    assert neighbour_faults(row, ("A", "B")) == []
+    faults = neighbour_faults(row[:-1] + [Unit(0, 4, "C")], ("A", "B"))
+    assert faults == ["the unit of A at row 0, column 3 lacks a matched neighbour"]
+    assert len(neighbour_faults(row[1:], ("A", "B"))) == 1
+
+
+def test_twins_need_neighbours_of_the_same_kinds():
+    assert neighbour_kind_faults(grid("-----", "-P-N-", "-----"), "P", "N") == []
+    faults = neighbour_kind_faults(grid("-----", "-PAN-", "-----"), "P", "N")
+    assert any("on its right" in fault for fault in faults)
+    assert neighbour_kind_faults(grid("-PN-"), "P", "N")[-2:] == ["P lies next to N", "N lies next to P"]
 
 
 # ------------------------------------------------------------------------

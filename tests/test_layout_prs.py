@@ -16,6 +16,7 @@ SIZES = ROOT / "design" / "sky130" / "sizes.toml"
 sys.path.insert(0, str(LAYOUT))
 
 import prs  # noqa: E402
+from checks import mirror_about, mirror_faults, well_faults  # noqa: E402
 
 
 def run_script(tmp_path, sizes=SIZES, devices=DEVICES):
@@ -74,7 +75,8 @@ def test_inputs_are_mirror_images(plan):
     centre = plan.outline.center().x
     assert centre == 0
     assert plan.pins["OTAP"] == -plan.pins["OTAN"] != 0
-    assert prs.mirror_faults(plan.checked, centre) == []
+    assert prs.input_faults(plan.checked) == []
+    assert mirror_faults(plan.checked, mirror_about(centre), prs.INPUTS, prs.MIRRORED, prs.QUIET) == []
 
 
 def moved_net(shapes, net, dx):
@@ -82,20 +84,20 @@ def moved_net(shapes, net, dx):
 
 
 def test_input_moved_off_the_mirror_is_caught(plan):
-    faults = prs.mirror_faults(moved_net(plan.checked, "OTAN", 5), 0)
+    faults = prs.input_faults(moved_net(plan.checked, "OTAN", 5))
     assert any("OTAN is not OTAP mirrored" in fault for fault in faults)
 
 
 def test_extra_metal_on_one_input_is_caught(plan):
     spur = db.Box(plan.pins["OTAN"], 0, plan.pins["OTAN"] + 600, 400).moved(0, plan.outline.top - 3000)
-    faults = prs.mirror_faults(plan.checked + [("met4", spur, "OTAN")], 0)
+    faults = prs.input_faults(plan.checked + [("met4", spur, "OTAN")])
     assert any(fault.startswith("met4: OTAP has") for fault in faults)
 
 
 def test_neighbour_of_one_input_only_is_caught(plan):
     x = plan.pins["OTAP"] + 300 + 500
     wire = ("met4", db.Box(x, plan.outline.top - 3000, x + 300, plan.outline.top - 2500), "SH")
-    faults = prs.mirror_faults(plan.checked + [wire], 0)
+    faults = prs.input_faults(plan.checked + [wire])
     assert any("OTAP runs beside" in fault for fault in faults)
 
 
@@ -103,7 +105,7 @@ def test_supply_beside_an_input_is_caught(plan):
     x = plan.pins["OTAN"] + 300 + 500
     wires = [("met4", db.Box(sign * x - 150, plan.outline.top - 3000, sign * x + 150, plan.outline.top - 2500), "VDD")
              for sign in (-1, 1)]
-    assert any("VDD runs beside an input" in fault for fault in prs.mirror_faults(plan.checked + wires, 0))
+    assert any("VDD runs beside an input" in fault for fault in prs.input_faults(plan.checked + wires))
 
 
 # ------------------------------------------------------------------------
@@ -122,4 +124,4 @@ def test_cell_has_its_pins_on_the_upper_edge(tmp_path, plan):
     assert sorted(texts) == sorted(prs.PORTS)
     assert all(pin.top == box.top and pin.width() == 600 and pin.height() >= 1000 for pin in pins)
     assert texts["OTAP"] + texts["OTAN"] == box.left + box.right
-    assert prs.well_faults(plan.wells) == []
+    assert well_faults(plan.wells) == []

@@ -15,6 +15,7 @@ sys.path.insert(0, str(LAYOUT))
 
 import rst  # noqa: E402
 from blocks import LayoutError  # noqa: E402
+from checks import mirror_about, mirror_faults, pin_faults  # noqa: E402
 from cesta_noise.sizes import load  # noqa: E402
 
 
@@ -66,13 +67,13 @@ def test_script_writes_the_cell(tmp_path):
 def test_every_port_is_a_pin_on_the_upper_edge():
     need_units()
     layout, cell = rst.drawn(load(SIZES), DEVICES)
-    assert rst.pin_faults(layout, cell, rst.PORTS) == []
+    assert pin_faults(layout, cell, rst.PORTS) == []
 
 
 def test_input_wiring_is_mirrored_about_the_element_axis():
     need_units()
     shapes = rst.planned(load(SIZES), DEVICES)[2]
-    assert rst.mirror_faults(shapes, 0, "OTAN", "OTAP") == []
+    assert mirror_faults(shapes, mirror_about(0), ("OTAN", "OTAP")) == []
 
 
 def test_a_switch_turned_away_from_the_element_is_caught(monkeypatch):
@@ -80,7 +81,8 @@ def test_a_switch_turned_away_from_the_element_is_caught(monkeypatch):
     row = tuple((name, 2 if name == "MSWP" else turn) for name, turn in rst.ELEMENT_ROW)
     monkeypatch.setattr(rst, "ELEMENT_ROW", row)
     shapes = rst.planned(load(SIZES), DEVICES)[2]
-    assert any("OTAP is not OTAN mirrored" in fault for fault in rst.mirror_faults(shapes, 0, "OTAN", "OTAP"))
+    faults = mirror_faults(shapes, mirror_about(0), ("OTAN", "OTAP"))
+    assert any("OTAP is not OTAN mirrored" in fault for fault in faults)
     with pytest.raises(LayoutError, match="OTAP is not OTAN mirrored"):
         rst.drawn(load(SIZES), DEVICES)
 
@@ -91,4 +93,4 @@ def test_a_pin_short_of_the_edge_is_caught():
     pins = cell.shapes(layout.layer(71, 16))
     shape = next(iter(pins.each()))
     pins.replace(shape, shape.box.moved(0, -500))
-    assert any("on the edge" in fault for fault in rst.pin_faults(layout, cell, rst.PORTS))
+    assert any("on the top edge" in fault for fault in pin_faults(layout, cell, rst.PORTS))

@@ -14,6 +14,7 @@ SIZES = ROOT / "design" / "sky130" / "sizes.toml"
 sys.path.insert(0, str(LAYOUT))
 
 import shifter  # noqa: E402
+from checks import pin_faults  # noqa: E402
 from cesta_noise.sizes import load  # noqa: E402
 from units import part_cells  # noqa: E402
 
@@ -63,7 +64,7 @@ def test_script_writes_the_cell_with_its_pins_on_the_upper_edge(tmp_path):
     assert result.returncode == 0, result.stderr
     layout = db.Layout()
     layout.read(str(out))
-    assert shifter.pin_faults(layout, layout.cell(shifter.TOP), shifter.PORTS) == []
+    assert pin_faults(layout, layout.cell(shifter.TOP), shifter.PORTS) == []
 
 
 def drawn_with_names():

@@ -98,7 +98,6 @@ def test_garbled_sizes_file_fails(change, message, tmp_path):
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
-@pytest.mark.skipif(not shutil.which("magic") or not MAGICRC.exists(), reason="needs Magic and the sky130A kit")
 @pytest.mark.parametrize("line, message", [
     ("cell sky130_fd_pr__nfet_01v8 1", "bad line"),
     ("cell sky130_fd_pr__nfet_01v8 wide 1", "bad size"),
@@ -106,6 +105,7 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magi
     ("cell sky130_fd_pr__nfet_01v8 1 1 colour red", "has no parameter colour"),
 ])
 def test_devices_script_refuses_a_bad_line(line, message, tmp_path):
+    assert shutil.which("magic") and MAGICRC.exists(), "the test needs Magic and the sky130A kit"
     (tmp_path / "units.txt").write_text(line + "\n")
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(LAYOUT / "devices.tcl")],
                             cwd=tmp_path, capture_output=True, text=True, timeout=120,

@@ -2,10 +2,8 @@
 # ========================================================================
 # bias.py  floor plan of the bias cell and VCM generator
 # ========================================================================
-import argparse
 import sys
 import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -16,14 +14,15 @@ sys.path.insert(0, str(HERE))
 from cesta_noise import netlist  # noqa: E402
 from cesta_noise.kits import kit  # noqa: E402
 from cesta_noise.sizes import SizesError, load  # noqa: E402
-from placement import DUMMY, PlacementError  # noqa: E402
+from placement import centroid_faults, neighbour_faults  # noqa: E402
 from units import part_cells  # noqa: E402
-from blocks import (GRID, IMPLANT_OVER, LAYERS, RING_TAP, TRACK_END, TRUNK_PITCH, TRUNK_WIDTH,  # noqa: E402
-                    VIA1, VIA3, Block, Channel, Device, LayoutError, Pin, Ring, Row, Slot, UnitCell, assign_tracks,
-                    build_block, chain_nets, channel_height, db, draw_ring, fill_cell, interleaved_block,
-                    local_trunks, measure, nm, outline_half, read_units, ring_offsets, ring_stack, route_channel,
-                    square, unit_strips, write_layout)
-from checks import spacing_faults  # noqa: E402
+from blocks import (GRID, IMPLANT_OVER, PIN_LENGTH, PIN_WIDTH, RING_TAP, TRACK_END, TRUNK_PITCH,  # noqa: E402
+                    TRUNK_WIDTH, VIA1, Block, Channel, Device, LayoutError, Pin, Ring, Row, Slot, UnitCell,
+                    assign_tracks, build_block, chain_nets, channel_height, db, draw_ring, fill_cell,
+                    interleaved_block, local_trunks, measure, mim_plates, nm, outline_half, place_block, read_part,
+                    read_units, ring_offsets, ring_stack, route_channel, row_order, run_script, square, unit_strips,
+                    write_layout)
+from checks import pin_faults, spacing_faults  # noqa: E402
 
 # ------------------------------------------------------------------------
 # Circuit
@@ -81,9 +80,6 @@ CAP_GAP        = nm(1.2)
 STRAP          = nm(1.0)    # met4 over the capacitors' top plates
 BRIDGE         = nm(1.0)    # met3 across the capacitors' bottom plates
 TRUNK_INSET    = nm(2.0)    # a trunk to its block's ring
-PIN_WIDTH      = nm(0.6)
-PIN_LENGTH     = nm(1.0)
-PIN_KEEPOUT    = nm(2.0)
 MCON           = nm(0.17)
 TERMINAL_PAD   = (nm(0.35), nm(0.5))   # met1 over a resistor's li1 end
 TERMINAL_INSET = nm(0.35)
@@ -92,6 +88,12 @@ TERMINAL_INSET = nm(0.35)
 # ------------------------------------------------------------------------
 # Sizes
 # ------------------------------------------------------------------------
+
+def read_parts(path):
+    """(unit cell names, (parallel, series) counts) of the block's parts, or a SizesError."""
+    sizes = load(path, "sky130")
+    return part_cells(sizes), part_units(sizes, PARTS)
+
 
 def part_units(sizes, parts):
     """{part: (parallel, series)} as the netlist writer types out each part from the sizes file."""
@@ -110,29 +112,6 @@ def part_units(sizes, parts):
 # ------------------------------------------------------------------------
 # Resistor and capacitor cells
 # ------------------------------------------------------------------------
-
-@dataclass
-class PartCell:
-    name:  str
-    index: int
-    box:   object
-    ends:  list     # a resistor's two li1 ends; a MiM's top plate and bottom-plate strip on met4
-
-
-def read_part(layout, folder, name, layer, count):
-    """A resistor or MiM unit read from its GDS, with its terminal shapes on one layer, largest first."""
-    path = Path(folder) / f"{name}.gds"
-    if not path.exists():
-        raise LayoutError(f"{path}: no unit cell; run devices.tcl first")
-    layout.read(str(path))
-    if not layout.has_cell(name):
-        raise LayoutError(f"{path}: holds no cell {name}")
-    cell = layout.cell(name)
-    ends = [polygon.bbox() for polygon in db.Region(cell.shapes(layout.layer(*LAYERS[layer]))).merged().each()]
-    if len(ends) != count:
-        raise LayoutError(f"{path}: expected {count} shapes on {layer}, found {len(ends)}")
-    return PartCell(name, cell.cell_index(), cell.bbox(), sorted(ends, key=lambda box: -box.area()))
-
 
 def turned_to(box, centre, upward):
     """The quarter turn that brings box to the side of centre that faces up (or down)."""
@@ -215,7 +194,8 @@ def mos_blocks(counts, cells):
 def resistor_block(cells):
     """Both resistors side by side with their ends up, under a channel, in a p+ guard ring on VSS."""
     parts = [(name, cells[part], first, second) for name, (part, first, second) in RESISTORS.items()]
-    turns = [db.Trans(turned_to(cell.ends[0] + cell.ends[1], cell.box, True), False, 0, 0) for _, cell, _, _ in parts]
+    turns = [db.Trans(turned_to(cell.shapes["li"][0] + cell.shapes["li"][1], cell.box, True), False, 0, 0)
+             for _, cell, _, _ in parts]
     boxes = [cell.box.transformed(turn) for (_, cell, _, _), turn in zip(parts, turns)]
     lefts, half = side_by_side(boxes, RESISTOR_GAP)
     height = max(box.height() for box in boxes)
@@ -243,7 +223,7 @@ def build_resistors(block):
     ring = block.rings[0]
     pins, shapes = [], []
     for slot in row.slots:
-        ends = sorted((end.transformed(slot.trans) for end in slot.unit.ends), key=lambda end: end.center().x)
+        ends = sorted((end.transformed(slot.trans) for end in slot.unit.shapes["li"]), key=lambda end: end.center().x)
         for end, net in zip(ends, (slot.nets["first"], slot.nets["second"])):
             pin, more = terminal(db.Point(end.center().x, end.top - TERMINAL_INSET), net)
             pins.append(pin)
@@ -281,7 +261,7 @@ def capacitor_block(cells, units):
     """
     name, part, top_net, bottom_net = CAPACITOR
     cell = cells[part]
-    plate, strip = cell.ends
+    plate, strip = mim_plates(cell)
     turn = db.Trans(turned_to(strip, plate, False), False, 0, 0)
     box = cell.box.transformed(turn)
     lefts, half = side_by_side([box] * units, CAP_GAP)
@@ -296,7 +276,7 @@ def build_capacitors(block):
     """Top plates joined by a met4 strap, bottom plates by a met3 bar onto the ring, and the trunks' joins."""
     *_, top_net, bottom_net = CAPACITOR
     row = block.items[0]
-    plates = [slot.unit.ends[0].transformed(slot.trans) for slot in row.slots]
+    plates = [mim_plates(slot.unit)[0].transformed(slot.trans) for slot in row.slots]
     offset = ring_offsets(block.rings, block.half)[0]
     strap = db.Box(plates[0].left, plates[0].top - STRAP, plates[-1].right, plates[0].top)
     middle = plates[0].center().y
@@ -320,38 +300,13 @@ def build_capacitors(block):
 # ------------------------------------------------------------------------
 # Matching
 # ------------------------------------------------------------------------
+# The ratio row keeps the diode at the centroid of the ratio units, and
+# every matched unit of both rows has a matched unit or a dummy beside it.
 
-def centres(slots):
-    found = {}
-    for slot in slots:
-        found.setdefault(slot.device, []).append(slot.unit.box.transformed(slot.trans).center().x)
-    return found
-
-
-def centroid_faults(slots, single, many):
-    """The units of many must have their centroid on the unit(s) of single."""
-    found = centres(slots)
-    missing = [name for name in (single, many) if name not in found]
-    if missing:
-        return [f"no unit of {', '.join(missing)} in the row"]
-    offset = sum(found[many]) / len(found[many]) - sum(found[single]) / len(found[single])
-    if abs(offset) > GRID:
-        return [f"the {many} centroid lies {offset / 1000:g} um from {single}"]
-    return []
-
-
-def neighbour_faults(slots, devices):
-    """Every unit of the matched devices must have a unit of them or a dummy on either side."""
-    order = [slot.device for slot in sorted(slots, key=lambda slot: slot.trans.disp.x)]
-    matched = set(devices) | {DUMMY}
-    faults = []
-    for index, device in enumerate(order):
-        if device not in devices:
-            continue
-        sides = order[index - 1:index] + order[index + 1:index + 2]
-        if len(sides) < 2 or not set(sides) <= matched:
-            faults.append(f"the unit of {device} at place {index} lacks a matched neighbour")
-    return faults
+def matching_faults(blocks):
+    ratio, mirrors = (row_order(blocks[name].items[0].slots) for name in ("nmos", "pmos"))
+    return (centroid_faults(ratio, "MND", "MRAT") + neighbour_faults(ratio, ("MND", "MRAT"))
+            + neighbour_faults(mirrors, ("MMIR", "MCOPY", "MFEED")))
 
 
 # ------------------------------------------------------------------------
@@ -422,26 +377,9 @@ def assemble(blocks, plan):
     for tier in TIERS:
         for name in tier:
             block = blocks[name]
-            shift = db.Trans(block.centre, y - block.box.bottom)
-            shapes += [(kind, shape.transformed(shift), net) for kind, shape, net in block.shapes]
-            block.box = block.box.transformed(shift)
-            for ring in block.rings:
-                ring.box = ring.box.transformed(shift)
-            for net, point in block.joins:
-                point = shift * point
-                points.setdefault((net, point.x), []).append(point.y)
-            for item in block.items:
-                if isinstance(item, Row):
-                    for slot in item.slots:
-                        slot.trans = shift * slot.trans
-                        slots.append(slot)
-                    continue
-                for track in item.tracks:
-                    track.y += shift.disp.y
-                    for x in block.trunks.get(track.net, []):
-                        point = db.Point(block.centre + x, track.y)
-                        shapes.append(("via3", square(point, VIA3), track.net))
-                        points.setdefault((track.net, point.x), []).append(point.y)
+            more, placed = place_block(block, db.Trans(block.centre, y - block.box.bottom), points)
+            shapes += more
+            slots += placed
         y = max(blocks[name].box.top for name in tier) + BLOCK_GAP
 
     # The outer ring is joined on met1 to the ring of the lowest block, so
@@ -479,36 +417,18 @@ def trunks_and_pins(points, plan, edge):
     return shapes, labels
 
 
-def edge_faults(shapes, labels, outline):
-    """Every pin ends on the top edge, a trunk pitch from the next, with no other met4 near that edge."""
-    faults = []
-    xs = sorted(pin.center().x for _, _, _, pin in labels)
-    faults += [f"pins at x = {a / 1000:g} and {b / 1000:g} um are too close" for a, b in zip(xs, xs[1:])
-               if b - a < TRUNK_PITCH]
-    for _, port, _, pin in labels:
-        if pin.top != outline.top or pin.width() != PIN_WIDTH or pin.height() < PIN_LENGTH:
-            faults.append(f"the {port} pin does not end on the top edge as a {PIN_WIDTH / 1000:g} um stub")
-    band = db.Region(db.Box(outline.left, outline.top - PIN_KEEPOUT, outline.right, outline.top))
-    lanes = db.Region([db.Box(pin.left, outline.top - PIN_KEEPOUT, pin.right, pin.top) for _, _, _, pin in labels])
-    for kind, shape, net in shapes:
-        if kind == "met4" and not ((db.Region(shape) & band) - lanes).is_empty():
-            faults.append(f"met4 of {net} within {PIN_KEEPOUT / 1000:g} um of the top edge")
-        if not outline.contains(shape.bbox().p1) or not outline.contains(shape.bbox().p2):
-            faults.append(f"{kind} of {net} beyond the cell's outline")
-    return faults
-
-
 # ------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------
 
-def draw(names, counts, devices_dir, out):
+def draw(parts, devices_dir, out):
+    names, counts = parts
     layout = db.Layout()
     layout.dbu = 0.001
     cells = read_units(layout, devices_dir, {part: names[part] for part in MOS_PARTS})
     for part, *_ in RESISTORS.values():
-        cells[part] = read_part(layout, devices_dir, names[part], "li", 2)
-    cells[CAPACITOR[1]] = read_part(layout, devices_dir, names[CAPACITOR[1]], "met4", 2)
+        cells[part] = read_part(layout, devices_dir, names[part], {"li": 2})
+    cells[CAPACITOR[1]] = read_part(layout, devices_dir, names[CAPACITOR[1]], {"capm": 1, "met4": 2})
 
     # blocks, measured
     blocks = {}
@@ -518,9 +438,7 @@ def draw(names, counts, devices_dir, out):
     blocks["resistors"] = resistor_block(cells)
     blocks["caps"] = capacitor_block(cells, counts[CAPACITOR[1]][0])
 
-    ratio, mirrors = blocks["nmos"].items[0].slots, blocks["pmos"].items[0].slots
-    faults = centroid_faults(ratio, "MND", "MRAT") + neighbour_faults(ratio, ("MND", "MRAT"))
-    faults += neighbour_faults(mirrors, ("MMIR", "MCOPY", "MFEED"))
+    faults = matching_faults(blocks)
     if faults:
         raise LayoutError("matching faults: " + "; ".join(faults))
 
@@ -540,7 +458,7 @@ def draw(names, counts, devices_dir, out):
     outline = outer.box.enlarged(RING_TAP // 2 + IMPLANT_OVER, RING_TAP // 2 + IMPLANT_OVER)
     more, labels = trunks_and_pins(points, plan, outline.top)
     shapes += more
-    faults = spacing_faults(shapes) + edge_faults(shapes, labels, outline)
+    faults = spacing_faults(shapes)
     if faults:
         raise LayoutError(f"{len(faults)} layout faults: " + "; ".join(faults[:5]))
 
@@ -548,34 +466,23 @@ def draw(names, counts, devices_dir, out):
     fill_cell(layout, top, slots, shapes, labels)
     if top.bbox() != outline:
         raise LayoutError(f"the cell's extent {top.bbox()} is not its outer ring's {outline}")
+    faults = pin_faults(layout, top, PORTS)
+    if faults:
+        raise LayoutError(f"{len(faults)} pin faults: " + "; ".join(faults[:5]))
     write_layout(layout, out)
     return top.dbbox(), labels
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Place and route the bioamp bias cell and VCM generator.")
-    parser.add_argument("--sizes", default="design/sky130/sizes.toml")
-    parser.add_argument("--devices", default="build/sky130/devices")
-    parser.add_argument("--out", default="build/sky130/bioamp_bias.gds")
-    args = parser.parse_args(argv)
-
-    try:
-        sizes = load(args.sizes, "sky130")
-        names, counts = part_cells(sizes), part_units(sizes, PARTS)
-    except SizesError as error:
-        print(f"bias: {error}", file=sys.stderr)
-        return 2
-
-    try:
-        box, labels = draw(names, counts, args.devices, args.out)
-    except (LayoutError, PlacementError) as error:
-        print(f"bias: {error}", file=sys.stderr)
-        return 1
+def report(drawn):
+    box, labels = drawn
     pins = ", ".join(f"{port} {centre.x / 1000 - box.left:.2f}" for _, port, centre, _ in
                      sorted(labels, key=lambda label: label[2].x))
-    print(f"bias: wrote {args.out}, {box.width():.2f} x {box.height():.2f} um; pins at x = {pins} um "
-          f"from the left edge")
-    return 0
+    return f"{box.width():.2f} x {box.height():.2f} um; pins at x = {pins} um from the left edge"
+
+
+def main(argv=None):
+    return run_script("bias", "Place and route the bioamp bias cell and VCM generator.", TOP, draw, argv,
+                      read=read_parts, errors=(SizesError,), report=report)
 
 
 if __name__ == "__main__":

@@ -2,16 +2,15 @@
 # ========================================================================
 # bioamp.py  floor plan of the whole amplifier
 # ========================================================================
-import argparse
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from blocks import (GRID, LABEL_PURPOSE, LAYERS, PIN_PURPOSE, PIN_WIDTH, TRACK_MARGIN,  # noqa: E402
-                    TRACK_PITCH, TRACK_SPACE, Channel, LayoutError, Pin, Track, db, drawn_extent, fill_cell,
-                    nm, route_channel, write_layout)
+from blocks import (BESIDE, GRID, LABEL_PURPOSE, LAYERS, PIN_PURPOSE, PIN_WIDTH, TRACK_MARGIN,  # noqa: E402
+                    TRACK_PITCH, TRACK_SPACE, VIA3, Channel, LayoutError, Pin, Track, db, drawn_extent, fill_cell,
+                    nm, route_channel, run_script, square, write_layout)
 from checks import net_regions, spacing_faults  # noqa: E402
 
 # ------------------------------------------------------------------------
@@ -26,16 +25,14 @@ ABOVE  = "bioamp_caps"
 # pins whose block calls them by another name than the whole amplifier does
 RENAME = {"bioamp_ota": {"INP": "OTAP", "INN": "OTAN"}}
 
-# Track groups of the channel, bottom to top. The OTA inputs run nearest the
-# capacitors, above a VSS track that spans the channel, so no other net runs
-# beside them.
+# the OTA inputs run nearest the capacitors, each between two VSS tracks
 INPUTS = ("OTAP", "OTAN")
 SHIELD = "VSS"
 
 BLOCK_GAP   = nm(4.0)
 SHIFT_STEP  = nm(0.5)
 STUB_CLEAR  = PIN_WIDTH + nm(0.3)    # met4 stubs of two nets, centre to centre
-BESIDE      = nm(1.0)
+TIE_INSET   = nm(1.0)    # shield ties from the channel's ends
 
 DROPPED = (LABEL_PURPOSE, PIN_PURPOSE)
 
@@ -157,16 +154,37 @@ def pack(spans, base):
 
 
 def assign(pins, span):
-    """Tracks in three groups: every other net, the VSS shield over the channel's width, the OTA inputs."""
+    """Tracks in two groups: every other net at the bottom, then the OTA inputs between VSS shields.
+
+    Each input track has a VSS track over the channel's width on either side, so both
+    inputs see the same neighbours and no other net runs beside them.
+    """
     nets = {}
     for pin in pins:
         nets.setdefault(pin.net, []).append(pin.x)
     routed = {net: xs for net, xs in nets.items() if len(xs) > 1 or net == SHIELD}
+    missing = [net for net in INPUTS if net not in routed]
+    if missing:
+        raise LayoutError(f"the channel has no pins of {', '.join(missing)}")
     general = [(min(xs), max(xs), net) for net, xs in routed.items() if net not in INPUTS and net != SHIELD]
     tracks, level = pack(general, 0)
+    for net in INPUTS:
+        tracks.append(Track(SHIELD, level, *drawn_extent(*span)))
+        tracks.append(Track(net, level + 1, *drawn_extent(min(routed[net]), max(routed[net]))))
+        level += 2
     tracks.append(Track(SHIELD, level, *drawn_extent(*span)))
-    inputs, _ = pack([(min(xs), max(xs), net) for net, xs in routed.items() if net in INPUTS], level + 1)
-    return tracks + inputs, routed
+    return tracks, routed
+
+
+def shield_ties(tracks, span):
+    """Met4 bars with via3s that join the VSS tracks at both ends of the channel."""
+    levels = [track for track in tracks if track.net == SHIELD]
+    low, high = min(track.y for track in levels), max(track.y for track in levels)
+    shapes = []
+    for x in (span[0] + TIE_INSET, span[1] - TIE_INSET):
+        shapes.append(("met4", db.Box(x - PIN_WIDTH // 2, low - nm(0.2), x + PIN_WIDTH // 2, high + nm(0.2)), SHIELD))
+        shapes += [("via3", square(db.Point(x, track.y), VIA3), SHIELD) for track in levels]
+    return shapes
 
 
 def channel_of(tracks):
@@ -217,6 +235,7 @@ def draw(folder, out):
 
     pins = [pin for pin in lower + upper if pin.net in routed]
     shapes = route_channel(channel, pins, stub=("met4", "via3", PIN_WIDTH))
+    shapes += shield_ties(channel.tracks, (left, right))
     faults = spacing_faults(shapes)
     beside = input_neighbours(shapes)
     if beside:
@@ -243,17 +262,8 @@ def draw(folder, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Place the bioamp's blocks and route the channel between them.")
-    parser.add_argument("--blocks", default="build/sky130", help="folder of the blocks' GDS files")
-    parser.add_argument("--out", default="build/sky130/bioamp.gds")
-    args = parser.parse_args(argv)
-    try:
-        box = draw(args.blocks, args.out)
-    except LayoutError as error:
-        print(f"bioamp: {error}", file=sys.stderr)
-        return 1
-    print(f"bioamp: wrote {args.out}, {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
-    return 0
+    return run_script("bioamp", "Place the bioamp's blocks and route the channel between them.", TOP, draw, argv,
+                      folder="blocks")
 
 
 if __name__ == "__main__":

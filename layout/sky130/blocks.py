@@ -1,12 +1,14 @@
 # ========================================================================
-# blocks.py  rows, channels, rings and trunks of unit-cell blocks
+# blocks.py  unit cells, rows, channels, rings, trunks and pins
 # ========================================================================
+import argparse
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from placement import DUMMY, interleave, row_units
+from placement import DUMMY, PlacementError, Unit, interleave, row_units
 
 
 class LayoutError(RuntimeError):
@@ -21,7 +23,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+    "capm": (89, 44), "dnwell": (64, 18), "nsdm": (93, 44), "psdm": (94, 20),
 }
 LABEL_PURPOSE, PIN_PURPOSE = 5, 16
 
@@ -65,8 +68,21 @@ STRIP_LI      = nm(0.33)
 TRUNK_PITCH   = nm(2.0)
 
 BESIDE        = nm(1.0)    # metal this close to an input counts as its neighbour
+WELL_SPACE    = nm(1.27)   # nwell.2a of the kit's deck: closer wells must merge
+PLATE_SPACE   = nm(1.2)    # capm.2b_a: a MiM's bottom plate to other met3
 
-SPACING = {"met1": nm(0.14), "met2": nm(0.14), "met3": nm(0.3), "met4": nm(0.3)}
+SPACING = {"met1": nm(0.14), "met2": nm(0.14), "met3": nm(0.3), "met4": nm(0.3), "met5": nm(1.6)}
+
+# pins of a block on its pin edge
+PIN_WIDTH     = nm(0.6)
+PIN_LENGTH    = nm(1.0)    # at least
+PIN_PITCH     = nm(2.0)    # centre to centre, at least
+PIN_CLEAR     = nm(2.0)    # only pins on met4 and no met5 this close to the pin edge
+
+# upright units whose strips lie this close to the gate's pad lead them out on tabs
+SHORT_UNIT    = nm(0.8)
+TAB_OUT       = nm(0.3)    # pad centre beyond the strip's outer edge
+TAB_WIDTH     = nm(0.26)
 
 
 # ------------------------------------------------------------------------
@@ -84,21 +100,63 @@ class UnitCell:
     bottom: object
 
 
-def read_unit(layout, folder, name):
-    """A unit cell read from its GDS, with its met1 terminal strips found."""
+@dataclass
+class PartCell:
+    name:   str
+    index:  int
+    box:    object
+    shapes: dict     # layer: boxes of its merged shapes, largest first
+
+
+def read_cell(layout, folder, name):
+    """The cell of a unit read from its GDS into layout, and the file's path."""
     path = Path(folder) / f"{name}.gds"
     if not path.exists():
         raise LayoutError(f"{path}: no unit cell; run devices.tcl first")
     layout.read(str(path))
     if not layout.has_cell(name):
         raise LayoutError(f"{path}: holds no cell {name}")
-    cell = layout.cell(name)
-    strips = [polygon.bbox() for polygon in db.Region(cell.shapes(layout.layer(*LAYERS["met1"]))).merged().each()]
+    return layout.cell(name), path
+
+
+def merged_boxes(layout, cell, layer):
+    return [polygon.bbox() for polygon in db.Region(cell.shapes(layout.layer(*LAYERS[layer]))).merged().each()]
+
+
+def read_unit(layout, folder, name):
+    """A unit cell read from its GDS, with its met1 terminal strips found."""
+    cell, path = read_cell(layout, folder, name)
+    strips = merged_boxes(layout, cell, "met1")
     sides = sorted((box for box in strips if box.height() > box.width()), key=lambda box: box.center().x)
     gates = sorted((box for box in strips if box.height() <= box.width()), key=lambda box: box.center().y)
     if len(sides) != 2 or len(gates) != 2:
         raise LayoutError(f"{path}: expected two source/drain and two gate strips on met1, found {len(strips)} shapes")
     return UnitCell(name, cell.cell_index(), cell.bbox(), sides[0], sides[1], gates[1], gates[0])
+
+
+def read_part(layout, folder, name, counts):
+    """A unit cell without met1 strips (a resistor or a MiM unit), with its shapes on the layers of counts.
+
+    counts maps each layer to the number of merged shapes that the cell must hold on it.
+    """
+    cell, path = read_cell(layout, folder, name)
+    shapes = {}
+    for layer, count in counts.items():
+        boxes = merged_boxes(layout, cell, layer)
+        if len(boxes) != count:
+            raise LayoutError(f"{path}: expected {count} shapes on {layer}, found {len(boxes)}")
+        shapes[layer] = sorted(boxes, key=lambda box: -box.area())
+    return PartCell(name, cell.cell_index(), cell.bbox(), shapes)
+
+
+def mim_plates(part):
+    """(top plate, bottom-plate strip) of a MiM unit read with its capm and met4: the met4 over the capm, and the other."""
+    capm = part.shapes["capm"][0]
+    plates = [box for box in part.shapes["met4"] if box.overlaps(capm)]
+    strips = [box for box in part.shapes["met4"] if not box.overlaps(capm)]
+    if len(plates) != 1 or len(strips) != 1:
+        raise LayoutError(f"{part.name}: expected one met4 plate over the capm and one met4 strip beside it")
+    return plates[0], strips[0]
 
 
 def pad_centres(unit, direction):
@@ -140,6 +198,8 @@ class Row:
     pins_up:  bool
     y:        int = 0
     height:   int = 0
+    turns:    list = None   # quarter turns of each unit, in place of rotation
+    gaps:     list = None   # between unit outlines, in place of UNIT_GAP
 
 
 @dataclass
@@ -187,6 +247,8 @@ class Block:
     trunks:   dict = field(default_factory=dict)   # net: [x in the block's frame]
     joins:    list = field(default_factory=list)   # (net, point) where an outer ring meets a trunk
     turned:   bool = False  # turning the block by 180 degrees exchanges its two devices
+    direct:   tuple = ()    # nets that leave their pads straight up to met4
+    stacks:   list = field(default_factory=list)   # (net, point) of the direct nets' via stacks
 
 
 @dataclass
@@ -202,33 +264,67 @@ def square(centre, size):
 
 def place_row(row, y_bottom):
     """Unit transforms of a row, centred on x = 0, outlines resting on y_bottom."""
-    turn = db.Trans(row.rotation, False, 0, 0)
-    boxes = [slot.unit.box.transformed(turn) for slot in row.slots]
-    width = sum(box.width() for box in boxes) + UNIT_GAP * (len(boxes) - 1)
+    turns = row.turns or [row.rotation] * len(row.slots)
+    gaps = row.gaps or [UNIT_GAP] * (len(row.slots) - 1)
+    boxes = [slot.unit.box.transformed(db.Trans(turn, False, 0, 0)) for slot, turn in zip(row.slots, turns)]
+    width = sum(box.width() for box in boxes) + sum(gaps)
     row.height = max(box.height() for box in boxes)
     x = -(width // 2 // GRID * GRID)
-    for slot, box in zip(row.slots, boxes):
+    for index, (slot, box, turn) in enumerate(zip(row.slots, boxes, turns)):
         lift = (row.height - box.height()) // 2 // GRID * GRID
-        slot.trans = db.Trans(row.rotation, False, x - box.left, y_bottom + lift - box.bottom)
-        x += box.width() + UNIT_GAP
+        slot.trans = db.Trans(turn, False, x - box.left, y_bottom + lift - box.bottom)
+        x += box.width() + (gaps[index] if index < len(gaps) else 0)
     row.y = y_bottom
 
 
-def row_pins(row):
-    """Pins of a row, and the met1 pads and via1s that lead them onto met2."""
+def row_order(slots):
+    """The slots of a placed row as placement units, left to right."""
+    ordered = sorted(slots, key=lambda slot: slot.trans.disp.x)
+    return [Unit(0, column, slot.device) for column, slot in enumerate(ordered)]
+
+
+def tab(strip, outward, net):
+    """A met1 tab from a strip's centre to a via1 beyond its outer edge; returns (pad centre, shapes)."""
+    edge = strip.right if outward > 0 else strip.left
+    x = edge + outward * TAB_OUT
+    y = strip.center().y
+    far = x + outward * (PAD_ALONG // 2)
+    box = db.Box(min(strip.center().x, far), y - TAB_WIDTH // 2, max(strip.center().x, far), y + TAB_WIDTH // 2)
+    point = db.Point(x, y)
+    return point, [("met1", box, net), ("via1", square(point, VIA1), net)]
+
+
+def row_pins(row, direct=()):
+    """Pins of a row, the met1 pads and via1s that lead them onto met2, and the pads of direct nets.
+
+    An upright unit (turned by 0 or 180 degrees) takes its drain and source on tabs beyond
+    its strips, clear of the gate's stub, where the strips lie within SHORT_UNIT of the
+    gate's pad or the net is direct. Returns (pins, shapes, [(net, point)] of direct pads).
+    """
     sign = 1 if row.pins_up else -1
-    pins, shapes = [], []
+    pins, shapes, stacks = [], [], []
     for slot in row.slots:
         turn = db.Trans(slot.trans.rot, False, 0, 0)
         local = turn.inverted() * db.Vector(0, sign)
-        for terminal, (point, along_x) in pad_centres(slot.unit, local).items():
-            centre = slot.trans * point
-            width, height = (PAD_ALONG, PAD_ACROSS) if along_x else (PAD_ACROSS, PAD_ALONG)
-            pad = db.Box(-width // 2, -height // 2, width // 2, height // 2).transformed(turn)
+        centres = pad_centres(slot.unit, local)
+        strips = {"d": slot.unit.a, "s": slot.unit.b} if slot.trans.rot % 2 == 0 else {}
+        for terminal, (point, along_x) in centres.items():
             net = slot.nets[terminal]
-            shapes += [("met1", pad.moved(centre.x, centre.y), net), ("via1", square(centre, VIA1), net)]
-            pins.append(Pin(net, centre.x, centre.y, not row.pins_up))
-    return pins, shapes
+            strip = strips.get(terminal)
+            if strip is not None and (net in direct or abs(strip.center().x - centres["g"][0].x) < SHORT_UNIT):
+                strip, box = strip.transformed(slot.trans), slot.unit.box.transformed(slot.trans)
+                centre, more = tab(strip, 1 if strip.center().x > box.center().x else -1, net)
+            else:
+                centre = slot.trans * point
+                width, height = (PAD_ALONG, PAD_ACROSS) if along_x else (PAD_ACROSS, PAD_ALONG)
+                pad = db.Box(-width // 2, -height // 2, width // 2, height // 2).transformed(turn)
+                more = [("met1", pad.moved(centre.x, centre.y), net), ("via1", square(centre, VIA1), net)]
+            shapes += more
+            if net in direct:
+                stacks.append((net, centre))
+            else:
+                pins.append(Pin(net, centre.x, centre.y, not row.pins_up))
+    return pins, shapes, stacks
 
 
 def unit_strips(slot):
@@ -244,9 +340,9 @@ def neighbour_pins(block, index):
     below = block.items[index - 1] if index > 0 else None
     above = block.items[index + 1] if index + 1 < len(block.items) else None
     if isinstance(below, Row) and below.pins_up:
-        pins += row_pins(below)[0]
+        pins += row_pins(below, block.direct)[0]
     if isinstance(above, Row) and not above.pins_up:
-        pins += row_pins(above)[0]
+        pins += row_pins(above, block.direct)[0]
     return pins
 
 
@@ -389,12 +485,51 @@ def tap_strips(ring, gaps):
     return shapes
 
 
-def ring_stack(point, net, to_met4=False):
-    """Vias from a ring's met1 to met3, or on to met4, at one point."""
-    shapes = [("via1", square(point, VIA1), net), ("met2", square(point, STACK_PAD), net), ("via2", square(point, VIA2), net)]
+def via_stack(point, net, to_met4=True):
+    """Met2 and via2 over a via1, and met3 and via3 on to met4, at one point."""
+    shapes = [("met2", square(point, STACK_PAD), net), ("via2", square(point, VIA2), net)]
     if to_met4:
         shapes += [("met3", square(point, MET3_PAD), net), ("via3", square(point, VIA3), net)]
     return shapes
+
+
+def ring_stack(point, net, to_met4=False):
+    """Vias from a ring's met1 to met3, or on to met4, at one point."""
+    return [("via1", square(point, VIA1), net)] + via_stack(point, net, to_met4)
+
+
+# An nfet whose bulk is not VSS sits in a p-well cut off from the substrate
+# by deep n-well. Magic and the KLayout deck ask that the n-well ring cover
+# the deep n-well's edge by 0.4 um outside and 1.03 um inside (nwell.5,
+# nwell.6), that no other n-well come within 4.5 um (nwell.7), and that no
+# p+ implant straddle its edge (dnwell.5).
+
+DNWELL_OUT    = nm(0.6)    # n-well beyond the deep n-well's edge
+DNWELL_IN     = nm(1.2)    # n-well inside it
+DNWELL_CLEAR  = nm(4.5)    # to any other n-well
+WELL_MARGIN   = WELL_TO_RING + DNWELL_IN + DNWELL_OUT   # content to the isolated well's outline
+
+
+def isolated_well(content, net):
+    """Deep n-well under content, and the n-well ring with its n+ taps on net over its edge.
+
+    Returns (shapes, the deep n-well's box, the outline of the ring's n-well, the tap ring).
+    """
+    inner = content.enlarged(WELL_TO_RING, WELL_TO_RING)
+    deep = inner.enlarged(DNWELL_IN, DNWELL_IN)
+    outer = deep.enlarged(DNWELL_OUT, DNWELL_OUT)
+    middle = (DNWELL_IN + DNWELL_OUT) // 2 // GRID * GRID
+    ring = Ring("n", net, inner.enlarged(middle, middle))
+    shapes = [("dnwell", db.Region(deep), None), ("nwell", db.Region(outer) - db.Region(inner), None)]
+    return shapes + draw_ring(ring), deep, outer, ring
+
+
+def outer_ring(content, net="VSS"):
+    """The p+ tap ring on VSS around a whole cell; returns (ring, shapes, outline)."""
+    middle = WELL_TO_RING + RING_TAP // 2
+    ring = Ring("p", net, content.enlarged(middle, middle))
+    over = RING_TAP // 2 + IMPLANT_OVER
+    return ring, draw_ring(ring), ring.box.enlarged(over, over)
 
 
 # ------------------------------------------------------------------------
@@ -425,13 +560,13 @@ def outline_half(block):
     return offset + RING_TAP // 2 + (WELL_OVER_TAP if block.rings[-1].kind == "n" else IMPLANT_OVER)
 
 
-def measure(block):
-    """Rows placed in x, and the block's content and outline half-widths."""
+def measure(block, margin=0):
+    """Rows placed in x, and the block's content and outline half-widths; margin is room beyond the outermost unit."""
     rows = [item for item in block.items if isinstance(item, Row)]
     for row in rows:
         place_row(row, 0)
     block.half = max(max(-slot.unit.box.transformed(slot.trans).left, slot.unit.box.transformed(slot.trans).right)
-                     for row in rows for slot in row.slots)
+                     for row in rows for slot in row.slots) + margin
     block.outer = outline_half(block)
 
 
@@ -462,10 +597,14 @@ def build_block(block):
         previous = item
     top = y
 
-    # wiring and inner ring joins
+    # wiring, direct stacks and inner ring joins
     shapes = []
     for row in rows:
-        shapes += row_pins(row)[1]
+        _, more, stacks = row_pins(row, block.direct)
+        shapes += more
+        for net, point in stacks:
+            shapes += via_stack(point, net)
+        block.stacks += stacks
         for slot in row.slots:
             shapes += unit_strips(slot)
     for index, item in enumerate(block.items):
@@ -497,6 +636,36 @@ def build_block(block):
     return block
 
 
+def place_block(block, shift, points):
+    """The block moved by shift into the cell, with a via3 where each of its trunks crosses a track of its net.
+
+    Returns the moved shapes and slots, and adds to points, by (net, x), the y of every
+    via3, ring join and stack that the net's trunk must reach.
+    """
+    shapes = [(kind, shape.transformed(shift), net) for kind, shape, net in block.shapes]
+    block.box = block.box.transformed(shift)
+    for ring in block.rings:
+        ring.box = ring.box.transformed(shift)
+    block.joins = [(net, shift * point) for net, point in block.joins]
+    block.stacks = [(net, shift * point) for net, point in block.stacks]
+    for net, point in block.joins + block.stacks:
+        points.setdefault((net, point.x), []).append(point.y)
+
+    slots = []
+    for item in block.items:
+        if isinstance(item, Row):
+            for slot in item.slots:
+                slot.trans = shift * slot.trans
+                slots.append(slot)
+            continue
+        for track in item.tracks:
+            track.y += shift.disp.y
+            for x in block.trunks.get(track.net, []):
+                point = db.Point(shift.disp.x + x, track.y)
+                shapes.append(("via3", square(point, VIA3), track.net))
+                points.setdefault((track.net, point.x), []).append(point.y)
+    block.shapes = shapes
+    return shapes, slots
 
 
 # ------------------------------------------------------------------------
@@ -610,10 +779,17 @@ def local_trunks(block, taken):
         block.trunks[net] = [x]
 
 
-def trunks(points):
+def trunks(points, edge=None, ports=()):
+    """Met4 trunks through their via points; a port's trunk runs on to the pin edge at y = edge.
+
+    Every other trunk must end PIN_CLEAR or more below that edge.
+    """
     shapes = []
     for (net, x), ys in sorted(points.items()):
-        shapes.append(("met4", db.Box(x - TRUNK_WIDTH // 2, min(ys) - TRACK_END, x + TRUNK_WIDTH // 2, max(ys) + TRACK_END), net))
+        high = edge if net in ports else max(ys) + TRACK_END
+        if edge is not None and net not in ports and high > edge - PIN_CLEAR:
+            raise LayoutError(f"the inner trunk of {net} comes within {PIN_CLEAR / 1000:g} um of the pin edge")
+        shapes.append(("met4", db.Box(x - TRUNK_WIDTH // 2, min(ys) - TRACK_END, x + TRUNK_WIDTH // 2, high), net))
     return shapes
 
 
@@ -671,10 +847,6 @@ def write_layout(layout, out):
 # Pins on a cell's edge
 # ------------------------------------------------------------------------
 
-PIN_WIDTH     = nm(0.6)
-PIN_CLEAR     = nm(0.3)    # met4 spacing
-
-
 def edge_pins(shapes, ports, edge_y, upward=True):
     """Met4 stubs that lead each port from its own metal to the cell's edge at edge_y.
 
@@ -689,7 +861,7 @@ def edge_pins(shapes, ports, edge_y, upward=True):
 
     def clear(net, x, y0):
         low, high = (y0, edge_y) if upward else (edge_y, y0)
-        lane = db.Region(db.Box(x - PIN_WIDTH // 2, low, x + PIN_WIDTH // 2, high)).sized(PIN_CLEAR - 1)
+        lane = db.Region(db.Box(x - PIN_WIDTH // 2, low, x + PIN_WIDTH // 2, high)).sized(SPACING["met4"] - 1)
         return all((lane & region).is_empty() for other, region in others.items() if other != net)
 
     stubs, labels = [], []
@@ -723,3 +895,73 @@ def edge_pins(shapes, ports, edge_y, upward=True):
         pin = db.Box(x - PIN_WIDTH // 2, end - nm(0.5), x + PIN_WIDTH // 2, end + nm(0.5))
         labels.append(("met4", port, db.Point(x, end), pin))
     return stubs, labels
+
+
+def edge_labels(points, edge, ports):
+    """Label and pin shape of each port at the top of its trunk, which must be the port's only one."""
+    xs = {}
+    for net, x in points:
+        if net in ports:
+            xs.setdefault(net, []).append(x)
+    missing = [port for port in ports if port not in xs]
+    if missing:
+        raise LayoutError(f"no trunk reaches the pin edge for {missing}")
+    doubled = [port for port, found in xs.items() if len(found) > 1]
+    if doubled:
+        raise LayoutError(f"more than one trunk of {doubled} reaches the pin edge")
+    order = sorted((found[0], port) for port, found in xs.items())
+    for (left, one), (right, other) in zip(order, order[1:]):
+        if right - left < PIN_PITCH:
+            raise LayoutError(f"the pins {one} and {other} are {(right - left) / 1000:g} um apart")
+    labels = []
+    for x, port in order:
+        pin = db.Box(x - TRUNK_WIDTH // 2, edge - PIN_LENGTH, x + TRUNK_WIDTH // 2, edge)
+        labels.append(("met4", port, pin.center(), pin))
+    return labels
+
+
+# ------------------------------------------------------------------------
+# Command line of a floor-plan script
+# ------------------------------------------------------------------------
+
+SIZES   = "design/sky130/sizes.toml"
+FOLDERS = {"devices": ("build/sky130/devices", "folder of the unit cells' GDS files"),
+           "blocks":  ("build/sky130",         "folder of the blocks' GDS files")}
+
+
+def extent(box):
+    """A cell's size and area in um, for the line that a script prints."""
+    return f"{box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2"
+
+
+def run_script(name, description, top, draw, argv=None, read=None, errors=(), folder="devices", report=extent):
+    """Parse the command line, read the sizes, draw the cell, and return the exit status.
+
+    read turns the --sizes file into draw's first argument; any of errors that it raises
+    exits with 2. draw(..., folder, out) writes the GDS and returns what report turns into
+    the end of the line that names the file; a LayoutError or PlacementError exits with 1.
+    Without read the script takes no sizes file.
+    """
+    default, help_text = FOLDERS[folder]
+    parser = argparse.ArgumentParser(description=description)
+    if read is not None:
+        parser.add_argument("--sizes", default=SIZES)
+    parser.add_argument(f"--{folder}", default=default, help=help_text)
+    parser.add_argument("--out", default=f"build/sky130/{top}.gds")
+    args = parser.parse_args(argv)
+
+    inputs = ()
+    if read is not None:
+        try:
+            inputs = (read(args.sizes),)
+        except errors as error:
+            print(f"{name}: {error}", file=sys.stderr)
+            return 2
+
+    try:
+        result = draw(*inputs, getattr(args, folder), args.out)
+    except (LayoutError, PlacementError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    print(f"{name}: wrote {args.out}, {report(result)}")
+    return 0

@@ -2,10 +2,8 @@
 # ========================================================================
 # caps.py  floor plan of the input capacitor array
 # ========================================================================
-import argparse
 import itertools
 import sys
-from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,10 +15,10 @@ sys.path.insert(0, str(HERE))
 from cesta_noise.kits import KitError, kit  # noqa: E402
 from cesta_noise.sizes import SizesError, load, part_table, positive, whole  # noqa: E402
 from units import unit_name  # noqa: E402
-from placement import DUMMY, PlacementError, Unit, centroid_offset, centroids  # noqa: E402
-from blocks import (BESIDE, IMPLANT_OVER, LABEL_PURPOSE, LAYERS, PIN_PURPOSE, RING_TAP, LayoutError,  # noqa: E402
-                    Ring, db, draw_ring, nm, square, write_layout)
-from checks import net_regions, spacing_faults  # noqa: E402
+from placement import DUMMY, PlacementError, Unit, centroid_faults, neighbour_kind_faults  # noqa: E402
+from blocks import (BESIDE, IMPLANT_OVER, PIN_WIDTH, RING_TAP, VIA3, LayoutError, Ring, db, draw_ring,  # noqa: E402
+                    fill_cell, mim_plates, nm, read_part, run_script, square, write_layout)
+from checks import net_regions, pin_faults, spacing_faults  # noqa: E402
 
 # ------------------------------------------------------------------------
 # Circuit
@@ -40,8 +38,6 @@ PLATES = {
 }
 SWAP = {"C1P": "C1N", "C1N": "C1P", "C2P": "C2N", "C2N": "C2P",
         "OTAP": "OTAN", "OTAN": "OTAP", "INP": "INN", "INN": "INP"}
-
-LAYERS = dict(LAYERS, via4=(71, 44), met5=(72, 20), capm=(89, 44))
 
 
 # ------------------------------------------------------------------------
@@ -183,49 +179,6 @@ def plan_units(c1_units, c2_units, pitch, overhead=(0, 0), widest=30):
 # Placement checks
 # ------------------------------------------------------------------------
 
-def centroid_faults(units):
-    """C1P and C1N must share their centroid, and the C2 centroids must be each other's turned images."""
-    found = centroids(units)
-    missing = [name for name in ("C1P", "C1N", "C2P", "C2N") if name not in found]
-    if missing:
-        return [f"no unit of {', '.join(missing)} in the placement"]
-    faults = []
-    if centroid_offset(units, "C1P", "C1N") > 1e-9:
-        faults.append(f"the centroids of C1P {found['C1P']} and C1N {found['C1N']} do not coincide")
-    rows = 1 + max(unit.row for unit in units)
-    columns = 1 + max(unit.column for unit in units)
-    (xp, yp), (xn, yn) = found["C2P"], found["C2N"]
-    if abs(xp + xn - (columns - 1)) > 1e-9 or abs(yp + yn - (rows - 1)) > 1e-9:
-        faults.append(f"the centroids of C2P {found['C2P']} and C2N {found['C2N']} are not turned images")
-    return faults
-
-
-def neighbour_kinds(units, device):
-    """{side: Counter of the devices beside the device's units}, the device itself counted as 'self'."""
-    at = {(unit.row, unit.column): unit.device for unit in units}
-    sides = {"left": (0, -1), "right": (0, 1), "below": (-1, 0), "above": (1, 0)}
-    kinds = {side: Counter() for side in sides}
-    for (row, column), name in at.items():
-        if name != device:
-            continue
-        for side, (down, across) in sides.items():
-            other = at.get((row + down, column + across), "edge")
-            kinds[side]["self" if other == device else other] += 1
-    return kinds
-
-
-def neighbour_faults(units):
-    """C2P and C2N must have neighbours of the same kinds on every side, and neither may touch the other."""
-    kinds = {name: neighbour_kinds(units, name) for name in ("C2P", "C2N")}
-    where = {"left": "on its left", "right": "on its right", "below": "below", "above": "above"}
-    faults = [f"C2P has {dict(kinds['C2P'][side])} {where[side]} but C2N has {dict(kinds['C2N'][side])}"
-              for side in kinds["C2P"] if kinds["C2P"][side] != kinds["C2N"][side]]
-    for name, other in (("C2P", "C2N"), ("C2N", "C2P")):
-        if any(counter[other] for counter in kinds[name].values()):
-            faults.append(f"{name} lies next to {other}")
-    return faults
-
-
 def turn_faults(units):
     """The turn about the array centre must map the grid onto itself with the sides exchanged."""
     rows = 1 + max(unit.row for unit in units)
@@ -237,7 +190,9 @@ def turn_faults(units):
 
 
 def placement_faults(units):
-    return turn_faults(units) + centroid_faults(units) + neighbour_faults(units)
+    """The turned grid, C1P and C1N on one centroid, the C2 centroids turned images, and C2 neighbours alike."""
+    return (turn_faults(units) + centroid_faults(units, "C1P", "C1N")
+            + centroid_faults(units, "C2P", "C2N", turned=True) + neighbour_kind_faults(units, "C2P", "C2N"))
 
 
 def joinable(units, columns, rows, c2_units):
@@ -256,22 +211,18 @@ def joinable(units, columns, rows, c2_units):
 # ------------------------------------------------------------------------
 
 CAPM_TO_MET3  = nm(1.34)   # capm to unrelated met3 (capm.11 of Magic's rules)
-VIA3          = nm(0.2)
 VIA3_PAD      = nm(0.8)    # met3 under a group of four via3
 VIA4          = nm(0.8)
 VIA4_PAD      = nm(1.18)   # met4 around a via4
 VIA4_TOP      = nm(1.6)    # met5 around a via4, at met5's least width
 MET5_WIDTH    = nm(1.6)
-MET5_SPACE    = nm(1.6)
 MET5_BESIDE   = nm(2.0)    # met5 this close to an input counts as its neighbour
 BRIDGE        = nm(1.0)    # met4 between the top plates of a column
 TIE           = nm(1.0)    # met4 from a dummy's top plate to its own bottom plate
 GAP_VIA       = nm(0.6)    # via4 centre above a capm edge, in the gap between units
 LANE          = nm(1.0)    # met3 lane or lead
 LINE_OFFSET   = nm(1.6)    # side lines from the frame column's plate centre
-PIN_WIDTH     = nm(0.6)
-PIN_LENGTH    = nm(2.5)
-EDGE_CLEAR    = nm(2.0)    # met4 and met5 other than pins from the pin edge
+PIN_STUB      = nm(2.5)    # met4 pin from the pin edge
 
 # channel, outwards from the frame's met3 edge
 LANE_CENTRE   = nm(1.7)    # met3 lane, 1.4 um from the frame's capm
@@ -302,25 +253,12 @@ class MimUnit:
 
 def read_mim_unit(layout, folder, name):
     """The generator's MiM unit with its plates found on met3, capm and met4."""
-    path = Path(folder) / f"{name}.gds"
-    if not path.exists():
-        raise LayoutError(f"{path}: no unit cell; run devices.tcl first")
-    layout.read(str(path))
-    if not layout.has_cell(name):
-        raise LayoutError(f"{path}: holds no cell {name}")
-    cell = layout.cell(name)
-
-    def merged(layer):
-        return [polygon.bbox() for polygon in db.Region(cell.shapes(layout.layer(*LAYERS[layer]))).merged().each()]
-
-    met3, capm, met4 = merged("met3"), merged("capm"), merged("met4")
-    if len(met3) != 1 or len(capm) != 1 or len(met4) != 2:
-        raise LayoutError(f"{path}: expected one met3 plate, one capm and two met4 shapes")
-    plate = next((shape for shape in met4 if shape.overlaps(capm[0])), None)
-    strip = next((shape for shape in met4 if not shape.overlaps(capm[0])), None)
-    if plate is None or strip is None or strip.left < plate.right:
-        raise LayoutError(f"{path}: the bottom plate's contact is not to the right of the top plate")
-    return MimUnit(name, cell.cell_index(), met3[0], capm[0], plate, strip, met3[0].center())
+    part = read_part(layout, folder, name, {"met3": 1, "capm": 1, "met4": 2})
+    plate, strip = mim_plates(part)
+    if strip.left < plate.right:
+        raise LayoutError(f"{name}: the bottom plate's contact is not to the right of the top plate")
+    met3 = part.shapes["met3"][0]
+    return MimUnit(name, part.index, met3, part.shapes["capm"][0], plate, strip, met3.center())
 
 
 def placed(unit, rotation, centre):
@@ -629,31 +567,18 @@ def vss_pin(array, channel):
 
 
 def pin_shapes(pins, edge):
-    """A met4 pin for each (net, x), 0.6 um wide from the pin edge up; returns (shapes, labels)."""
+    """A met4 pin for each (net, x), PIN_STUB long from the pin edge up; returns (shapes, labels)."""
     shapes, labels = [], []
     for net, x in pins:
-        pin = box(x - PIN_WIDTH // 2, edge, x + PIN_WIDTH // 2, edge + PIN_LENGTH)
+        pin = box(x - PIN_WIDTH // 2, edge, x + PIN_WIDTH // 2, edge + PIN_STUB)
         shapes.append(("met4", pin, net))
-        labels.append((net, pin))
+        labels.append(("met4", net, pin.center(), pin))
     return shapes, labels
 
 
 # ------------------------------------------------------------------------
 # Checks of the drawn shapes
 # ------------------------------------------------------------------------
-
-def met5_spacing_faults(shapes):
-    faults = []
-    regions = net_regions(shapes, "met5")
-    nets = sorted(regions)
-    for index, net in enumerate(nets):
-        grown = regions[net].sized(MET5_SPACE - 1)
-        for other in nets[index + 1:]:
-            touch = grown & regions[other]
-            if not touch.is_empty():
-                faults.append(f"met5: {net} and {other} at {touch.bbox().center().to_dtype(0.001)} um")
-    return faults
-
 
 def input_faults(shapes, split, outlines):
     """OTAP and OTAN must carry equal metal with equal neighbours on every layer, and OUT none beside them.
@@ -696,25 +621,6 @@ def input_faults(shapes, split, outlines):
     return faults
 
 
-def edge_faults(shapes, labels, edge, ports):
-    """Every port has one pin on the edge, and met4 and met5 within 2 um of the edge belong to a pin."""
-    faults = []
-    named = sorted(net for net, _ in labels)
-    if named != sorted(ports):
-        faults.append(f"the pins are {named}, not one for each of {sorted(ports)}")
-    pins = db.Region([pin for _, pin in labels])
-    xs = sorted(pin.center().x for _, pin in labels)
-    if any(right - left < nm(2.0) for left, right in zip(xs, xs[1:])):
-        faults.append("two pins lie less than 2 um apart")
-    for layer in ("met4", "met5"):
-        near = db.Region([shape for kind, shape, _ in shapes if kind == layer]) & db.Region(
-            box(-10**9, edge, 10**9, edge + EDGE_CLEAR))
-        if not (near - pins).is_empty():
-            faults.append(f"{layer} other than pins lies within 2 um of the pin edge at "
-                          f"{(near - pins).bbox().center().to_dtype(0.001)} um")
-    return faults
-
-
 # ------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------
@@ -747,8 +653,7 @@ def draw(capacitors, devices_dir, out):
     shapes, labels, ring, channel, split = assemble(array)
     outlines = db.Region([site.met3 for site in array.sites.values() if site.device == "C2N"])
     checked = shapes + unit_shapes(array)
-    faults = (spacing_faults(checked) + met5_spacing_faults(checked) + input_faults(checked, split, outlines)
-              + edge_faults(checked, labels, channel.edge, PORTS))
+    faults = spacing_faults(checked) + input_faults(checked, split, outlines)
     if faults:
         raise LayoutError("routing faults:\n  " + "\n  ".join(faults[:20]))
 
@@ -757,41 +662,26 @@ def draw(capacitors, devices_dir, out):
     top = layout.create_cell(TOP)
     for site in array.sites.values():
         top.insert(db.CellInstArray(unit.index, shift * site.trans))
-    for layer, shape, _net in shapes:
-        top.shapes(layout.layer(*LAYERS[layer])).insert(shape.transformed(shift))
-    number = LAYERS["met4"][0]
-    for net, pin in labels:
-        pin = pin.transformed(shift)
-        top.shapes(layout.layer(number, LABEL_PURPOSE)).insert(db.Text(net, db.Trans(pin.center().x, pin.center().y)))
-        top.shapes(layout.layer(number, PIN_PURPOSE)).insert(pin)
+    labels = [(layer, net, shift * centre, pin.transformed(shift)) for layer, net, centre, pin in labels]
+    fill_cell(layout, top, [], [(layer, shape.transformed(shift), net) for layer, shape, net in shapes], labels)
     if top.bbox().bottom != 0:
         raise LayoutError(f"the cell reaches {top.dbbox().bottom:g} um below its pin edge")
+    faults = pin_faults(layout, top, PORTS, edge="bottom")
+    if faults:
+        raise LayoutError("pin faults:\n  " + "\n  ".join(faults[:20]))
     write_layout(layout, out)
-    return top.dbbox(), plan, sorted((pin.center().x / 1000, net) for net, pin in labels)
+    return top.dbbox(), plan, sorted((centre.x / 1000, net) for _, net, centre, _ in labels)
+
+
+def report(drawn):
+    frame, plan, pins = drawn
+    return (f"{frame.width():.2f} x {frame.height():.2f} um, {2 * plan.columns + 1} columns of {plan.rows} units; "
+            "pins at x = " + ", ".join(f"{net} {x:g}" for x, net in pins) + " um")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Place and route the input capacitor array from its sizes.")
-    parser.add_argument("--sizes", default="design/sky130/sizes.toml")
-    parser.add_argument("--devices", default="build/sky130/devices")
-    parser.add_argument("--out", default="build/sky130/bioamp_caps.gds")
-    args = parser.parse_args(argv)
-
-    try:
-        capacitors = read_capacitors(args.sizes)
-    except (SizesError, KitError) as error:
-        print(f"caps: {error}", file=sys.stderr)
-        return 2
-
-    try:
-        frame, plan, pins = draw(capacitors, args.devices, args.out)
-    except (LayoutError, PlacementError) as error:
-        print(f"caps: {error}", file=sys.stderr)
-        return 1
-    print(f"caps: wrote {args.out}, {frame.width():.2f} x {frame.height():.2f} um, "
-          f"{2 * plan.columns + 1} columns of {plan.rows} units; pins at x = "
-          + ", ".join(f"{net} {x:g}" for x, net in pins) + " um")
-    return 0
+    return run_script("caps", "Place and route the input capacitor array from its sizes.", TOP, draw, argv,
+                      read=read_capacitors, errors=(SizesError, KitError), report=report)
 
 
 if __name__ == "__main__":

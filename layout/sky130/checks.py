@@ -1,10 +1,17 @@
 # ========================================================================
-# checks.py  spacing and input-symmetry checks of drawn shapes
+# checks.py  spacing, symmetry, well and pin checks of drawn shapes
 # ========================================================================
 import klayout.db as db
 
-from blocks import BESIDE, SPACING
+from blocks import (BESIDE, LABEL_PURPOSE, LAYERS, PIN_CLEAR, PIN_LENGTH, PIN_PITCH, PIN_PURPOSE, PIN_WIDTH,
+                    PLATE_SPACE, SPACING, WELL_SPACE)
 
+ROUTING = ("met1", "via1", "met2", "via2", "met3", "via3", "met4")
+
+
+# ------------------------------------------------------------------------
+# Spacing between nets
+# ------------------------------------------------------------------------
 
 def spacing_faults(shapes):
     """Places where metal of two different nets comes closer than its minimum spacing."""
@@ -29,31 +36,161 @@ def net_regions(shapes, layer):
     return {net: region.merged() for net, region in regions.items()}
 
 
-def input_faults(shapes, centre, turned):
-    """INN and INP must have equal metal on every layer, like neighbours and none of OUT or VDD.
+# ------------------------------------------------------------------------
+# Mirrored and turned nets
+# ------------------------------------------------------------------------
 
-    Where the pair's array is its own image turned about its centre, INP must also be
-    exactly INN turned about that centre.
+def mirror_about(x):
+    """The mirror about the vertical line at x, as mirror_faults takes it."""
+    return db.Trans(db.Trans.M90, db.Vector(2 * x, 0))
+
+
+def turn_about(point):
+    """The turn by 180 degrees about point, as mirror_faults takes it."""
+    return db.Trans(2, False, 2 * point.x, 2 * point.y)
+
+
+def image_words(image):
+    centre = image.disp.to_dtype(0.001) * 0.5
+    if image.is_mirror():
+        return f"mirrored about x = {centre.x:g} um"
+    return f"turned about ({centre.x:g}, {centre.y:g}) um"
+
+
+def swapped_net(net, swaps):
+    """The net in a net's place in the image; a key ending in a dot swaps a prefix."""
+    for one, other in swaps.items():
+        for this, that in ((one, other), (other, one)):
+            if net == this or (this.endswith(".") and net.startswith(this)):
+                return that + net[len(this):]
+    return net
+
+
+def mirror_faults(shapes, image, pair, swaps=None, quiet=()):
+    """The second net of pair must carry as much metal as the first on every layer, and exactly its image.
+
+    image is mirror_about(x) or turn_about(point), or None where only the areas must match.
+    With swaps, the nets beside the second must be the images of those beside the first,
+    the pair itself and the nets of swaps exchanged; no net of quiet may run beside either.
     """
-    turn = db.Trans(2, False, 2 * centre.x, 2 * centre.y)
-    swap = {"INN": "INP", "INP": "INN", "X1": "X2", "X2": "X1"}
+    first, second = pair
+    exchange = {first: second, **(swaps or {})}
     faults = []
-    for layer in ("met1", "via1", "met2", "via2", "met3", "via3", "met4"):
+    for layer in ROUTING:
         regions = net_regions(shapes, layer)
-        inn, inp = regions.get("INN", db.Region()), regions.get("INP", db.Region())
-        if inn.area() != inp.area():
-            faults.append(f"{layer}: INN has {inn.area() / 1e6:g} um2 but INP {inp.area() / 1e6:g} um2")
-        if turned and not (inn.transformed(turn) ^ inp).is_empty():
-            faults.append(f"{layer}: INP is not INN turned about the pair's centre")
-        if layer.startswith("via"):
+        one, other = regions.get(first, db.Region()), regions.get(second, db.Region())
+        if one.is_empty() and other.is_empty():
             continue
+        if one.area() != other.area():
+            faults.append(f"{layer}: {first} has {one.area() / 1e6:g} um2 but {second} {other.area() / 1e6:g} um2")
+        if image is not None and not (one.transformed(image) ^ other).is_empty():
+            faults.append(f"{layer}: {second} is not {first} {image_words(image)}")
+        if layer.startswith("via") or (swaps is None and not quiet):
+            continue
+
         beside = {}
-        for name, region in (("INN", inn), ("INP", inp)):
+        for name, region in ((first, one), (second, other)):
             grown = region.sized(BESIDE)
-            beside[name] = {net for net, other in regions.items() if net != name and not (grown & other).is_empty()}
-        for name in ("OUT", "VDD"):
-            if name in beside["INN"] | beside["INP"]:
+            beside[name] = {net for net, found in regions.items() if net != name and not (grown & found).is_empty()}
+        for name in quiet:
+            if name in beside[first] | beside[second]:
                 faults.append(f"{layer}: {name} runs beside an input")
-        if {swap.get(net, net) for net in beside["INN"]} != beside["INP"]:
-            faults.append(f"{layer}: INN runs beside {sorted(beside['INN'])} but INP beside {sorted(beside['INP'])}")
+        if swaps is not None and {swapped_net(net, exchange) for net in beside[first]} != beside[second]:
+            faults.append(f"{layer}: {first} runs beside {sorted(beside[first])} but {second} beside "
+                          f"{sorted(beside[second])}")
+    return faults
+
+
+# ------------------------------------------------------------------------
+# Wells and plates
+# ------------------------------------------------------------------------
+
+def box_gap(one, other):
+    dx = max(0, other.left - one.right, one.left - other.right)
+    dy = max(0, other.bottom - one.top, one.bottom - other.top)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def well_faults(wells):
+    """N-wells, as (box, net), closer than WELL_SPACE, unless they are one well of one net."""
+    faults = []
+    for index, (one, net) in enumerate(wells):
+        for other, other_net in wells[index + 1:]:
+            if net == other_net and one.touches(other):
+                continue
+            if box_gap(one, other) < WELL_SPACE:
+                faults.append(f"nwell: {net} and {other_net} at {one.center().to_dtype(0.001)} um are "
+                              f"{box_gap(one, other) / 1000:.3f} um apart")
+    return faults
+
+
+def plate_faults(shapes, plate, net):
+    """Met3 of other nets closer than PLATE_SPACE to a MiM's bottom plate."""
+    near = db.Region(plate.enlarged(PLATE_SPACE - 1, PLATE_SPACE - 1))
+    return [f"met3: {owner} at {shape.bbox().center().to_dtype(0.001)} um is closer than {PLATE_SPACE / 1000:g} um "
+            f"to the capacitor's bottom plate" for kind, shape, owner in shapes
+            if kind == "met3" and owner != net and not (db.Region(shape) & near).is_empty()]
+
+
+# ------------------------------------------------------------------------
+# Pins of a drawn cell
+# ------------------------------------------------------------------------
+
+def own_shapes(layout, cell, number, datatype):
+    index = layout.find_layer(number, datatype)
+    return [] if index is None else list(cell.shapes(index).each())
+
+
+def cell_region(layout, cell, number, datatype):
+    """The cell's shapes on one layer, those of its instances included."""
+    index = layout.find_layer(number, datatype)
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+
+def pin_faults(layout, cell, ports, edge="top"):
+    """Where a drawn cell breaks the pin contract of a block.
+
+    Every port must have one label on met4 over one pin shape, PIN_WIDTH wide, at least
+    PIN_LENGTH long, covered by met4 and ending on the cell's upper (or lower) edge, and
+    PIN_PITCH or more from the next pin. No met4 but the pins and no met5 may lie within
+    PIN_CLEAR of that edge.
+    """
+    met4, met5 = LAYERS["met4"], LAYERS["met5"]
+    outline = cell.bbox()
+    y = outline.top if edge == "top" else outline.bottom
+    low, high = (y - PIN_CLEAR, y) if edge == "top" else (y, y + PIN_CLEAR)
+    pins = [shape.box for shape in own_shapes(layout, cell, met4[0], PIN_PURPOSE) if shape.is_box()]
+    texts = [shape.text for shape in own_shapes(layout, cell, met4[0], LABEL_PURPOSE) if shape.is_text()]
+    metal = cell_region(layout, cell, *met4)
+
+    faults = [f"{text.string}: a label of no port" for text in texts if text.string not in ports]
+    found = {}
+    for port in ports:
+        labels = [text for text in texts if text.string == port]
+        if len(labels) != 1:
+            faults.append(f"{port}: {len(labels)} labels on met4")
+            continue
+        point = db.Point(labels[0].x, labels[0].y)
+        boxes = [box for box in pins if box.contains(point)]
+        if len(boxes) != 1:
+            faults.append(f"{port}: {len(boxes)} pin shapes under its label")
+            continue
+        box = found[port] = boxes[0]
+        end = box.top if edge == "top" else box.bottom
+        if box.width() != PIN_WIDTH or box.height() < PIN_LENGTH or end != y:
+            faults.append(f"{port}: the pin {box} is not {PIN_WIDTH / 1000:g} um wide, {PIN_LENGTH / 1000:g} um "
+                          f"long and on the {edge} edge")
+        if (metal & db.Region(box)).area() != box.area():
+            faults.append(f"{port}: the pin is not covered by met4")
+
+    order = sorted(found.items(), key=lambda item: item[1].center().x)
+    for (one, left), (other, right) in zip(order, order[1:]):
+        if right.center().x - left.center().x < PIN_PITCH:
+            faults.append(f"{one} and {other}: pins closer than {PIN_PITCH / 1000:g} um")
+    band = db.Region(db.Box(outline.left, low, outline.right, high))
+    lanes = db.Region([db.Box(box.left, low, box.right, high) for box in found.values()])
+    stray = ((metal & band) - lanes) + (cell_region(layout, cell, *met5) & band)
+    if not stray.is_empty():
+        faults.append(f"met4 or met5 other than pins within {PIN_CLEAR / 1000:g} um of the {edge} edge at "
+                      f"{stray.bbox().to_dtype(0.001)} um")
     return faults

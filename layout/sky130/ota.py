@@ -2,7 +2,6 @@
 # ========================================================================
 # ota.py  floor plan of the OTA core
 # ========================================================================
-import argparse
 import sys
 from pathlib import Path
 
@@ -12,12 +11,13 @@ sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(HERE))
 
 from cesta_noise.sizes import SizesError, load  # noqa: E402
-from placement import DUMMY, PlacementError, common_centroid, off_centre, turned_image, with_dummies  # noqa: E402
+from placement import DUMMY, common_centroid, off_centre, turned_image, with_dummies  # noqa: E402
 from units import unit_cells  # noqa: E402
 from blocks import (GRID, TRACK_END, TRACK_MARGIN, TRACK_PITCH, TRACK_WIDTH, TRUNK_PITCH, VIA3, Block, Channel, Device,  # noqa: E402
-                    LayoutError, Ring, Row, Slot, Trunk, build_block, db, fill_cell, interleaved_block, local_trunks,
-                    edge_pins, measure, nets_of, nm, read_units, square, trunks, write_layout)
-from checks import input_faults, spacing_faults  # noqa: E402
+                    LayoutError, Ring, Row, Slot, Trunk, build_block, db, edge_pins, fill_cell, interleaved_block,
+                    local_trunks, measure, nets_of, nm, place_block, read_units, run_script, square, trunks,
+                    write_layout)
+from checks import mirror_faults, spacing_faults, turn_about  # noqa: E402
 
 # ------------------------------------------------------------------------
 # Circuit
@@ -39,6 +39,12 @@ DEVICES = {
     "M9":  ("tail",    "TAIL", "VBP", "VDD"),
     "M10": ("bias",    "VBP",  "VBP", "VDD"),
 }
+
+# The pair's routing is its own image turned about its centre, with the two
+# sides exchanged. OUT and VDD must not run beside an input.
+INPUTS  = ("INN", "INP")
+SIDES   = {"X1": "X2"}
+QUIET   = ("OUT", "VDD")
 
 # Vertical met4 trunks that join a net's tracks across blocks, as x offsets
 # (um) from the centre of the block they are laid over. The pair's nets sit in
@@ -200,26 +206,9 @@ def assemble(blocks):
             points.setdefault((net, x), []).append(y)
 
     for name, block in blocks.items():
-        shift = db.Trans(block.centre, places[name] - block.box.bottom)
-        shapes += [(kind, shape.transformed(shift), net) for kind, shape, net in block.shapes]
-        block.box = block.box.transformed(shift)
-        for ring in block.rings:
-            ring.box = ring.box.transformed(shift)
-        for net, point in block.joins:
-            point = shift * point
-            points.setdefault((net, point.x), []).append(point.y)
-        for item in block.items:
-            if isinstance(item, Row):
-                for slot in item.slots:
-                    slot.trans = shift * slot.trans
-                    slots.append(slot)
-                continue
-            for track in item.tracks:
-                track.y += shift.disp.y
-                for x in block.trunks.get(track.net, []):
-                    point = db.Point(block.centre + x, track.y)
-                    points.setdefault((track.net, point.x), []).append(point.y)
-                    shapes.append(("via3", square(point, VIA3), track.net))
+        more, placed = place_block(block, db.Trans(block.centre, places[name] - block.box.bottom), points)
+        shapes += more
+        slots += placed
     return shapes, slots, points
 
 
@@ -231,8 +220,9 @@ def draw(sizes, devices_dir, out):
     blocks = blocks_of(sizes, cells)
     shapes, slots, points = assemble(blocks)
     shapes += trunks(points)
+    pair = blocks["pair"]
     faults = spacing_faults(shapes)
-    faults += input_faults(shapes, blocks["pair"].box.center(), blocks["pair"].turned)
+    faults += mirror_faults(shapes, turn_about(pair.box.center()) if pair.turned else None, INPUTS, SIDES, QUIET)
     if faults:
         raise LayoutError("routing faults:\n  " + "\n  ".join(faults[:20]))
 
@@ -251,25 +241,8 @@ def draw(sizes, devices_dir, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Place and route the bioamp OTA core from its sizes.")
-    parser.add_argument("--sizes", default="design/sky130/sizes.toml")
-    parser.add_argument("--devices", default="build/sky130/devices")
-    parser.add_argument("--out", default="build/sky130/bioamp_ota.gds")
-    args = parser.parse_args(argv)
-
-    try:
-        sizes = load(args.sizes)
-    except SizesError as error:
-        print(f"ota: {error}", file=sys.stderr)
-        return 2
-
-    try:
-        box = draw(sizes, args.devices, args.out)
-    except (LayoutError, PlacementError) as error:
-        print(f"ota: {error}", file=sys.stderr)
-        return 1
-    print(f"ota: wrote {args.out}, {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
-    return 0
+    return run_script("ota", "Place and route the bioamp OTA core from its sizes.", TOP, draw, argv, read=load,
+                      errors=(SizesError,))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 # ========================================================================
-# placement.py  unit orders for matched arrays, without geometry
+# placement.py  unit orders and matching checks, without geometry
 # ========================================================================
+from collections import Counter
 from dataclasses import dataclass
 
 DUMMY = "dummy"
@@ -93,7 +94,7 @@ def row_units(names, dummies=1):
 
 
 # ------------------------------------------------------------------------
-# Centroid checks
+# Centroid and neighbour checks
 # ------------------------------------------------------------------------
 
 def centroids(units):
@@ -130,3 +131,55 @@ def turned_image(units, a, b):
 def off_centre(units, a, b, tolerance=1e-9):
     """True when the centroids of a and b do not coincide."""
     return centroid_offset(units, a, b) > tolerance
+
+
+def centroid_faults(units, a, b, turned=False):
+    """a and b must share their centroid; where turned, their centroids must be images turned about the array centre."""
+    found = centroids(units)
+    missing = [name for name in (a, b) if name not in found]
+    if missing:
+        return [f"no unit of {', '.join(missing)} in the placement"]
+    if not turned:
+        off = off_centre(units, a, b)
+        return [f"the centroids of {a} {found[a]} and {b} {found[b]} do not coincide"] if off else []
+    rows = 1 + max(unit.row for unit in units)
+    columns = 1 + max(unit.column for unit in units)
+    (xa, ya), (xb, yb) = found[a], found[b]
+    if abs(xa + xb - (columns - 1)) > 1e-9 or abs(ya + yb - (rows - 1)) > 1e-9:
+        return [f"the centroids of {a} {found[a]} and {b} {found[b]} are not turned images"]
+    return []
+
+
+def neighbour_faults(units, devices):
+    """Every unit of devices must have a unit of them or a dummy on both sides in its row."""
+    at = {(unit.row, unit.column): unit.device for unit in units}
+    matched = set(devices) | {DUMMY}
+    return [f"the unit of {device} at row {row}, column {column} lacks a matched neighbour"
+            for (row, column), device in sorted(at.items()) if device in devices
+            and not {at.get((row, column - 1)), at.get((row, column + 1))} <= matched]
+
+
+def neighbour_kinds(units, device):
+    """{side: Counter of the devices beside the device's units}, the device itself counted as 'self'."""
+    at = {(unit.row, unit.column): unit.device for unit in units}
+    sides = {"left": (0, -1), "right": (0, 1), "below": (-1, 0), "above": (1, 0)}
+    kinds = {side: Counter() for side in sides}
+    for (row, column), name in at.items():
+        if name != device:
+            continue
+        for side, (down, across) in sides.items():
+            other = at.get((row + down, column + across), "edge")
+            kinds[side]["self" if other == device else other] += 1
+    return kinds
+
+
+def neighbour_kind_faults(units, a, b):
+    """a and b must have neighbours of the same kinds on every side, and neither may touch the other."""
+    kinds = {name: neighbour_kinds(units, name) for name in (a, b)}
+    where = {"left": "on its left", "right": "on its right", "below": "below", "above": "above"}
+    faults = [f"{a} has {dict(kinds[a][side])} {where[side]} but {b} has {dict(kinds[b][side])}"
+              for side in kinds[a] if kinds[a][side] != kinds[b][side]]
+    for name, other in ((a, b), (b, a)):
+        if any(counter[other] for counter in kinds[name].values()):
+            faults.append(f"{name} lies next to {other}")
+    return faults

@@ -2,7 +2,6 @@
 # ========================================================================
 # prs.py  floor plan of the pseudo-resistor block
 # ========================================================================
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,11 +15,12 @@ from cesta_noise import pseudoresistor  # noqa: E402
 from cesta_noise.kits import KitError  # noqa: E402
 from cesta_noise.sizes import SizesError, load, part_table, positive, whole  # noqa: E402
 from units import unit_name  # noqa: E402
-from blocks import (BESIDE, CONTACT, CONTACT_PITCH, GRID, IMPLANT_OVER, LAYERS, MET3_PAD, RING_MARGIN,  # noqa: E402
-                    RING_TAP, STRIP_LI, STRIP_TAP, TRACK_END, TRACK_MARGIN, TRACK_WIDTH, VIA1, VIA3, WELL_OVER_TAP,
-                    Channel, LayoutError, Pin, Ring, Slot, assign_tracks, channel_height, db, draw_ring, fill_cell, nm,
-                    read_unit, ring_stack, route_channel, square, unit_strips, write_layout)
-from checks import net_regions, spacing_faults  # noqa: E402
+from blocks import (CONTACT, CONTACT_PITCH, GRID, IMPLANT_OVER, LAYERS, MET3_PAD, PIN_LENGTH, PIN_PITCH,  # noqa: E402
+                    PIN_WIDTH, PLATE_SPACE, RING_MARGIN, RING_TAP, STRIP_LI, STRIP_TAP, TRACK_END, TRACK_MARGIN,
+                    TRACK_WIDTH, VIA1, VIA3, WELL_OVER_TAP, WELL_SPACE, Channel, LayoutError, Pin, Ring, Slot,
+                    assign_tracks, channel_height, db, draw_ring, fill_cell, mim_plates, nm, read_part, read_unit,
+                    ring_stack, route_channel, run_script, square, unit_strips, write_layout)
+from checks import mirror_about, mirror_faults, pin_faults, plate_faults, spacing_faults, well_faults  # noqa: E402
 
 # ------------------------------------------------------------------------
 # Circuit
@@ -39,6 +39,7 @@ CAP_TOP, CAP_BOTTOM = "FB", "VSS"
 
 # PRP is PRN mirrored about the block's centre line, so these nets and the
 # nets inside the two elements change places in the mirror image.
+INPUTS   = (INPUT_P[0], INPUT_N[0])
 MIRRORED = {"OTAP": "OTAN", "VCMF": "FB", "PRP.": "PRN."}
 QUIET    = ("OUT", "VDD")
 
@@ -46,19 +47,12 @@ QUIET    = ("OUT", "VDD")
 # Dimensions
 # ------------------------------------------------------------------------
 
-WELL_SPACE     = nm(1.27)   # nwell.2a of the kit's deck: closer wells must merge
 TAP_DIFF_SPACE = nm(0.27)   # difftap.3
 TAP_MET1       = nm(0.33)
 TAP_END        = nm(0.12)   # tap beyond its outermost contact
 TIE_OVERLAP    = nm(0.08)   # gate tie over the strips it joins
 ELEMENT_GAP    = WELL_SPACE
 CAP_GAP        = nm(1.5)
-PLATE_SPACE    = nm(1.2)    # capm.2b_a: a MiM's bottom plate to other met3
-PIN_WIDTH      = nm(0.6)
-PIN_LENGTH     = nm(1.0)
-PIN_PITCH      = nm(2.0)
-PIN_CLEAR      = nm(2.0)    # only pins on met4 this close to the pin edge
-CAPM           = (89, 44)   # the MiM's top plate
 
 
 def snap(value):
@@ -130,21 +124,9 @@ def read_transistor(layout, folder, name):
 
 
 def read_capacitor(layout, folder, name):
-    """A MiM unit read from its GDS, with the met4 over its top plate found."""
-    path = Path(folder) / f"{name}.gds"
-    if not path.exists():
-        raise LayoutError(f"{path}: no unit cell; run devices.tcl first")
-    layout.read(str(path))
-    if not layout.has_cell(name):
-        raise LayoutError(f"{path}: holds no cell {name}")
-    cell = layout.cell(name)
-    plate = db.Region(cell.shapes(layout.layer(*CAPM)))
-    metal4 = db.Region(cell.shapes(layout.layer(*LAYERS["met4"]))).merged()
-    tops = [polygon.bbox() for polygon in metal4.interacting(plate).each()]
-    bottom = layer_box(layout, cell.cell_index(), "met3")
-    if len(tops) != 1 or bottom.empty():
-        raise LayoutError(f"{path}: expected one met4 plate over the MiM and met3 under it")
-    return Capacitor(cell.cell_index(), cell.bbox(), tops[0], bottom)
+    """A MiM unit with the met4 over its top plate and the met3 of its bottom plate."""
+    part = read_part(layout, folder, name, {"met3": 1, "capm": 1, "met4": 2})
+    return Capacitor(part.index, part.box, mim_plates(part)[0], part.shapes["met3"][0])
 
 
 def read_cells(layout, folder, parts):
@@ -406,100 +388,19 @@ def floorplan(parts, unit, capacitor):
 # Checks
 # ------------------------------------------------------------------------
 
-def mirror_net(net, pairs=MIRRORED):
-    """The net in a net's place in the mirror image; a key ending in a dot maps a prefix."""
-    for one, other in pairs.items():
-        for this, that in ((one, other), (other, one)):
-            if net == this or (this.endswith(".") and net.startswith(this)):
-                return that + net[len(this):]
-    return net
-
-
-def mirror_faults(shapes, axis, inputs=(INPUT_P[0], INPUT_N[0]), pairs=MIRRORED):
-    """The second input must be the first mirrored about x = axis on every metal and via layer.
-
-    Their neighbours must be each other's mirror images too, and neither may run
-    beside OUT or VDD.
-    """
-    mirror = db.Trans(db.Trans.M90, db.Vector(2 * axis, 0))
-    first, second = inputs
-    faults = []
-    for layer in ("met1", "via1", "met2", "via2", "met3", "via3", "met4"):
-        regions = net_regions(shapes, layer)
-        one, other = regions.get(first, db.Region()), regions.get(second, db.Region())
-        if one.area() != other.area():
-            faults.append(f"{layer}: {first} has {one.area() / 1e6:g} um2 but {second} {other.area() / 1e6:g} um2")
-        if not (one.transformed(mirror) ^ other).is_empty():
-            faults.append(f"{layer}: {second} is not {first} mirrored about x = {axis / 1000:g} um")
-        if layer.startswith("via"):
-            continue
-        beside = {}
-        for name, region in ((first, one), (second, other)):
-            grown = region.sized(BESIDE)
-            beside[name] = {net for net, found in regions.items() if net != name and not (grown & found).is_empty()}
-        for name in QUIET:
-            if name in beside[first] | beside[second]:
-                faults.append(f"{layer}: {name} runs beside an input")
-        if {mirror_net(net, pairs) for net in beside[first]} != beside[second]:
-            faults.append(f"{layer}: {first} runs beside {sorted(beside[first])} but {second} beside {sorted(beside[second])}")
-    return faults
-
-
-def box_gap(one, other):
-    dx = max(0, other.left - one.right, one.left - other.right)
-    dy = max(0, other.bottom - one.top, one.bottom - other.top)
-    return (dx * dx + dy * dy) ** 0.5
-
-
-def well_faults(wells):
-    """N-wells closer than WELL_SPACE, unless they are one well of one net."""
-    faults = []
-    for index, (one, net) in enumerate(wells):
-        for other, other_net in wells[index + 1:]:
-            if net == other_net and one.touches(other):
-                continue
-            if box_gap(one, other) < WELL_SPACE:
-                faults.append(f"nwell: {net} and {other_net} at {one.center().to_dtype(0.001)} um are "
-                              f"{box_gap(one, other) / 1000:.3f} um apart")
-    return faults
-
-
-def plate_faults(shapes, plate, net):
-    """Met3 of other nets closer than PLATE_SPACE to a MiM's bottom plate."""
-    near = db.Region(plate.enlarged(PLATE_SPACE - 1, PLATE_SPACE - 1))
-    return [f"met3: {owner} at {shape.bbox().center().to_dtype(0.001)} um is closer than {PLATE_SPACE / 1000:g} um "
-            f"to the capacitor's bottom plate" for kind, shape, owner in shapes
-            if kind == "met3" and owner != net and not (db.Region(shape) & near).is_empty()]
-
-
-def pin_faults(shapes, labels, outline):
-    """Pins off the upper edge, too narrow, short or close, other met4 near that edge, and shapes out of the outline."""
-    faults = []
-    for _layer, net, _centre, pin in labels:
-        if pin.width() != PIN_WIDTH or pin.height() < PIN_LENGTH or pin.top != outline.top:
-            faults.append(f"met4: the pin {net} is not {PIN_WIDTH / 1000:g} um wide, ending on the upper edge")
-    ordered = sorted(labels, key=lambda label: label[3].center().x)
-    for one, other in zip(ordered, ordered[1:]):
-        if other[3].center().x - one[3].center().x < PIN_PITCH:
-            faults.append(f"met4: the pins {one[1]} and {other[1]} are closer than {PIN_PITCH / 1000:g} um")
-    band = db.Region(db.Box(outline.left, outline.top - PIN_CLEAR, outline.right, outline.top))
-    columns = db.Region()
-    for _layer, _net, _centre, pin in labels:
-        columns.insert(db.Box(pin.left, outline.top - PIN_CLEAR, pin.right, outline.top))
-    metal = db.Region()
-    for kind, shape, _net in shapes:
-        if kind == "met4":
-            metal.insert(shape)
-        if not shape.bbox().inside(outline):
-            faults.append(f"{kind}: a shape at {shape.bbox().center().to_dtype(0.001)} um lies beyond the outline")
-    if not ((metal & band) - columns).is_empty():
-        faults.append(f"met4: metal other than the pins within {PIN_CLEAR / 1000:g} um of the upper edge")
-    return faults
+def input_faults(shapes):
+    """The two inputs mirrored about the centre line, with mirrored neighbours and no quiet net beside them."""
+    return mirror_faults(shapes, mirror_about(0), INPUTS, MIRRORED, QUIET)
 
 
 # ------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------
+
+def faults_in(faults):
+    more = f" and {len(faults) - 3} more" if len(faults) > 3 else ""
+    return f"{'; '.join(faults[:3])}{more}"
+
 
 def draw(parts, devices_dir, out):
     layout = db.Layout()
@@ -507,41 +408,31 @@ def draw(parts, devices_dir, out):
     unit, capacitor = read_cells(layout, devices_dir, parts)
 
     plan = floorplan(parts, unit, capacitor)
-    faults = spacing_faults(plan.checked) + well_faults(plan.wells) + mirror_faults(plan.checked, 0)
-    faults += plate_faults(plan.shapes, plan.plate, CAP_BOTTOM) + pin_faults(plan.shapes, plan.labels, plan.outline)
+    faults = spacing_faults(plan.checked) + well_faults(plan.wells) + input_faults(plan.checked)
+    faults += plate_faults(plan.shapes, plan.plate, CAP_BOTTOM)
     if faults:
-        more = f" and {len(faults) - 3} more" if len(faults) > 3 else ""
-        raise LayoutError(f"layout faults: {'; '.join(faults[:3])}{more}")
+        raise LayoutError(f"layout faults: {faults_in(faults)}")
 
     top = layout.create_cell(TOP)
     fill_cell(layout, top, plan.slots, plan.shapes, plan.labels)
     if top.bbox() != plan.outline:
         raise LayoutError(f"the cell's extent {top.dbbox()} is not its ring's outline")
+    faults = pin_faults(layout, top, PORTS)
+    if faults:
+        raise LayoutError(f"pin faults: {faults_in(faults)}")
     write_layout(layout, out)
     return top.dbbox(), plan
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Place and route the bioamp's pseudo-resistors and low-pass capacitor.")
-    parser.add_argument("--sizes", default="design/sky130/sizes.toml")
-    parser.add_argument("--devices", default="build/sky130/devices")
-    parser.add_argument("--out", default="build/sky130/bioamp_prs.gds")
-    args = parser.parse_args(argv)
-
-    try:
-        parts = read_parts(args.sizes)
-    except (SizesError, KitError) as error:
-        print(f"prs: {error}", file=sys.stderr)
-        return 2
-
-    try:
-        box, plan = draw(parts, args.devices, args.out)
-    except LayoutError as error:
-        print(f"prs: {error}", file=sys.stderr)
-        return 1
+def report(drawn):
+    box, plan = drawn
     pins = ", ".join(f"{net} {plan.pins[net] / 1000:g}" for net in PORTS)
-    print(f"prs: wrote {args.out}, {box.width():.2f} x {box.height():.2f} um; pins at x = {pins} um")
-    return 0
+    return f"{box.width():.2f} x {box.height():.2f} um; pins at x = {pins} um"
+
+
+def main(argv=None):
+    return run_script("prs", "Place and route the bioamp's pseudo-resistors and low-pass capacitor.", TOP, draw, argv,
+                      read=read_parts, errors=(SizesError, KitError), report=report)
 
 
 if __name__ == "__main__":

@@ -2,9 +2,7 @@
 # ========================================================================
 # shifter.py  floor plan of the level shifter
 # ========================================================================
-import argparse
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -14,13 +12,12 @@ sys.path.insert(0, str(HERE))
 
 from cesta_noise import levelshifter  # noqa: E402
 from cesta_noise.sizes import SizesError, load  # noqa: E402
-from placement import PlacementError  # noqa: E402
 from units import part_cells  # noqa: E402
-from blocks import (CONTACT, PAD_INSET, RING_TO_RING, VIA1, WELL_TO_RING, Channel, LayoutError,  # noqa: E402
-                    Ring, Slot, db, nm, read_units, ring_stack, square, write_layout)
-from checks import spacing_faults  # noqa: E402
-from rst import (WELL_MARGIN, Line, Region, build, edge_labels, fill, isolated_well, measure, moved,  # noqa: E402
-                 outer_ring, outline_half, pin_faults, trunk_shapes, via_stack)
+from blocks import (CONTACT, PAD_INSET, RING_TO_RING, TAB_OUT, WELL_MARGIN, WELL_TO_RING, Block, Channel,  # noqa: E402
+                    LayoutError, Ring, Row, Slot, build_block, db, edge_labels, fill_cell, isolated_well, measure,
+                    nm, outer_ring, place_block, read_part, read_units, ring_stack, run_script, square, trunks,
+                    write_layout)
+from checks import pin_faults, spacing_faults  # noqa: E402
 
 # ------------------------------------------------------------------------
 # Circuit
@@ -47,7 +44,6 @@ SINK_TRUNKS     = {"VBN": -2.0, "VSS": 2.0}
 # generator's orientation, with its fingers along y like the bias resistor.
 SINK_TURN  = 1
 
-LI         = (67, 20)
 MCON_END   = nm(0.08)     # met1 beyond the last contact
 MCON_PITCH = nm(0.36)
 
@@ -55,32 +51,9 @@ MCON_PITCH = nm(0.36)
 # Resistor
 # ------------------------------------------------------------------------
 
-@dataclass
-class Plain:
-    """A unit cell placed as it is, with no strips of its own for the router."""
-    index: int
-    box:   object
-
-
-def read_resistor(layout, folder, name):
-    """The resistor's unit cell from its GDS, which has no met1 for the library's reader."""
-    path = Path(folder) / f"{name}.gds"
-    if not path.exists():
-        raise LayoutError(f"{path}: no unit cell; run devices.tcl first")
-    layout.read(str(path))
-    if not layout.has_cell(name):
-        raise LayoutError(f"{path}: holds no cell {name}")
-    cell = layout.cell(name)
-    return Plain(cell.cell_index(), cell.bbox())
-
-
-def resistor_ends(layout, unit):
+def resistor_ends(unit):
     """The li1 end strips of the generator's resistor, left first, in the unit's frame."""
-    shapes = layout.cell(unit.index).begin_shapes_rec(layout.layer(*LI))
-    strips = [polygon.bbox() for polygon in db.Region(shapes).merged().each()]
-    if len(strips) != 2:
-        raise LayoutError(f"{layout.cell(unit.index).name}: expected two li1 end strips, found {len(strips)}")
-    return sorted(strips, key=lambda box: box.center().x)
+    return sorted(unit.shapes["li"], key=lambda box: box.center().x)
 
 
 def resistor_shapes(ends, nets, trans):
@@ -97,7 +70,7 @@ def resistor_shapes(ends, nets, trans):
             shapes.append(("mcon", square(db.Point(strip.center().x, y), CONTACT), None))
             y += MCON_PITCH
         point = db.Point(strip.center().x, strip.bottom + PAD_INSET)
-        shapes += [("via1", square(point, VIA1), net)] + via_stack(point, net)
+        shapes += ring_stack(point, net, True)
         stacks.append((net, point))
     return shapes, stacks
 
@@ -130,46 +103,45 @@ def floor_plan(layout, cells, sink_units):
     Returns (slots, shapes, points, outline) where points maps (net, x) to the y of every
     via or stack that its trunk must reach.
     """
-    follower = Region("follower", [Channel(), Line([slot(cells, "MFOL", FOLLOWER)], up=False)],
-                      Ring("p", FOLLOWER[3]))
+    follower = Block("follower", [Channel(), Row([slot(cells, "MFOL", FOLLOWER)], 0, False)], [Ring("p", FOLLOWER[3])])
     sinks = [slot(cells, f"MSINK{index}", SINK) for index in range(sink_units)]
-    sink = Region("sink", [Line(sinks, up=True, turns=[SINK_TURN] * sink_units), Channel()], Ring("p", "VSS"))
-    for region in (follower, sink):
-        measure(region)
+    sink = Block("sink", [Row(sinks, 0, True, turns=[SINK_TURN] * sink_units), Channel()], [Ring("p", "VSS")])
+    for block in (follower, sink):
+        measure(block, TAB_OUT)
 
     # x of the right column; the resistor's ends fix the trunks of its two nets
     resistor = cells[RESISTOR[0]]
-    ends = resistor_ends(layout, resistor)
-    column = (outline_half(follower) + WELL_MARGIN + WELL_TO_RING
-              + max(resistor.box.width() // 2, outline_half(sink)))
-    trunks = {net: nm(offset) for net, offset in FOLLOWER_TRUNKS.items()}
-    trunks.update({net: column + nm(offset) for net, offset in SINK_TRUNKS.items()})
-    trunks.update({net: column + end.center().x for net, end in zip(RESISTOR[1:], ends)})
-    follower.trunks = {net: [trunks[net]] for net in ("OUT", "VDD", FOLLOWER[3])}
-    sink.trunks = {net: [trunks[net] - column] for net in ("SH", "VBN", "VSS")}
-    for region in (follower, sink):
-        build(region)
+    ends = resistor_ends(resistor)
+    column = follower.outer + WELL_MARGIN + WELL_TO_RING + max(resistor.box.width() // 2, sink.outer)
+    trunk_x = {net: nm(offset) for net, offset in FOLLOWER_TRUNKS.items()}
+    trunk_x.update({net: column + nm(offset) for net, offset in SINK_TRUNKS.items()})
+    trunk_x.update({net: column + end.center().x for net, end in zip(RESISTOR[1:], ends)})
+    follower.trunks = {net: [trunk_x[net]] for net in ("OUT", "VDD", FOLLOWER[3])}
+    sink.trunks = {net: [trunk_x[net] - column] for net in ("SH", "VBN", "VSS")}
+    for block in (follower, sink):
+        build_block(block)
 
     # the well's outline and the resistor rest on y = 0, the sink above the resistor
-    moved(follower, db.Trans(0, WELL_MARGIN - follower.box.bottom))
-    shapes, _, well_outline, tap_ring = isolated_well(follower.box, "VDD")
+    points = {}
+    shapes, slots = place_block(follower, db.Trans(0, WELL_MARGIN - follower.box.bottom), points)
+    well, _, well_outline, tap_ring = isolated_well(follower.box, "VDD")
     place = db.Trans(column, -resistor.box.bottom)
     resistor_box = resistor.box.transformed(place)
-    moved(sink, db.Trans(column, resistor_box.top + RING_TO_RING - sink.box.bottom))
+    more, placed = place_block(sink, db.Trans(column, resistor_box.top + RING_TO_RING - sink.box.bottom), points)
+    shapes += well + more
+    slots += placed
     more, stacks = resistor_shapes(ends, RESISTOR[1:], place)
-    shapes += more + follower.shapes + sink.shapes
+    shapes += more
 
     # outer ring, trunk points and the supply joins
     ring, more, outline = outer_ring(well_outline + resistor_box + sink.box)
     shapes += more
-    points = {}
-    for net, point in follower.vias + sink.vias + stacks:
+    for net, point in stacks:
         points.setdefault((net, point.x), []).append(point.y)
     for net, side in (("VDD", tap_ring.box.top), ("VSS", ring.box.top)):
-        point = db.Point(trunks[net], side)
+        point = db.Point(trunk_x[net], side)
         shapes += ring_stack(point, net, True)
         points.setdefault((net, point.x), []).append(side)
-    slots = [one for region in (follower, sink) for line in region.lines for one in line.slots]
     return slots + [Slot(resistor, "RS", {}, place)], shapes, points, outline
 
 
@@ -179,16 +151,17 @@ def drawn(sizes, devices_dir):
     layout.dbu = 0.001
     names = part_cells(sizes)
     cells = read_units(layout, devices_dir, {part: names[part] for part in (FOLLOWER[0], SINK[0])})
-    cells[RESISTOR[0]] = read_resistor(layout, devices_dir, names[RESISTOR[0]])
+    cells[RESISTOR[0]] = read_part(layout, devices_dir, names[RESISTOR[0]], {"li": 2})
     units = levelshifter.load(sizes.path).sink_units
 
     slots, shapes, points, outline = floor_plan(layout, cells, units)
-    shapes += trunk_shapes(points, outline.top, PORTS)
+    shapes += trunks(points, outline.top, PORTS)
     faults = spacing_faults(shapes)
     if faults:
         raise LayoutError("routing faults:\n  " + "\n  ".join(faults[:20]))
 
-    cell = fill(layout, TOP, slots, shapes, edge_labels(points, outline.top, PORTS))
+    cell = layout.create_cell(TOP)
+    fill_cell(layout, cell, slots, shapes, edge_labels(points, outline.top, PORTS))
     if cell.bbox() != outline:
         raise LayoutError(f"the cell's shapes reach beyond its outer ring: {cell.dbbox()}")
     faults = pin_faults(layout, cell, PORTS) + orientation_faults(layout, cell, names[SINK[0]], names[RESISTOR[0]])
@@ -203,28 +176,17 @@ def draw(sizes, devices_dir, out):
     return cell.dbbox()
 
 
+def read_sizes(path):
+    """The sizes, with the parts and the level shifter's table checked."""
+    sizes = load(path, "sky130")
+    part_cells(sizes)
+    levelshifter.load(sizes.path)
+    return sizes
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Place and route the level shifter.")
-    parser.add_argument("--sizes", default="design/sky130/sizes.toml")
-    parser.add_argument("--devices", default="build/sky130/devices")
-    parser.add_argument("--out", default="build/sky130/bioamp_shift.gds")
-    args = parser.parse_args(argv)
-
-    try:
-        sizes = load(args.sizes, "sky130")
-        part_cells(sizes)
-        levelshifter.load(sizes.path)
-    except (SizesError, levelshifter.LevelShifterError) as error:
-        print(f"shifter: {error}", file=sys.stderr)
-        return 2
-
-    try:
-        box = draw(sizes, args.devices, args.out)
-    except (LayoutError, PlacementError) as error:
-        print(f"shifter: {error}", file=sys.stderr)
-        return 1
-    print(f"shifter: wrote {args.out}, {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
-    return 0
+    return run_script("shifter", "Place and route the level shifter.", TOP, draw, argv, read=read_sizes,
+                      errors=(SizesError, levelshifter.LevelShifterError))
 
 
 if __name__ == "__main__":

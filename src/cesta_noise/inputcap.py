@@ -62,25 +62,27 @@ def net_capacitance(text, nets=INPUTS, cell=CELL):
     """{net: farads} of every capacitor of the cell with a terminal on the net.
 
     A capacitor between two of the nets counts on both. Each net must appear on some
-    element of the cell, or the netlist is not the cell's.
+    element of the cell, or the netlist is not the cell's. Names are compared without
+    case, as SPICE does, because Magic's netlist writes inner nets in lower case.
     """
     lines = cell_lines(text, cell)
-    ports = lines[0].split()[2:]
+    ports = {word.lower() for word in lines[0].split()[2:]}
     totals = {net: 0.0 for net in nets}
-    seen = set(net for net in nets if net in ports)
+    seen = {net for net in nets if net.lower() in ports}
     for line in lines[1:]:
         words = line.split()
         if words[0][0] in ".":
             continue
-        nodes = [word for word in words[1:] if "=" not in word]
-        seen |= {net for net in nets if net in nodes}
+        nodes = {word.lower() for word in words[1:] if "=" not in word}
+        seen |= {net for net in nets if net.lower() in nodes}
         if words[0][0] not in "Cc":
             continue
         if len(words) < 4 or "=" in words[3]:
             raise InputCapError(f"unparsed capacitor line: {line}")
         value = number(words[3])
+        ends = {word.lower() for word in words[1:3]}
         for net in nets:
-            if net in words[1:3]:
+            if net.lower() in ends:
                 totals[net] += value
     missing = [net for net in nets if net not in seen]
     if missing:
