@@ -82,7 +82,7 @@ signoff/bioamp_sky130.toml``) gave the results below.
      - Note
    * - drc
      - pass, 1 of 1
-     - ``bioamp_ota`` only, because the whole block is not laid out. Antenna rules are
+     - ``bioamp_ota``, in the run of the release that measured it. Antenna rules are
        not run.
    * - lvs
      - pass, 2 of 2

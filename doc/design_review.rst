@@ -61,13 +61,14 @@ which ``signoff/bioamp_sky130.toml`` runs. The tc bench is a command bench
 (``cesta_noise.tcbench``) that scales every res_xhigh_po body of the cell's netlist by
 the kit model's tc1 and tc2 at the corner before it runs the deck. In the sign-off run of
 this release every binding row and every project row passes on the schematic at every
-corner and in the Monte Carlo. The spec item stays open for two reasons only. The
-extracted items wait for the layout of the whole block, and the agreement rows
-(``bioamp_sky130:spec:noise_model`` and ``bioamp_sky130:spec:noise_model_schematic``)
-wait for their bench, which is not built yet. Only the OTA core is laid out. Its layout,
-rebuilt from the present sizes, measures 376.88 × 118.07 um (44,498 um², place and route
-of the rebuilt core), and in the full sign-off run of this release drc, lvs, pex, lock
-and rebuilt pass for ``bioamp_ota``.
+corner and in the Monte Carlo. The whole block is laid out (*bioamp on SKY130:
+datasheet*, section 7), and drc, lvs and pex pass for ``bioamp`` and ``bioamp_ota``. The
+spec item stays open for two reasons. On the extracted netlist ngspice finds no
+operating point at tt and the cold corners, because the drawn junctions give each
+pseudo-resistor ten times less conductance than the schematic's junctions without area
+(finding X1 below), and the agreement rows (``bioamp_sky130:spec:noise_model`` and
+``bioamp_sky130:spec:noise_model_schematic``) wait for their bench, which is not built
+yet.
 
 Findings of the first review
 ----------------------------
@@ -559,7 +560,10 @@ other two columns describe the present sizes.
        which the closed-loop ngspice bench (``src/cesta_noise/blockbench.py``) and the
        derivation found. The OTA core's layout routes INP and INN as exact images of
        each other, and the pair counts are kept to multiples of four for that reason. The
-       whole block's layout, with the C1 and C2 arrays, is not built yet.
+       whole block's layout puts C2P and C2N between dummies in the middle column of the
+       capacitor array, with the same neighbours, and runs each OTA input in the channel
+       between two VSS tracks. The extracted difference of the two inputs' capacitance is
+       0.73 fF, held at 10 fF or less by ``tests/test_layout_inputcap.py``.
      - Partly. The cmrr bench of the whole block gives 89.3 to 93.1 dB without mismatch.
        Its Monte Carlo gives at least 86.5 dB over the specification's corners (ss_cold,
        sample 24) and at least 87.4 dB at fs_hot (sample 5), against 60 dB. The kit
@@ -849,3 +853,55 @@ current spread. The failing cases restate the review's figures for the landed co
        cannot show the pseudo-resistor's own distortion. Still open are the extracted
        item and the layout (``bioamp_sky130:spec:swing``,
        ``cesta:block:bioamp_sky130``).
+
+Findings of the layout
+----------------------
+
+The sixth table holds the findings that the layout of the whole block brought, entered
+here as X1 to X3. Their figures come from the full sign-off run of this release on the
+extracted block (``signoff run signoff/bioamp_sky130.toml``) and from decks run outside
+the repository, each named where it is used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - X1
+     - high
+     - On the extracted block ngspice finds no operating point at tt, ss_cold and
+       sf_cold. Newton, gmin stepping and source stepping fail, and the transient
+       fallback ends after 10 us in a state with OUT near VSS (op bench at tt: −13.6 uA
+       and −6.5 mV). The schematic's transistors have no diffusion areas, and BSIM4 then
+       floors each junction's saturation current at 1e-14 A, which gave every
+       pseudo-resistor 1.42e-13 S at tt. With the drawn areas (0.29 um² a terminal) a
+       pseudo-resistor conducts 1.32e-14 S at tt, and the OTA's series-string nodes are
+       reported singular at the cold corners.
+     - None in this release. A transient from power-up with RST high for 150 ms, run
+       outside the repository on the extracted netlist, holds OTAP within 0.1 mV of VCM
+       and OUT at 0.831 to 0.836 V for 2 s at tt, and OUT at 0.789 to 0.792 V for 10 s at
+       ss_cold, so the block settles in time, and the failure lies in finding its
+       operating point. KLU converges at tt and the hot corners but refuses .noise.
+       gmin from 1e-18 to 1e-13, itl1, noopiter, srcsteps, pivtol, rshunt, nodesets on
+       the high-impedance nets and a transient operating point of up to 20 s each fail
+       at one corner or more, or pull the nodes by the shunt. The fix is a design one:
+       the sizer must take the pseudo-resistor's conductance from drawn junctions, and
+       the DC path needs a conductance that dominates the junctions of the RST devices.
+     - ``cesta:miss:extracted_op``; the extracted rows in ``signoff/pending``. The hot
+       corners converge: 2.31 uA, 40.20 dB, f_high 5230 Hz and 5.02 uVrms at ff_hot.
+   * - X2
+     - low
+     - Magic extracts about 10.6 fF of met3-to-met4 overlap under the top plate of every
+       MiM unit, in parallel with the unit.
+     - None. C1 and C2 units carry the same overlap, so C1/C2 moves by about 0.4%.
+     - Datasheet section 7.3.
+   * - X3
+     - low
+     - The whole block measures 218,962 um² against the stretch row's 40,000 um².
+     - None. The capacitor array (52,979 um²) and the OTA core (44,498 um²) alone exceed
+       the row, and the lower row of blocks is wider than the array above it.
+     - ``cesta:miss:area_stretch``.

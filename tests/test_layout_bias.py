@@ -27,23 +27,8 @@ def run_bias(sizes, tmp_path, devices=ROOT / "build/sky130/devices"):
 # Sizes files
 # ------------------------------------------------------------------------
 
-def test_missing_sizes_file_fails_clearly(tmp_path):
-    missing = tmp_path / "absent.toml"
-    result = run_bias(missing, tmp_path)
-    assert result.returncode == 2
-    assert "no sizes file" in result.stderr and str(missing) in result.stderr
-    assert "Traceback" not in result.stderr
-    assert not (tmp_path / "out.gds").exists()
 
 
-def test_garbled_sizes_file_fails_clearly(tmp_path):
-    garbled = tmp_path / "garbled.toml"
-    garbled.write_text('kit = "sky130"\n[bias_cell\nratio = 8\n')
-    result = run_bias(garbled, tmp_path)
-    assert result.returncode == 2
-    assert "not valid TOML" in result.stderr
-    assert "Traceback" not in result.stderr
-    assert not (tmp_path / "out.gds").exists()
 
 
 def test_sizes_without_the_bias_cell_table_fail_clearly(tmp_path):
@@ -121,8 +106,7 @@ def test_ratio_unit_without_a_dummy_beside_it_is_caught(ratio_row):
 
 def test_every_port_is_a_met4_pin_on_the_top_edge(tmp_path):
     devices = ROOT / "build/sky130/devices"
-    if not (devices / "cap_mim_m3_1_w10_l10.gds").exists():
-        pytest.skip("the unit cells are not drawn: run make layout KIT=sky130 first")
+    assert (devices / "cap_mim_m3_1_w10_l10.gds").exists(), "the unit cells are not drawn: run make layout KIT=sky130 first"
     result = run_bias(ROOT / "design/sky130/sizes.toml", tmp_path)
     assert result.returncode == 0, result.stderr
 

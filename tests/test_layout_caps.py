@@ -47,8 +47,7 @@ def plan():
 @pytest.fixture(scope="module")
 def drawn():
     cell = DEVICES / "cap_mim_m3_1_w10_l10.gds"
-    if not cell.exists():
-        pytest.skip(f"{cell} is missing: run make layout KIT=sky130 first")
+    assert cell.exists(), f"{cell} is missing: run make layout KIT=sky130 first"
     layout = db.Layout()
     unit = caps.read_mim_unit(layout, DEVICES, "cap_mim_m3_1_w10_l10")
     array = caps.Array(caps.plan_units(107, 1, caps.unit_pitch(unit)), unit)
@@ -61,23 +60,8 @@ def drawn():
 # Sizes files
 # ------------------------------------------------------------------------
 
-def test_missing_sizes_file_fails_clearly(tmp_path):
-    missing = tmp_path / "absent.toml"
-    result = run_caps(missing, tmp_path)
-    assert result.returncode == 2
-    assert "no sizes file" in result.stderr and str(missing) in result.stderr
-    assert "Traceback" not in result.stderr
-    assert not (tmp_path / "out.gds").exists()
 
 
-def test_garbled_sizes_file_fails_clearly(tmp_path):
-    garbled = tmp_path / "garbled.toml"
-    garbled.write_text('kit = "sky130"\n[capacitors\nc1_units = 107\n')
-    result = run_caps(garbled, tmp_path)
-    assert result.returncode == 2
-    assert "not valid TOML" in result.stderr
-    assert "Traceback" not in result.stderr
-    assert not (tmp_path / "out.gds").exists()
 
 
 def test_counts_that_no_array_holds_fail_clearly(tmp_path):
@@ -145,8 +129,7 @@ def test_moved_otan_metal_is_caught(drawn):
 
 
 def test_pins_sit_on_the_bottom_edge_in_mirrored_pairs(tmp_path):
-    if not (DEVICES / "cap_mim_m3_1_w10_l10.gds").exists():
-        pytest.skip("the MiM unit cell is missing: run make layout KIT=sky130 first")
+    assert (DEVICES / "cap_mim_m3_1_w10_l10.gds").exists(), "the MiM unit cell is missing: run make layout KIT=sky130 first"
     result = run_caps(SIZES, tmp_path)
     assert result.returncode == 0, result.stderr
     layout = db.Layout()

@@ -129,26 +129,29 @@ def test_twins_need_neighbours_of_the_same_kinds():
 # Sizes files given to the layout scripts
 # ------------------------------------------------------------------------
 
+SCRIPTS = ["ota.py", "caps.py", "bias.py", "prs.py", "rst.py", "shifter.py", "units.py"]
+
+
 def run_script(name, sizes, tmp_path):
     return subprocess.run([sys.executable, str(LAYOUT / name), "--sizes", str(sizes), "--out", str(tmp_path / "out")],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
-@pytest.mark.parametrize("script", ["ota.py", "units.py"])
+@pytest.mark.parametrize("script", SCRIPTS)
 def test_missing_sizes_file_fails_clearly(script, tmp_path):
     missing = tmp_path / "absent.toml"
     result = run_script(script, missing, tmp_path)
-    assert result.returncode != 0
+    assert result.returncode == 2
     assert "no sizes file" in result.stderr and str(missing) in result.stderr
     assert "Traceback" not in result.stderr
 
 
-@pytest.mark.parametrize("script", ["ota.py", "units.py"])
+@pytest.mark.parametrize("script", SCRIPTS)
 def test_garbled_sizes_file_fails_clearly(script, tmp_path):
     garbled = tmp_path / "garbled.toml"
     garbled.write_text('kit = "sky130"\n[device.pair\nw_um = 25\n')
     result = run_script(script, garbled, tmp_path)
-    assert result.returncode != 0
+    assert result.returncode == 2
     assert "not valid TOML" in result.stderr
     assert "Traceback" not in result.stderr
     assert not (tmp_path / "out").exists()

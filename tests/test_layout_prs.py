@@ -41,23 +41,8 @@ def plan():
 # Sizes files and unit cells
 # ------------------------------------------------------------------------
 
-def test_missing_sizes_file_fails_clearly(tmp_path):
-    missing = tmp_path / "absent.toml"
-    result, out = run_script(tmp_path, sizes=missing)
-    assert result.returncode == 2
-    assert "no sizes file" in result.stderr and str(missing) in result.stderr
-    assert "Traceback" not in result.stderr
-    assert not out.exists()
 
 
-def test_garbled_sizes_file_fails_clearly(tmp_path):
-    garbled = tmp_path / "garbled.toml"
-    garbled.write_text('kit = "sky130"\n[pseudo_resistor\nw_um = 1\n')
-    result, out = run_script(tmp_path, sizes=garbled)
-    assert result.returncode == 2
-    assert "not valid TOML" in result.stderr
-    assert "Traceback" not in result.stderr
-    assert not out.exists()
 
 
 def test_missing_unit_cell_is_a_layout_fault(tmp_path):

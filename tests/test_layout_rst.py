@@ -33,23 +33,8 @@ def need_units():
 # Sizes file
 # ------------------------------------------------------------------------
 
-def test_missing_sizes_file_fails_clearly(tmp_path):
-    missing = tmp_path / "absent.toml"
-    result = run_script(missing, tmp_path / "out.gds")
-    assert result.returncode == 2
-    assert "no sizes file" in result.stderr and str(missing) in result.stderr
-    assert "Traceback" not in result.stderr
-    assert not (tmp_path / "out.gds").exists()
 
 
-def test_garbled_sizes_file_fails_clearly(tmp_path):
-    garbled = tmp_path / "garbled.toml"
-    garbled.write_text(SIZES.read_text().replace("[rst_element]", "[rst_element"))
-    result = run_script(garbled, tmp_path / "out.gds")
-    assert result.returncode == 2
-    assert "not valid TOML" in result.stderr
-    assert "Traceback" not in result.stderr
-    assert not (tmp_path / "out.gds").exists()
 
 
 # ------------------------------------------------------------------------

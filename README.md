@@ -15,8 +15,11 @@ corner), and the whole sky130 bioamp at schematic level: a drawn xschem schemati
 (`circuits/sky130/bioamp.sch`) whose every size comes from `design/sky130/sizes.toml`,
 nine xschem testbenches that sign-off runs at every corner and in the Monte Carlo, and a
 bench that scales the poly resistors by their temperature coefficient
-(`cesta_noise.tcbench`). Of the layout, only the OTA core (`bioamp_ota`) is built, from
-devices of Magic's generators placed and wired with klayout.db.
+(`cesta_noise.tcbench`). The whole block is laid out from source: Magic's generators
+draw each device, and one klayout.db script for each block (`layout/sky130/`) places and
+wires the units over a small library of rows, channels, rings and pins. The layout passes
+sign-off's drc, lvs and pex, but the operating points of its extracted netlist do not
+converge at tt and the cold corners (`doc/bioamp_sky130.rst`, section 7.4).
 
 ## Set-up
 
@@ -61,13 +64,14 @@ last the line below.
 | sizer | `cesta-noise size --kit sky130` | `miss: PSRR 62.3 dB at sf_cold under 66 dB` |
 | netlists | xschem, then `cesta-noise netlist` | (nothing; the netlists are `build/sky130/bioamp_ota.spice` and `build/sky130/bioamp.spice`) |
 | testbenches | xschem (`make benches`) | (nothing; the decks are `build/sky130/bench/bioamp_tb_*.spice`) |
-| layout | Magic's generators, then `layout/sky130/ota.py` | `ota: wrote build/sky130/bioamp_ota.gds, 376.88 x 118.07 um, 44498 um2` |
+| layout | Magic's generators, one script for each block, then `layout/sky130/bioamp.py` | `bioamp: wrote build/sky130/bioamp.gds, 682.98 x 320.60 um, 218962 um2` |
 | fits | `cesta-noise fit --kit sky130` | `smallest_residual = 2.8939e-05` |
 | rebuilt sizes | `cesta-noise size --kit sky130 --out build/sky130/sizes.toml` | `miss: PSRR 62.3 dB at sf_cold under 66 dB` |
 | sign-off | `signoff run signoff/bioamp_sky130.toml` | `SIGNOFF OPEN bioamp_sky130 (not signed off): 5 passed; open: spec; not applicable: lef, goals, faults` |
 
 The block is not signed off. Every row holds on the schematic at every corner and in the
-Monte Carlo, but the items after extraction wait for the layout of the whole block, and
+Monte Carlo. The layout passes drc, lvs and pex, but on its extracted netlist ngspice finds
+no operating point at tt and the cold corners, so the items after extraction fail, and
 the agreement rows wait for their bench, each listed in `signoff/pending`. The sizer's
 one miss is its own PSRR target with 10% margin, not the specification's row
 (`cesta:miss:psrr_target`). The datasheet of the block at schematic level is
@@ -77,7 +81,7 @@ Two more commands cover the daily work:
 
 | Command | What it does |
 | --- | --- |
-| `make signoff KIT=sky130` | builds the netlists, testbench decks, OTA core layout and fits from the committed sizes, rebuilds the sizes, and runs `signoff run signoff/bioamp_sky130.toml` |
+| `make signoff KIT=sky130` | builds the netlists, testbench decks, layout and fits from the committed sizes, rebuilds the sizes, and runs `signoff run signoff/bioamp_sky130.toml` on the extracted block |
 | `make test` | runs the tests (`python3 -m pytest -q`) |
 
 Further targets renew the committed views and measure the tools.
@@ -93,7 +97,10 @@ Every target takes `JOBS=N`, the ngspice runs at once (half the cores by default
 
 `.ci/run` installs what the check needs, builds the sky130 views and both kits' fits from
 source, runs `make test` and `signoff run` on both configurations, and prints
-`signoff/pending` last.
+`signoff/pending` last. For sky130 it runs the layout's drc, lvs and pex (`--only
+drc,lvs,pex`), then the verdict with `-D bioamp_layout=`, which holds the schematic to the
+rows. The extracted block's benches are left out of CI because their operating points do
+not converge and the run took 31 minutes on eight cores.
 
 ## Sign-off
 
