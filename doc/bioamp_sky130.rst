@@ -2,8 +2,8 @@
 .. bioamp_sky130.rst  datasheet of the whole bioamp block on sky130
 .. ========================================================================
 
-bioamp on SKY130: datasheet at schematic level
-==============================================
+bioamp on SKY130: datasheet
+===========================
 
 1. Design
 ---------
@@ -133,12 +133,14 @@ in ``signoff/pending``).
 4. Results
 ----------
 
-The whole block is not laid out in this release, and results after extraction are not
-available yet. The rows after extraction are not measured and are listed in
-``signoff/pending``. The results below come from the sign-off run of this release,
-schematic items (``signoff run signoff/bioamp_sky130.toml`` on the schematic netlist),
-unless a table names another run. The corners are those of the specification, each with
-a load of 2 pF on OUT.
+The whole block is laid out (section 7), but on its extracted netlist ngspice finds no
+operating point at tt and the cold corners (section 7.4), so the results below are those
+of the schematic. They come from the sign-off run of the schematic in the previous
+release (``signoff run signoff/bioamp_sky130.toml`` before the layout existed), unless a
+table names another run. The schematic and its sizes are unchanged in this release, and
+the schematic run of this release (``signoff run signoff/bioamp_sky130.toml -D
+bioamp_layout=``) passed every binding and project row again. The corners are those of
+the specification, each with a load of 2 pF on OUT.
 
 4.1 Specification
 ~~~~~~~~~~~~~~~~~
@@ -158,12 +160,12 @@ psrr                   at least 60 dB     62.14 dB      sf_cold            met
 noise_model            at most 25 %                                        not measured
 noise_model_schematic  at most 25 %                                        not measured
 low_corner (stretch)   at most 1 Hz       0.0928 Hz     fs_hot             met
-area (stretch)         at most 40000 um²                                   not measured
+area (stretch)         at most 40000 um²  218962 um²    layout             missed
 =====================  =================  ============  =================  ============
 
 The noise_model rows wait for the agreement bench, which is not built yet. The area row
-waits for the layout and is a listed miss (``cesta:miss:area_stretch``), because the OTA
-core alone lays out at 44,498 um².
+is a listed miss (``cesta:miss:area_stretch``): the laid-out block measures 218,962 um²
+(section 7.1).
 
 The project adds the rows below in ``signoff/bioamp_sky130.toml``. The limits of the
 settling, supply-step, swing and temperature-coefficient rows are the plan's budgets.
@@ -386,10 +388,139 @@ The noise row also guards the pair's size. A pair of a quarter of the area predi
 entry that runs such a pair through sign-off (``cesta:fault:pair_area_quarter``) is not
 written yet.
 
-The n-wells of the pseudo-resistors and the isolated p-wells on VCM add well junctions
-that the schematic models do not hold. They come with the layout.
+The schematic netlist gives its transistors no diffusion areas, and BSIM4 then puts a
+floor of 1e-14 A on each junction's saturation current. The figures above rest on that
+floor. With the areas that Magic extracts from the layout (0.29 um² for each terminal of
+a pseudo-resistor unit), one pseudo-resistor conducts 1.32e-14 S at tt, against
+1.42e-13 S without areas (a two-unit deck at 0.374 V and 0.384 V, run outside the
+repository). Section 7.4 describes what this does to the extracted block. The n-wells of
+the pseudo-resistors and the isolated p-wells on VCM also have well junctions that
+Magic does not extract, so neither netlist holds them.
 
-7. Testbenches
+7. Layout
+---------
+
+The layout is drawn from source by ``make layout KIT=sky130``. Magic's generators draw
+each distinct device once (``layout/sky130/devices.tcl`` from the list of
+``layout/sky130/units.py``), and one klayout.db script for each block places and wires
+the units. The scripts share the library ``layout/sky130/blocks.py`` (rows, channels,
+rings, wells, trunks and pins), ``checks.py`` (spacing, mirror and pin checks) and
+``placement.py`` (unit orders and centroids). Each block leads its ports to one edge as
+met4 pins, and ``layout/sky130/bioamp.py`` joins the blocks in the top cell ``bioamp``.
+
+7.1 Floor plan
+~~~~~~~~~~~~~~
+
+The blocks are listed below, from the left of the lower row, then the capacitor array
+above the channel. The sizes are those that ``make layout KIT=sky130`` printed for this
+release.
+
+============  ==============  ===============  =================================================
+Cell          Script          Size (um)        Contents
+============  ==============  ===============  =================================================
+bioamp_bias   ``bias.py``     82.28 × 99.64    bias cell, VCM copy and resistor, RST feed string,
+                                               VCM filter capacitor
+bioamp_shift  ``shifter.py``  37.67 × 36.57    level shifter, follower in an isolated p-well on
+                                               its source
+bioamp_ota    ``ota.py``      376.88 × 118.07  OTA core
+bioamp_prs    ``prs.py``      53.05 × 14.87    seven pseudo-resistors, each unit in its own
+                                               n-well, and the low-pass capacitor
+bioamp_rst    ``rst.py``      107.04 × 101.52  RST replica, elements, logic and both RST switches,
+                                               with the VCM devices in an isolated p-well
+bioamp_caps   ``caps.py``     276.32 × 191.73  C1P, C1N, C2P and C2N with dummies
+============  ==============  ===============  =================================================
+
+The lower row's pins face up and the capacitor array's pins face down into one routing
+channel of met3 tracks, reached by met4 stubs. The two OTA inputs run nearest the array,
+each between two VSS tracks that span the channel, and no other net runs beside them.
+The array is shifted so that its OTAP and OTAN pins sit symmetrically about the row's
+input pins, which gives the two input tracks lengths of 222.3 and 223.3 um. The whole
+cell measures 682.98 × 320.60 um, 218,962 um², against the 40,000 um² of the stretch row
+(``cesta:miss:area_stretch``).
+
+7.2 Matching
+~~~~~~~~~~~~
+
+The capacitor array has 19 columns of 13 units inside a frame of dummies. The C1P and C1N
+columns are interleaved so that turning the array by 180 degrees about its centre
+exchanges them, so their centroids coincide. The middle column holds C2P and C2N, each
+between dummies, with C1P on its left and C1N on its right. Dummies have both plates on
+VSS, and a p+ ring on VSS surrounds the array. The OTA's input pair is a two-dimensional
+common-centroid array with dummies on every edge (*bioamp_ota on SKY130: open-loop
+characterisation*). PRP and PRN are mirror images, and so are the RST element and switch
+on OTAN and OTAP. Each script refuses to write its cell when its own check of these
+properties fails.
+
+7.3 Sign-off of the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A run of ``signoff run signoff/bioamp_sky130.toml`` on this release passed drc (Magic's
+full rules and the KLayout deck), lvs (652 devices and 6 ports match) and pex for
+``bioamp``. Magic extracts about 10.6 fF of met3-to-met4 overlap under each MiM unit's
+top plate in parallel with the unit, which moves C1/C2 by about 0.4%.
+
+The difference of the capacitance on the two OTA inputs in the extracted netlist is
+0.73 fF (OTAP 1508.36 fF, OTAN 1507.63 fF, most of it the overlap above), against the
+budget of 10 fF. ``tests/test_layout_inputcap.py`` extracts the layout with ``signoff
+extract`` and holds the difference at 10 fF or less. A hand estimate of the routing
+gives 0.67 fF. The channel's input tracks differ by 1.0 um at about 0.19 fF/um (−0.19 fF
+on OTAP), and the blocks' own extractions give +0.70 fF for the array, +0.05 fF for the
+RST cell and +0.006 fF for the pseudo-resistors, with about +0.1 fF for the 1.6 um longer
+INP stub of the OTA. ``tests/test_inputcap_extracted.py`` compares the extraction of a
+routing sample with the hand formula of Magic's coefficients within 10%.
+
+7.4 The extracted block
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted block does not sign off. On its extracted netlist ngspice finds no
+operating point at tt, ss_cold and sf_cold: Newton, gmin stepping and source stepping
+fail, and ngspice's transient fallback stops after 10 us in a state with OUT near VSS.
+The cause is the conductance of the DC path. With the drawn diffusion areas each
+pseudo-resistor conducts 1.32e-14 S at tt, ten times less than the schematic's value of
+section 6, and the internal nodes of the OTA's series strings are reported singular at
+the cold corners. The schematic netlist with the generator's areas on every transistor
+(ad = as = 0.29·W) fails the same way at tt and ss_cold, so the cause lies in the design,
+whose schematic figures rest on BSIM4's floor. The block itself settles. A transient
+from power-up with RST high for 150 ms on the extracted netlist, run outside the
+repository, holds OTAP within 0.1 mV of VCM and OUT between 0.831 and 0.836 V for 2 s at
+tt, and OUT between 0.789 and 0.792 V for 10 s at ss_cold. Finding X1 of the design review lists the solver settings that were
+tried. This is a listed miss (``cesta:miss:extracted_op``).
+
+At the hot corners the operating point converges. The figures of the two hot corners are
+listed below against the rows. They come from the full sign-off run of this release on
+the extracted block (``signoff run signoff/bioamp_sky130.toml``).
+
+=================  ================  ===========  ===========  ======
+Row                Limit             ff_hot       fs_hot       Status
+=================  ================  ===========  ===========  ======
+supply_current     at most 3 uA      2.313 uA     2.310 uA     met
+gain               39 to 41 dB       40.20 dB     40.20 dB     met
+noise              at most 6 uVrms   5.019 uVrms  5.008 uVrms  met
+bandwidth          at least 2000 Hz  5230 Hz      5256 Hz      met
+cmrr_corners       at least 60 dB    79.40 dB     79.33 dB     met
+psrr               at least 60 dB    66.04 dB     66.12 dB     met
+cmrr_mc_fs_hot     at least 60 dB                 77.22 dB     open
+settle_power_up    at most 10 ms     0 ms         0 ms         met
+settle_overload    at most 10 ms     0 ms         0 ms         met
+input_offset       at most 10 mV     0.178 mV     0.179 mV     met
+supply_step        at most 10 ms     0.030 ms     0.029 ms     met
+swing              at most 1%        4.65%        3.88%        missed
+low_corner         at most 1 Hz      1.939 Hz     1.966 Hz     missed
+=================  ================  ===========  ===========  ======
+
+Of the 30 Monte Carlo samples at fs_hot, 29 gave at least 77.22 dB, and the operating
+point of sample 28 did not converge. The swing row fails even where the operating point
+converges. At 85 °C the drawn
+junctions give the pseudo-resistors about 5.1e-12 S, so f_low rises to about 1.9 Hz, and
+the inverting pseudo-resistor carries a larger part of OUT's 10 Hz swing through its
+exponential conduction (finding DR29 of the design review). The stretch row low_corner is
+missed for the same reason.
+
+CI runs the layout's drc, lvs and pex, and holds the schematic to the rows
+(``-D bioamp_layout=``), because the extracted benches fail and took 20 min 33 s on six to
+eight cores.
+
+8. Testbenches
 --------------
 
 The testbenches are drawn in xschem as ``circuits/sky130/bioamp_tb_*.sch``, typed by

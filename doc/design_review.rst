@@ -880,7 +880,10 @@ the repository, each named where it is used.
        floors each junction's saturation current at 1e-14 A, which gave every
        pseudo-resistor 1.42e-13 S at tt. With the drawn areas (0.29 um² a terminal) a
        pseudo-resistor conducts 1.32e-14 S at tt, and the OTA's series-string nodes are
-       reported singular at the cold corners.
+       reported singular at the cold corners. The schematic netlist with the generator's
+       areas on every transistor (ad = as = 0.29·W, pd = ps = 2·(W + 0.29)) fails the same
+       way at tt and ss_cold (the op bench's deck, run outside the repository), so the
+       cause lies in the design and not in the extraction.
      - None in this release. A transient from power-up with RST high for 150 ms, run
        outside the repository on the extracted netlist, holds OTAP within 0.1 mV of VCM
        and OUT at 0.831 to 0.836 V for 2 s at tt, and OUT at 0.789 to 0.792 V for 10 s at
@@ -889,7 +892,8 @@ the repository, each named where it is used.
        gmin from 1e-18 to 1e-13, itl1, noopiter, srcsteps, pivtol, rshunt, nodesets on
        the high-impedance nets and a transient operating point of up to 20 s each fail
        at one corner or more, or pull the nodes by the shunt. The fix is a design one:
-       the sizer must take the pseudo-resistor's conductance from drawn junctions, and
+       the netlister must give every transistor its drawn areas, as the kit's xschem
+       symbols do, the sizer must take the pseudo-resistor's conductance from them, and
        the DC path needs a conductance that dominates the junctions of the RST devices.
      - ``cesta:miss:extracted_op``; the extracted rows in ``signoff/pending``. The hot
        corners converge: 2.31 uA, 40.20 dB, f_high 5230 Hz and 5.02 uVrms at ff_hot.
