@@ -27,10 +27,6 @@ def run_bias(sizes, tmp_path, devices=ROOT / "build/sky130/devices"):
 # Sizes files
 # ------------------------------------------------------------------------
 
-
-
-
-
 def test_sizes_without_the_bias_cell_table_fail_clearly(tmp_path):
     text = (ROOT / "design/sky130/sizes.toml").read_text()
     cut = tmp_path / "cut.toml"

@@ -60,10 +60,6 @@ def drawn():
 # Sizes files
 # ------------------------------------------------------------------------
 
-
-
-
-
 def test_counts_that_no_array_holds_fail_clearly(tmp_path):
     result = run_caps(sizes_with(tmp_path, 12, 1), tmp_path)
     assert result.returncode == 1

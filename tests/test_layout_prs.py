@@ -42,9 +42,6 @@ def plan():
 # ------------------------------------------------------------------------
 
 
-
-
-
 def test_missing_unit_cell_is_a_layout_fault(tmp_path):
     result, out = run_script(tmp_path, devices=tmp_path)
     assert result.returncode == 1

@@ -3,7 +3,7 @@
 # ========================================================================
 import klayout.db as db
 
-from blocks import (BESIDE, LABEL_PURPOSE, LAYERS, PIN_CLEAR, PIN_LENGTH, PIN_PITCH, PIN_PURPOSE, PIN_WIDTH,
+from blocks import (BESIDE, LABEL_PURPOSE, LayoutError, fill_cell, LAYERS, PIN_CLEAR, PIN_LENGTH, PIN_PITCH, PIN_PURPOSE, PIN_WIDTH,
                     PLATE_SPACE, SPACING, WELL_SPACE)
 
 ROUTING = ("met1", "via1", "met2", "via2", "met3", "via3", "met4")
@@ -194,3 +194,18 @@ def pin_faults(layout, cell, ports, edge="top"):
         faults.append(f"met4 or met5 other than pins within {PIN_CLEAR / 1000:g} um of the {edge} edge at "
                       f"{stray.bbox().to_dtype(0.001)} um")
     return faults
+
+
+def finished_cell(layout, name, slots, shapes, labels, outline, ports, more=None):
+    """The block's top cell filled and held to its outline and its pin contract.
+
+    more, given the layout and the cell, returns further faults of the block's own.
+    """
+    cell = layout.create_cell(name)
+    fill_cell(layout, cell, slots, shapes, labels)
+    if cell.bbox() != outline:
+        raise LayoutError(f"the cell's shapes reach beyond its outer ring: {cell.dbbox()}")
+    faults = pin_faults(layout, cell, ports) + (more(layout, cell) if more else [])
+    if faults:
+        raise LayoutError("faults:\n  " + "\n  ".join(faults))
+    return cell

@@ -16,10 +16,10 @@ from placement import DUMMY  # noqa: E402
 from units import part_cells  # noqa: E402
 from blocks import (CONTACT, CONTACT_PITCH, DNWELL_CLEAR, DNWELL_IN, GRID, IMPLANT_OVER, LAYERS,  # noqa: E402
                     PAD_ALONG, RING_TAP, RING_TO_RING, STRIP_TAP, TAB_OUT, UNIT_GAP, WELL_MARGIN, WELL_TO_RING,
-                    Block, Channel, LayoutError, Ring, Row, Slot, build_block, db, draw_ring, edge_labels, fill_cell,
+                    Block, Channel, LayoutError, Ring, Row, Slot, build_block, db, draw_ring, edge_labels,
                     isolated_well, measure, nm, outer_ring, place_block, read_units, ring_offsets, ring_stack,
                     row_pins, run_script, square, tap_strips, trunks, unit_strips, write_layout)
-from checks import mirror_about, mirror_faults, pin_faults, spacing_faults  # noqa: E402
+from checks import finished_cell, mirror_about, mirror_faults, spacing_faults  # noqa: E402
 
 # ------------------------------------------------------------------------
 # Circuit
@@ -325,13 +325,7 @@ def drawn(sizes, devices_dir):
     if faults:
         raise LayoutError("routing faults:\n  " + "\n  ".join(faults[:20]))
 
-    cell = layout.create_cell(TOP)
-    fill_cell(layout, cell, slots, shapes, edge_labels(points, outline.top, PORTS))
-    if cell.bbox() != outline:
-        raise LayoutError(f"the cell's shapes reach beyond its outer ring: {cell.dbbox()}")
-    faults = pin_faults(layout, cell, PORTS)
-    if faults:
-        raise LayoutError("pin faults:\n  " + "\n  ".join(faults))
+    cell = finished_cell(layout, TOP, slots, shapes, edge_labels(points, outline.top, PORTS), outline, PORTS)
     return layout, cell
 
 

@@ -14,10 +14,10 @@ from cesta_noise import levelshifter  # noqa: E402
 from cesta_noise.sizes import SizesError, load  # noqa: E402
 from units import part_cells  # noqa: E402
 from blocks import (CONTACT, PAD_INSET, RING_TO_RING, TAB_OUT, WELL_MARGIN, WELL_TO_RING, Block, Channel,  # noqa: E402
-                    LayoutError, Ring, Row, Slot, build_block, db, edge_labels, fill_cell, isolated_well, measure,
+                    LayoutError, Ring, Row, Slot, build_block, db, edge_labels, isolated_well, measure,
                     nm, outer_ring, place_block, read_part, read_units, ring_stack, run_script, square, trunks,
                     write_layout)
-from checks import pin_faults, spacing_faults  # noqa: E402
+from checks import finished_cell, spacing_faults  # noqa: E402
 
 # ------------------------------------------------------------------------
 # Circuit
@@ -160,13 +160,8 @@ def drawn(sizes, devices_dir):
     if faults:
         raise LayoutError("routing faults:\n  " + "\n  ".join(faults[:20]))
 
-    cell = layout.create_cell(TOP)
-    fill_cell(layout, cell, slots, shapes, edge_labels(points, outline.top, PORTS))
-    if cell.bbox() != outline:
-        raise LayoutError(f"the cell's shapes reach beyond its outer ring: {cell.dbbox()}")
-    faults = pin_faults(layout, cell, PORTS) + orientation_faults(layout, cell, names[SINK[0]], names[RESISTOR[0]])
-    if faults:
-        raise LayoutError("faults:\n  " + "\n  ".join(faults))
+    cell = finished_cell(layout, TOP, slots, shapes, edge_labels(points, outline.top, PORTS), outline, PORTS,
+                         more=lambda layout, cell: orientation_faults(layout, cell, names[SINK[0]], names[RESISTOR[0]]))
     return layout, cell
 
 
