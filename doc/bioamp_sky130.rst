@@ -392,8 +392,8 @@ The schematic netlist gives its transistors no diffusion areas, and BSIM4 then p
 floor of 1e-14 A on each junction's saturation current. The figures above rest on that
 floor. With the areas that Magic extracts from the layout (0.29 um² for each terminal of
 a pseudo-resistor unit), one pseudo-resistor conducts 1.32e-14 S at tt, against
-1.42e-13 S without areas (a two-unit deck at 0.374 V and 0.384 V, run outside the
-repository). Section 7.4 describes what this does to the extracted block. The n-wells of
+1.42e-13 S without areas (a two-unit deck at 0.374 V and 0.384 V, which
+``tests/test_kit_junction.py`` holds within 10%). Section 7.4 describes what this does to the extracted block. The n-wells of
 the pseudo-resistors and the isolated p-wells on VCM also have well junctions that
 Magic does not extract, so neither netlist holds them.
 

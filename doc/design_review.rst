@@ -895,8 +895,11 @@ the repository, each named where it is used.
        the netlister must give every transistor its drawn areas, as the kit's xschem
        symbols do, the sizer must take the pseudo-resistor's conductance from them, and
        the DC path needs a conductance that dominates the junctions of the RST devices.
-     - ``cesta:miss:extracted_op``; the extracted rows in ``signoff/pending``. The hot
-       corners converge: 2.31 uA, 40.20 dB, f_high 5230 Hz and 5.02 uVrms at ff_hot.
+     - ``cesta:miss:extracted_op``; the extracted rows in ``signoff/pending``.
+       ``tests/test_kit_junction.py`` holds the two conductances of a pseudo-resistor
+       (1.32e-14 S drawn, 1.42e-13 S without areas) within 10% at tt. The hot corners
+       converge: 2.31 uA, 40.20 dB, f_high 5230 Hz and 5.02 uVrms at ff_hot, but swing
+       misses its row there (4.65% THD).
    * - X2
      - low
      - Magic extracts about 10.6 fF of met3-to-met4 overlap under the top plate of every
