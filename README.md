@@ -54,10 +54,12 @@ off. The sizer sizes sky130 only in this release, so `make flow KIT=sg13g2` stop
 first step with `cesta-noise: the sizer sizes the sky130 block only in this release, not
 sg13g2`.
 
-A run of `make flow KIT=sky130` on a fresh clone of this release (commit 5ff3722), with an
-empty HOME on six cores (`taskset -c 2-7`, so `JOBS=3` by default) while another job used
-the other two, took 18 min 26 s and left the committed files unchanged. Each step printed
-last the line below.
+A run of `make flow KIT=sky130` on a fresh clone of the previous release (commit 5ff3722),
+with an empty HOME on six cores (`taskset -c 2-7`, so `JOBS=3` by default) while another
+job used the other two, took 18 min 26 s and left the committed files unchanged. Each step
+printed last the line below. The layout row is the last line of `make layout KIT=sky130`
+in this release, and the sign-off row that of `signoff run signoff/bioamp_sky130.toml` on
+the extracted block in this release, which took 20 min 33 s on six to eight cores.
 
 | Step | Command | Last line printed |
 | --- | --- | --- |
