@@ -139,8 +139,8 @@ of the schematic. They come from the sign-off run of the schematic in the previo
 release (``signoff run signoff/bioamp_sky130.toml`` before the layout existed), unless a
 table names another run. The schematic and its sizes are unchanged in this release, and
 the schematic run of this release (``signoff run signoff/bioamp_sky130.toml -D
-bioamp_layout=``) passed every binding and project row again. The corners are those of
-the specification, each with a load of 2 pF on OUT.
+bioamp_layout= -D netlist=schematic``) passed every binding and project row again. The
+corners are those of the specification, each with a load of 2 pF on OUT.
 
 4.1 Specification
 ~~~~~~~~~~~~~~~~~
@@ -516,9 +516,9 @@ the inverting pseudo-resistor carries a larger part of OUT's 10 Hz swing through
 exponential conduction (finding DR29 of the design review). The stretch row low_corner is
 missed for the same reason.
 
-CI runs the layout's drc, lvs and pex, and holds the schematic to the rows
-(``-D bioamp_layout=``), because the extracted benches fail and took 20 min 33 s on six to
-eight cores.
+CI runs the layout's drc, lvs and pex, and holds the schematic to the rows as the variant
+``bioamp_sky130-schematic`` (``-D bioamp_layout= -D netlist=schematic``), because the
+extracted benches fail and took 20 min 33 s on six to eight cores.
 
 8. Testbenches
 --------------

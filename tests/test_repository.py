@@ -49,7 +49,7 @@ def test_makefile_knows_the_kits_of_the_tool():
 
 def test_every_pending_line_is_a_row_with_a_reason():
     for number, line in enumerate((ROOT / "signoff/pending").read_text().split("\n")[:-1], 1):
-        assert re.match(r"^[a-z0-9_*]+:[a-z0-9_*]+(:[a-z0-9_*]+)?\s+\S", line), f"line {number}: {line!r}"
+        assert re.match(r"^[a-z0-9_*]+(-[a-z0-9_]+)?:[a-z0-9_*]+(:[a-z0-9_*]+)?\s+\S", line), f"line {number}: {line!r}"
 
 
 def test_root_holds_no_empty_file():

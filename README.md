@@ -100,8 +100,8 @@ Every target takes `JOBS=N`, the ngspice runs at once (half the cores by default
 `.ci/run` installs what the check needs, builds the sky130 views and both kits' fits from
 source, runs `make test` and `signoff run` on both configurations, and prints
 `signoff/pending` last. For sky130 it runs the layout's drc, lvs and pex (`--only
-drc,lvs,pex`), then the verdict with `-D bioamp_layout=`, which holds the schematic to the
-rows. The extracted block's benches are left out of CI because their operating points do
+drc,lvs,pex`), then the verdict with `-D bioamp_layout= -D netlist=schematic`, which holds
+the schematic to the rows as the variant `bioamp_sky130-schematic`. The extracted block's benches are left out of CI because their operating points do
 not converge and the run took 31 minutes on eight cores.
 
 ## Sign-off
