@@ -934,6 +934,15 @@ def extent(box):
     return f"{box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2"
 
 
+def drawing(drawn):
+    """A draw function for run_script from one that returns the layout and its top cell."""
+    def draw(sizes, devices_dir, out):
+        layout, cell = drawn(sizes, devices_dir)
+        write_layout(layout, out)
+        return cell.dbbox()
+    return draw
+
+
 def run_script(name, description, top, draw, argv=None, read=None, errors=(), folder="devices", report=extent):
     """Parse the command line, read the sizes, draw the cell, and return the exit status.
 

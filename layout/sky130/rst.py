@@ -11,14 +11,14 @@ sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(HERE))
 
 from cesta_noise import rstelement  # noqa: E402
-from cesta_noise.sizes import SizesError, load  # noqa: E402
+from cesta_noise.sizes import SizesError  # noqa: E402
 from placement import DUMMY  # noqa: E402
-from units import part_cells  # noqa: E402
+from units import part_cells, part_sizes  # noqa: E402
 from blocks import (CONTACT, CONTACT_PITCH, DNWELL_CLEAR, DNWELL_IN, GRID, IMPLANT_OVER, LAYERS,  # noqa: E402
                     PAD_ALONG, RING_TAP, RING_TO_RING, STRIP_TAP, TAB_OUT, UNIT_GAP, WELL_MARGIN, WELL_TO_RING,
                     Block, Channel, LayoutError, Ring, Row, Slot, build_block, db, draw_ring, edge_labels,
                     isolated_well, measure, nm, outer_ring, place_block, read_units, ring_offsets, ring_stack,
-                    row_pins, run_script, square, tap_strips, trunks, unit_strips, write_layout)
+                    row_pins, run_script, square, tap_strips, trunks, unit_strips, drawing)
 from checks import finished_cell, mirror_about, mirror_faults, spacing_faults  # noqa: E402
 
 # ------------------------------------------------------------------------
@@ -329,22 +329,9 @@ def drawn(sizes, devices_dir):
     return layout, cell
 
 
-def draw(sizes, devices_dir, out):
-    layout, cell = drawn(sizes, devices_dir)
-    write_layout(layout, out)
-    return cell.dbbox()
-
-
-def read_sizes(path):
-    """The sizes, with the parts and the RST element's table checked."""
-    sizes = load(path, "sky130")
-    part_cells(sizes)
-    rstelement.load(sizes.path)
-    return sizes
-
-
 def main(argv=None):
-    return run_script("rst", "Place and route the RST element and its switches.", TOP, draw, argv, read=read_sizes,
+    return run_script("rst", "Place and route the RST element and its switches.", TOP, drawing(drawn), argv,
+                      read=lambda path: part_sizes(path, rstelement.load),
                       errors=(SizesError, rstelement.RstElementError))
 
 

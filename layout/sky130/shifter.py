@@ -11,12 +11,12 @@ sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(HERE))
 
 from cesta_noise import levelshifter  # noqa: E402
-from cesta_noise.sizes import SizesError, load  # noqa: E402
-from units import part_cells  # noqa: E402
+from cesta_noise.sizes import SizesError  # noqa: E402
+from units import part_cells, part_sizes  # noqa: E402
 from blocks import (CONTACT, PAD_INSET, RING_TO_RING, TAB_OUT, WELL_MARGIN, WELL_TO_RING, Block, Channel,  # noqa: E402
                     LayoutError, Ring, Row, Slot, build_block, db, edge_labels, isolated_well, measure,
                     nm, outer_ring, place_block, read_part, read_units, ring_stack, run_script, square, trunks,
-                    write_layout)
+                    drawing)
 from checks import finished_cell, spacing_faults  # noqa: E402
 
 # ------------------------------------------------------------------------
@@ -165,22 +165,9 @@ def drawn(sizes, devices_dir):
     return layout, cell
 
 
-def draw(sizes, devices_dir, out):
-    layout, cell = drawn(sizes, devices_dir)
-    write_layout(layout, out)
-    return cell.dbbox()
-
-
-def read_sizes(path):
-    """The sizes, with the parts and the level shifter's table checked."""
-    sizes = load(path, "sky130")
-    part_cells(sizes)
-    levelshifter.load(sizes.path)
-    return sizes
-
-
 def main(argv=None):
-    return run_script("shifter", "Place and route the level shifter.", TOP, draw, argv, read=read_sizes,
+    return run_script("shifter", "Place and route the level shifter.", TOP, drawing(drawn), argv,
+                      read=lambda path: part_sizes(path, levelshifter.load),
                       errors=(SizesError, levelshifter.LevelShifterError))
 
 

@@ -142,6 +142,14 @@ def part_cells(sizes):
     return {part: unit_name(*device) for part, device in part_devices(sizes).items()}
 
 
+def part_sizes(path, table):
+    """The sizes of a block, with its parts' unit cells and its own table, read by table, checked."""
+    sizes = load(path, "sky130")
+    part_cells(sizes)
+    table(sizes.path)
+    return sizes
+
+
 def unit_list(sizes):
     """Lines for devices.tcl, one for each distinct unit: the OTA roles, then the parts."""
     devices = [(sizes.devices[role].model, sizes.devices[role].w_um, sizes.devices[role].l_um) for role in ROLES]
