@@ -122,13 +122,13 @@ ss_cold and ff_hot), more than a pseudo-resistor carries at its conductance of a
 1.4e-13 S.
 
 From power-up the inverting input charges through the weak-inversion element MR, whose
-current saturates. RST must therefore stay high for about 60 ms at tt (a probe of the
-settle bench at tt with RST held high 400 ms, run outside the repository on an earlier
-draft whose charge path of the inverting input was the same). The settle testbench holds
-it high for 150 ms at each corner, and the figures of section 4.5 hold for that
-duration. The plan expected the loop to settle in milliseconds with RST (cesta-noise
-architecture, section 4.1). The deviation is a listed miss (``cesta:miss:rst_duration``
-in ``signoff/pending``).
+current saturates, so RST must be held high for at least 150 ms after VDD has reached
+its final value. Released earlier, for example 150 ms after the start of a 20 ms supply
+ramp, the extracted block fails at sf_cold: OUT rests too high and a 5 mV, 10 Hz input
+clips. The settle testbench ramps VDD in 10 us and holds RST high to 150 ms at each
+corner, and the figures of section 4.5 hold for that duration. The plan expected the
+loop to settle in milliseconds with RST (cesta-noise architecture, section 4.1). The
+deviation is a listed miss (``cesta:miss:rst_duration`` in ``signoff/pending``).
 
 4. Results
 ----------

@@ -270,13 +270,11 @@ that was made for it and where it stands.
        VDD with every node discharged and holds RST high for 150 ms, and it does the
        same after a 50 mV overload. At every corner OUT never leaves its 10 mV band
        after RST falls (0 ms against the row's 10 ms), and 20 ms later it lies 1.4 to
-       2.9 mV from its rest. From power-up RST must stay high about 60 ms at tt (a probe
-       of the settle bench at tt with RST held high 400 ms, run outside the repository
-       on an earlier draft whose charge path of the inverting input was the same),
-       because the inverting input charges through the weak-inversion element, whose
-       current saturates. The plan expects milliseconds, so this is listed as
-       ``cesta:miss:rst_duration``. ``tests/test_bench_measures.py`` holds the settling
-       measure on known waveforms. Still open are the extracted items, which wait for
+       2.9 mV from its rest. From power-up the inverting input charges through the
+       weak-inversion element, whose current saturates, so RST must stay high far
+       longer than the plan's milliseconds (*bioamp on SKY130: datasheet*, section 3).
+       This is listed as ``cesta:miss:rst_duration``. ``tests/test_bench_measures.py``
+       holds the settling measure on known waveforms. Still open are the extracted items, which wait for
        the layout (``bioamp_sky130:spec:settle_power_up``,
        ``bioamp_sky130:spec:settle_overload``).
    * - R2-2
@@ -468,9 +466,8 @@ other two columns describe the present sizes.
        ``tests/test_netlist_parts.py`` holds both elements, the replica and the switches
        with their bulk on VCM in the block's netlist. Still open are the extracted items,
        which wait for the layout (``bioamp_sky130:spec:settle_power_up``,
-       ``bioamp_sky130:spec:settle_overload``). RST must stay high about 60 ms from
-       power-up at tt, longer than the plan's milliseconds (``cesta:miss:rst_duration``,
-       finding R2-1).
+       ``bioamp_sky130:spec:settle_overload``). From power-up RST must stay high longer
+       than the plan's milliseconds (``cesta:miss:rst_duration``, finding R2-1).
    * - DR14
      - medium
      - The non-inverting input lies outside the loop. After a 5 ms RST pulse it sat at
@@ -858,7 +855,7 @@ Findings of the layout
 ----------------------
 
 The sixth table holds the findings that the layout of the whole block brought, entered
-here as X1 to X3. Their figures come from the full sign-off run of this release on the
+here as X1 to X4. Their figures come from the full sign-off run of this release on the
 extracted block (``signoff run signoff/bioamp_sky130.toml``) and from decks run outside
 the repository, each named where it is used.
 
@@ -912,3 +909,9 @@ the repository, each named where it is used.
      - None. The capacitor array (52,979 um²) and the OTA core (44,498 um²) alone exceed
        the row, and the lower row of blocks is wider than the array above it.
      - ``cesta:miss:area_stretch``.
+   * - X4
+     - low
+     - sf_cold, extracted: RST released 150 ms after a 20 ms VDD ramp began; OUT rests
+       high, a 5 mV input clips.
+     - Datasheet section 3: 150 ms after VDD settles.
+     - None; the settle bench ramps VDD in 10 us.

@@ -783,11 +783,10 @@ The following are known and stated where they matter.
   closed loop ("Pseudo-resistor conductance study on sky130", section 3).
 - The RST element is sized for its resistance, charge and held-off conductance, not for
   the time RST must stay high. From power-up the inverting input charges through the
-  weak-inversion element, whose current saturates, so RST must stay high about 60 ms at
-  tt (a probe of the settle bench at tt with RST held high 400 ms, run outside the
-  repository on an earlier draft whose charge path of the inverting input was the same),
-  where the plan expects milliseconds (row ``cesta:miss:rst_duration``). The settle
-  bench holds RST high 150 ms after power-up and after the overload.
+  weak-inversion element, whose current saturates, so RST must stay high far longer
+  than the milliseconds that the plan expects (*bioamp on SKY130: datasheet*, section 3,
+  and row ``cesta:miss:rst_duration``). The settle bench holds RST high 150 ms after
+  power-up and after the overload.
 - The bias cell, the VCM generator, the level shifter and the RST element are sized from
   their own decks. The whole block is drawn in xschem and benched at schematic level,
   but only the OTA core is laid out (row ``cesta:block:bioamp_sky130``).
