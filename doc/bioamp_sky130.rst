@@ -125,10 +125,12 @@ From power-up the inverting input charges through the weak-inversion element MR,
 current saturates, so RST must be held high for at least 150 ms after VDD has reached
 its final value. Released earlier, for example 150 ms after the start of a 20 ms supply
 ramp, the extracted block fails at sf_cold: OUT rests too high and a 5 mV, 10 Hz input
-clips. The settle testbench ramps VDD in 10 us and holds RST high to 150 ms at each
-corner, and the figures of section 4.5 hold for that duration. The plan expected the
-loop to settle in milliseconds with RST (cesta-noise architecture, section 4.1). The
-deviation is a listed miss (``cesta:miss:rst_duration`` in ``signoff/pending``).
+clips (a transient run outside the repository on the extracted netlist, with 10 kOhm
+electrodes and res_xhigh_po scaled as in the tc testbench). The settle testbench ramps
+VDD in 10 us and holds RST high to 150 ms at each corner, and the figures of section 4.5
+hold for that duration. The plan expected the loop to settle in milliseconds with RST
+(cesta-noise architecture, section 4.1). The deviation is a listed miss
+(``cesta:miss:rst_duration`` in ``signoff/pending``).
 
 4. Results
 ----------

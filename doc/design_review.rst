@@ -274,8 +274,8 @@ that was made for it and where it stands.
        weak-inversion element, whose current saturates, so RST must stay high far
        longer than the plan's milliseconds (*bioamp on SKY130: datasheet*, section 3).
        This is listed as ``cesta:miss:rst_duration``. ``tests/test_bench_measures.py``
-       holds the settling measure on known waveforms. Still open are the extracted items, which wait for
-       the layout (``bioamp_sky130:spec:settle_power_up``,
+       holds the settling measure on known waveforms. Still open are the extracted
+       items, which wait for the layout (``bioamp_sky130:spec:settle_power_up``,
        ``bioamp_sky130:spec:settle_overload``).
    * - R2-2
      - The noise bench divides by the peak gain, so a high f_low hides input-referred
@@ -912,6 +912,6 @@ the repository, each named where it is used.
    * - X4
      - low
      - sf_cold, extracted: RST released 150 ms after a 20 ms VDD ramp began; OUT rests
-       high, a 5 mV input clips.
+       high and a 5 mV input clips.
      - Datasheet section 3: 150 ms after VDD settles.
      - None; the settle bench ramps VDD in 10 us.
